@@ -1,0 +1,56 @@
+# embsizer flow
+
+DESIGN ?= design/integrator.toml
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
+CELLS := inpair
+
+.PHONY: all venv netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
+
+all: checks
+
+# Install the Python packages into the clone's own environment
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
+	touch $@
+
+netlist: venv
+	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --design $(DESIGN) || exit 1; done
+
+layout: venv
+	@for cell in $(CELLS); do $(EMBSIZER) layout $$cell --design $(DESIGN) || exit 1; done
+
+check-rings: layout
+	$(EMBSIZER) check rings build/gds/inpair.gds --cell inpair
+
+check-centroid: layout
+	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
+
+checks: netlist check-rings check-centroid
+
+inpair-op: venv
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.firstcut --design $(DESIGN)
+
+unit: venv
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run signoff/integrator.toml
+
+test: unit signoff
+
+# Copy the locked specification; developers only, CI never calls it
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
+
+# Rerun the behavioural cases of the second review
+review: venv
+	PYTHONPATH=$(CURDIR) $(PYTHON) sim/review/run_cases.py

@@ -1,0 +1,318 @@
+Design review
+=============
+
+The integrator plan (the embsizer architecture) was reviewed before any
+design work began. The findings came from reading the plan and from hand
+calculation with small numerical models, and no circuit was simulated for
+them. The plan was then fixed, and no requirement was eased. Equation
+numbers refer to *A Rail-to-Rail Low-Power Dynamic CMOS Amplifier for
+Switched-Capacitor Filters in High-Performance ADC*. The findings
+themselves are written up in *Design review of the integrator plan*, and
+this page keeps the result: for every finding, the failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it.
+
+A second review of the plan raised three further cases, also by reading.
+Two of them were then shown with a behavioural integrator in ngspice, and
+the third needs the transistor-level amplifier.
+
+Where a covering test is not built yet, the row names the step of the
+roadmap (the embsizer architecture, section Roadmap) that adds it. The
+steps are named by their content:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - step
+     - content
+   * - skeleton step
+     - project skeleton, input pair cell with its guard ring, the
+       guard-ring rule and its fault (built)
+   * - tables step
+     - gm/ID, gm/gds and fT tables at all corners, with their lookups
+   * - equations step
+     - the paper's equations with unit tests, first stage placed in
+       subthreshold and moderate inversion
+   * - current source step
+     - the variable current source and its tanh prediction
+   * - bench step
+     - the whole amplifier and integrator from templates, with the
+       testbenches, sized at tt on the schematic
+   * - corner step
+     - sizing over corners, the static twin, the comp_unswitched and
+       m15_oversized faults
+   * - layout step
+     - the capacitor array, the router and the whole integrator layout
+   * - extraction step
+     - the project's own extractor, sign-off after extraction at three corners
+   * - prediction step
+     - predictions after extraction, the gm_swap fault, the trnoise study
+   * - mismatch step
+     - mismatch runs, the 300-run target, the crossings, the datasheet
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The summing nodes have no DC path in the static-phase benches, so
+       .op, .ac and .noise fail to converge or bias the input pair off.
+       With an offset near 2 mV the outputs of a mismatch sample rail.
+     - serious
+     - sump and sumn are ports on the existing net. Every static-phase
+       bench adds noiseless 1 nS conductances from each summing node to
+       vcmi and across each C2, prints the DC levels and fails when they
+       stray more than 50 mV from vcmi and vcmo.
+     - Not built. The openloop, loop and noise benches and a test that a
+       bench without the DC path fails come with the bench step, the
+       corners with the extraction step and the samples with the
+       mismatch step.
+   * - S2
+     - Equation (1) does not bound this amplifier's noise,
+       because the loop crosses well above 1/(R C1). At the draft's gm1
+       of 0.15 mS the amplifier share gave 88 to 101 uV rms against
+       80 uV.
+     - serious
+     - gm1 R of about 1.5 at the end of the phase (gm1 near 0.65 mS, a
+       tail near 50 uA), current budget redone at about 145 uA. Sizing
+       integrates the noise transfer functions, and equation (1) stays
+       as the closed form.
+     - The first-cut input device (0.614 mS at 25 uA per side in the
+       design file) is compared with a single-point ngspice .op by
+       tests/test_first_cut.py. The unit test of equation (1) on a
+       single-stage amplifier comes with the equations step, the noise
+       row with the bench step and the extraction step, and the noise
+       prediction rows with the prediction step.
+   * - S3
+     - The noise was to be read at the output and referred through
+       C2/C1, which also counts the summing-node noise and overstates
+       the amplifier share by 12 to 17 %.
+     - serious
+     - Both .noise runs are read as the differential voltage across C1
+       and added in power, with no scaling.
+     - Not built. The noise bench and its hand-calculated sampling
+       figure (kT/C1 per side) come with the bench step.
+   * - S4
+     - The gm_swap fault raised the noise prediction by only about 29 %
+       at gm3/gm1 = 0.5, so a clean prediction 8 % low would let the
+       swap pass the 20 % row.
+     - serious
+     - gm3/gm1 near 0.3, so the swap moves the prediction by over 50 %,
+       and the first-stage noise split check as the sure catch. The
+       fault has two [[fault]] entries.
+     - Not built. Both fault entries come with the prediction step.
+   * - S5
+     - With C2 = 0.5 pF and a 3:1 tail the crossover moves about 5:1 and
+       the amplifying-phase margin falls to 46 to 52 degrees at one bias
+       end.
+     - serious
+     - C2 = 0.25 pF, a tail range near 2:1, a second stage that follows
+       the tail only weakly, class-AB mirror devices at L = 0.45 um, and
+       a loop model checked at six points.
+     - Not built. The pm_amplify rows come with the bench step at tt,
+       the six-point model check with the corner step, the extracted
+       corners with the extraction step and the pm_prediction row with
+       the prediction step.
+   * - S6
+     - A single source follower shifts the load gate level by 0.75 V to
+       0.9 V, which starves M5 at the low tail or leaves it blind to the
+       tail.
+     - serious
+     - Complementary follower pairs with near-zero shift, a replica bias
+       as the fallback, and a sizing check from the tables that M3 and
+       M5 share a region at both bias ends.
+     - Not built. The operating-point report at both bias ends and the
+       dc_gain and swing rows at the low bias come with the bench step.
+   * - S7
+     - The trnoise check compared the held output, a random walk because
+       C2 is never reset, with .noise, and its statistical error was
+       twice too large.
+     - serious
+     - First differences of successive held samples over at least 400
+       periods, with a limit of three standard errors (1/sqrt(2N)).
+     - Not built. The trnoise test on the static case comes with the
+       prediction step.
+   * - S8
+     - R C1 is a pole of the signal path, so 0.1 % takes ln(1000) R C1,
+       83 ns at tt for R of 3 kOhm and 100 ns at ss_hot.
+     - serious
+     - R C1 under about 9 ns at ss_hot (R near 2 kOhm), R made of a wide
+       switch and an rppd resistor, and R C1 treated as a signal pole in
+       the settling model.
+     - Not built. The settling row comes with the bench step at tt and
+       the extraction step at ss_hot, and the settling_prediction row
+       with the prediction step.
+   * - S9
+     - A Miller capacitor of 0.3 to 0.5 pF gives only 51 to 55 degrees in
+       the sampling phase over the bias ends and corners.
+     - serious
+     - Cc of 0.7 to 1 pF with Rc of rppd.
+     - Not built. The pm_sample rows come with the bench step and the
+       extraction step.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - An unstable loop with a wrapped phase reads a margin near
+       340 degrees, so comp_unswitched could pass.
+     - minor
+     - The phase is taken with cph, the loop-gain sign is checked at DC,
+       and a failing figure is printed when there is no single unity
+       crossing or the margin exceeds 180 degrees.
+     - Not built. The loop bench and its tests come with the bench step,
+       the comp_unswitched fault with the corner step.
+   * - M2
+     - The 0.1 % settling band had no reference, and finite gain leaves
+       the output 0.3 % to 3 % short of the ideal step.
+     - minor
+     - The band is 1 mV around the run's own settled value, taken from
+       the same step with its amplifying phase stretched to 1 us.
+     - Not built. The settle bench comes with the bench step.
+   * - M3
+     - The Miller network reconnects with a stale voltage, and a 1 V
+       output move kicks the first-stage output by about 0.7 V at the
+       start of phi1 while the next stage samples.
+     - minor
+     - The free plate is held at the quiescent level during phi2, and
+       hold_mv (at most 1 mV) is a row of the project's own.
+     - Not built. hold_mv comes with the settle bench in the bench step.
+   * - M4
+     - Predictions keyed by corner name would compare a crossing run at
+       another temperature with the 85 C prediction, and the crossings
+       had no tables.
+     - minor
+     - Predictions are keyed by process, temperature, supply and
+       passives, tables exist for every point used, and a failing figure
+       is printed when no prediction matches.
+     - Not built. The tables come with the tables step, the keyed lookup
+       with the prediction step and the crossing runs with the mismatch
+       step.
+   * - M5
+     - Once the low tail is set by noise, tripling M15 lowers it by only
+       25 %, so m15_oversized might not fail settling.
+     - minor
+     - The patch sets the low tail to a third of its sized value,
+       computed from the sizing file.
+     - Not built. The m15_oversized fault comes with the corner step.
+   * - M6
+     - After a full build the schematic check would read extracted
+       predictions from the shared folder.
+     - minor
+     - Separate folders, build/predict/schematic and
+       build/predict/extracted.
+     - Not built. Comes with the prediction step.
+   * - M7
+     - The size step overwrote the committed sizing file before sign-off,
+       so [[rebuilt]] compared the file with itself.
+     - minor
+     - The rebuilt file goes to build/sizing.
+     - Not built. The [[rebuilt]] entry comes with the committed sizing
+       file.
+   * - M8
+     - The CI count left out the twin bench and the m15 fault (9 settle
+       runs) and the short benches (132 runs).
+     - minor
+     - Every run is counted per bench, and one extracted settle run is
+       timed as soon as the layout exists against a budget of 20 s per
+       run.
+     - Not built. The timed settle run comes with the layout and
+       extraction steps, and the CI budget page records it.
+
+Second review
+-------------
+
+Cases 1 and 3 were run on a behavioural fully differential integrator in
+ngspice. It is a review testbench with ideal elements, not a model of the
+block:
+
+- four ideal switches per side with 1 kOhm each, so R is 2 kOhm in both
+  phases
+- an ideal amplifier with a differential gain of 1e5, its output common
+  mode held at vcmo = 1.65 V and each output limited to 0.4 V to 2.9 V
+- C1 = 4 pF, C2 = 0.25 pF and a summing-node capacitance Cs = 0.2 pF per
+  side
+- a 5 MS/s two-phase clock, 100 ns per phase with 5 ns of non-overlap at
+  each edge
+- vcmi = 1.0 V
+
+You can repeat the runs with ``make review``. Each run gets its own folder under
+build/review, and the run names in the table are those folders. The script
+prints every figure quoted here and a verdict line per case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With C1/C2 = 16 the integrator clips at any ordinary reference
+       level. A single-bit reference of 0.5 V per side asks each output
+       for an 8 V move in one phase, and the outputs end at 0.4 V and
+       2.9 V (run case1/reference_500mV). The step gain is 15.997
+       (case1/input_62p5mV), so only 78.1 mV of input minus reference
+       per side stays linear. A 78 mV difference gives a 1.248 V step
+       within 0.02 % (case1/input_78mV) and 79 mV clips
+       (case1/input_79mV). The plan gives no input or reference full
+       scale, and its settle bench steps by about 62 mV.
+     - serious
+     - Holds for the plan. The full scale goes into the design file and
+       equation (4) is checked at that scale.
+     - The behavioural runs of case 1, held to C1/C2 by
+       tests/test_review_cases.py. The check of equation (4) comes
+       with the equations step. Listed in signoff/pending.
+   * - R2
+     - The load is permanent in the benches but switched in use. The
+       next stage samples in phi1, so cload is absent in phi2 and the
+       loop gain rises about 4 times, the crossover moves up about 2.7
+       times and the feedback lead falls from 55 to about 43 degrees. In
+       phi1 the load returns with its old charge. These figures are from
+       reasoning and were not simulated.
+     - serious
+     - Holds for the plan by reasoning. Rows of the project's own for
+       the phi2 margin and settling without cload, and for phi1 settling
+       to 1 mV after a charged 1 pF is connected.
+     - Not built. The rows come with the bench step. Listed in
+       signoff/pending.
+   * - R3
+     - If the input and reference common modes differ, the summing nodes
+       move to vcmi plus the reference common mode minus the input common
+       mode. With 1.65 V at the input and 1.0 V at the reference they
+       reach 0.416 V after one period, 0.351 V after three and 0.350 V
+       after eight (case3/unequal). That leaves the input pair at most
+       0.35 V between gate and source, about half of the 0.69 V that the
+       first-cut device needs at 25 uA (make inpair-op), so the pair is
+       switched off. This last step is reasoning, because the testbench
+       amplifier is ideal. With equal common modes the summing nodes stay
+       at 1.000 V (case3/equal).
+     - serious
+     - Holds for the plan. The design file states that the input and
+       reference common modes must be equal within 0.1 V. At the ends of
+       that tolerance the summing nodes settle at 0.900 V
+       (case3/tolerance_low) and 1.100 V (case3/tolerance_high).
+     - The behavioural runs of case 3, held to the charge balance by
+       tests/test_review_cases.py. The settle bench runs at both ends
+       of the tolerance once it exists, in the bench step. Listed in
+       signoff/pending.

@@ -1,0 +1,48 @@
+# Design file reader
+
+import tomllib
+from pathlib import Path
+
+
+class DesignError(ValueError):
+    pass
+
+
+# Fields every design file must hold, with their unit
+FIELDS = {
+    "conditions": {
+        "vdd": "V", "clock_period": "s", "amplify_time": "s", "c1": "F",
+        "c2": "F", "cload": "F", "vcmo": "V", "vcmi": "V", "common_mode_tolerance": "V",
+    },
+    "inpair": {
+        "current": "A", "length": "m", "width": "m", "units": "", "fingers": "", "dummies": "",
+    },
+}
+COUNTS = {"units", "fingers", "dummies"}
+
+
+def load(path):
+    """Read a design file and check that every field is present and numeric."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from error
+
+    for section, fields in FIELDS.items():
+        if not isinstance(data.get(section), dict):
+            raise DesignError(f"{path}: section [{section}] is missing")
+        for field in fields:
+            name = f"{section}.{field}"
+            if field not in data[section]:
+                raise DesignError(f"{path}: field {name} is missing")
+            value = data[section][field]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DesignError(f"{path}: field {name} must be a number, not {value!r}")
+            if value <= 0 and not (field == "dummies" and value == 0):
+                raise DesignError(f"{path}: field {name} must be positive, not {value!r}")
+            if field in COUNTS and value != int(value):
+                raise DesignError(f"{path}: field {name} must be a whole number, not {value!r}")
+    return data

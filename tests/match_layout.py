@@ -1,0 +1,135 @@
+# Synthetic matched pairs for the layout check tests
+
+import importlib.util
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from embsizer.layout import kit
+
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "integrator.toml"
+
+NETS = {"D": "vss", "A": "g1", "B": "g2", "C": "g3"}
+UNIT = dict(w="40u", l="0.6u", ng="4")
+PITCH_X = 5.5
+PITCH_Y = 12.0
+MARGIN = 1.5
+TAP = 0.78
+
+
+def um(value):
+    return round(value * 1000)
+
+
+def unit_cell(layout, device, net, cache):
+    """Return a unit of four fingers with its gate bar, contact and labelled Metal1."""
+    key = (device, net)
+    if key in cache:
+        return cache[key]
+    cell = layout.create_cell(f"unit_{device}_{net}")
+    cell.insert(db.CellInstArray(kit.pcell(layout, device, **UNIT).cell_index(), db.Trans()))
+
+    # Join the fingers above Activ and bring the gate up to Metal1
+    cell.shapes(layout.layer(*kit.GATPOLY)).insert(db.DBox(0.34, 10.08, 3.88, 10.68))
+    cell.shapes(layout.layer(*kit.CONT)).insert(db.DBox(2.03, 10.35, 2.19, 10.51))
+    cell.shapes(layout.layer(*kit.METAL1)).insert(db.DBox(1.90, 10.28, 2.32, 10.58))
+    cell.shapes(layout.layer(*kit.METAL1_TEXT)).insert(db.DText(net, db.DTrans(2.11, 10.43)))
+    cache[key] = cell
+    return cell
+
+
+def tap_ring(layout, top, inner, tap="ptap1", gap=0.0):
+    """Place four abutting taps around inner; gap lifts the right side to open its lower corner."""
+    x0, y0, x1, y1 = inner.left, inner.bottom, inner.right, inner.top
+    across = kit.pcell(layout, tap, w=f"{x1 - x0 + 2 * TAP:.3f}u", l=f"{TAP}u")
+    upward = kit.pcell(layout, tap, w=f"{y1 - y0:.3f}u", l=f"{TAP}u")
+    placements = [
+        (across, db.DTrans(x0 - TAP, y0 - TAP)),
+        (across, db.DTrans(x0 - TAP, y1)),
+        (upward, db.DTrans(db.DTrans.R90, db.DVector(x0, y0))),
+        (upward, db.DTrans(db.DTrans.R90, db.DVector(x1 + TAP, y0 + gap))),
+    ]
+    for cell, trans in placements:
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    # Close the Metal1 ring over the tap contacts
+    outer = inner.enlarged(TAP - 0.09, TAP - 0.09)
+    metal = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.enlarged(0.09, 0.09).to_itype(layout.dbu))
+    top.shapes(layout.layer(*kit.METAL1)).insert(metal)
+
+
+def build(path, rows=("DABBAD", "DBAABD"), device="nmosHV", ring="ptap1", ring_label="vss", gap=0.0,
+          group="inpair_match_pair", top_name="inpair", offsets=None, nwell=False):
+    """Write a matched pair, one letter per unit (D dummy, A on g1, B on g2, C on g3), bottom row first.
+
+    ring_label is one label or several for the ring's Metal1. offsets moves single units by
+    (row, column) -> (dx, dy) in um. nwell draws one NWell over the group and its ring.
+    """
+    offsets = offsets or {}
+    layout = kit.new_layout()
+    top = layout.create_cell(top_name)
+    pair = layout.create_cell(group)
+    cache = {}
+    for row, letters in enumerate(rows):
+        for column, letter in enumerate(letters):
+            unit = unit_cell(layout, device, NETS[letter], cache)
+            dx, dy = offsets.get((row, column), (0.0, 0.0))
+            place = db.DTrans(column * PITCH_X + dx, row * PITCH_Y + dy)
+            pair.insert(db.DCellInstArray(unit.cell_index(), place))
+    top.insert(db.CellInstArray(pair.cell_index(), db.Trans()))
+
+    # Put the ring on a 0.01 um grid around the group
+    box = pair.dbbox()
+    inner = db.DBox(
+        math.floor((box.left - MARGIN) * 100) / 100,
+        math.floor((box.bottom - MARGIN) * 100) / 100,
+        math.ceil((box.right + MARGIN) * 100) / 100,
+        math.ceil((box.top + MARGIN) * 100) / 100,
+    )
+    if ring:
+        tap_ring(layout, top, inner, ring, gap)
+        labels = [ring_label] if isinstance(ring_label, str) else ring_label or []
+        for number, label in enumerate(labels):
+            spot = db.DTrans(inner.center().x + 2.0 * number, inner.bottom - TAP / 2)
+            top.shapes(layout.layer(*kit.METAL1_TEXT)).insert(db.DText(label, spot))
+    if nwell:
+        top.shapes(layout.layer(*kit.NWELL)).insert(inner.enlarged(TAP + 0.5, TAP + 0.5))
+
+    layout.write(str(path))
+    return path
+
+
+def garbled(tmp_path, kind):
+    """Write an unusable GDS: plain text, or a good GDS cut in half."""
+    path = tmp_path / f"{kind}.gds"
+    if kind == "text":
+        path.write_text("this is not a GDS stream\n")
+    else:
+        whole = build(tmp_path / "whole.gds").read_bytes()
+        path.write_bytes(whole[: len(whole) // 2])
+    return path
+
+
+def edit(path, change):
+    """Read a GDS, let change(layout, top) draw into it, and write it back."""
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.top_cell())
+    layout.write(str(path))
+    return path
+
+
+def draw_inpair(tmp_path):
+    """Draw the generator's inpair cell into tmp_path; fail when the generator is not there."""
+    if importlib.util.find_spec("embsizer.layout.inpair") is None:
+        pytest.fail("embsizer.layout.inpair does not exist, so the drawn inpair cell cannot be checked; "
+                    "the generator must provide draw(design_path, gds_path)")
+    from embsizer.layout import inpair
+
+    gds = tmp_path / "inpair.gds"
+    inpair.draw(DESIGN, gds)
+    if not gds.is_file():
+        pytest.fail(f"embsizer.layout.inpair.draw wrote no {gds.name}")
+    return gds
