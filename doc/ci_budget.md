@@ -1,0 +1,11 @@
+# CI budget
+
+CI must end within 60 minutes on two cores. Every entry below is one whole run of `.ci/run` on a clean clone of main with an empty HOME, pinned to two cores with `taskset -c 0,1`, with the locked specification beside the clone as CI has it.
+
+| commit | what runs | wall time | peak memory |
+|---|---|---|---|
+| 081636e | Debian and Python installs, 58 unit tests, `signoff run` on the input pair (drc 8 s, lvs and pex under 1 s, the guard_ring fault 3 s) | 47 s | 420 MB |
+
+The time was read with `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
+
+The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The benches, the corners and the mismatch runs are not built yet, so the entry above measures only the skeleton.
