@@ -4,7 +4,7 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 
-from embsizer.checks.nets import LayoutError, open_nets
+from embsizer.checks.nets import LayoutError, parse_arguments, open_nets
 
 NAME = "centroid"
 GRID = 0.005
@@ -114,15 +114,12 @@ def parse(argv):
     parser.add_argument("--nets", nargs=2, required=True, metavar=("NET1", "NET2"),
                         help="gate nets of the two matched devices")
     parser.add_argument("--dummy", default="vss", help="gate net of the dummy fingers (default vss)")
-    return parser.parse_args(argv)
+    return parse_arguments(parser, argv)
 
 
 def main(argv=None):
-    try:
-        args = parse(argv)
-    except SystemExit as stop:
-        if stop.code in (0, None):
-            return 0
+    args = parse(argv)
+    if args is None:
         print(fail("bad arguments"))
         return 2
 

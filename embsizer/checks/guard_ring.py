@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from embsizer.checks.nets import LayoutError, inside_point, open_nets, split_names
+from embsizer.checks.nets import LayoutError, parse_arguments, inside_point, open_nets, split_names
 from embsizer.layout import kit
 
 NAME = "guard ring"
@@ -150,15 +150,12 @@ def parse(argv):
     parser.add_argument("--cell", required=True, help="cell that holds the matched groups")
     parser.add_argument("--ptap-net", default="vss", help="supply of ptap rings around NMOS groups (default vss)")
     parser.add_argument("--ntap-net", default="vdd", help="supply of ntap rings around PMOS groups (default vdd)")
-    return parser.parse_args(argv)
+    return parse_arguments(parser, argv)
 
 
 def main(argv=None):
-    try:
-        args = parse(argv)
-    except SystemExit as stop:
-        if stop.code in (0, None):
-            return 0
+    args = parse(argv)
+    if args is None:
         print(fail("bad arguments"))
         return 2
 

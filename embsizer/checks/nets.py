@@ -39,6 +39,16 @@ def read_layout(path, cell_name):
     return layout, cell
 
 
+def parse_arguments(parser, argv):
+    """Parse a check's arguments; return None on bad arguments instead of exiting."""
+    try:
+        return parser.parse_args(argv)
+    except SystemExit as stop:
+        if stop.code in (0, None):
+            raise
+        return None
+
+
 def open_nets(path, cell_name):
     layout, cell = read_layout(path, cell_name)
     return Nets(layout, cell)
