@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair
 
-.PHONY: all venv netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
+.PHONY: all venv tables charts netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -18,6 +18,13 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
+
+# Build the gm/ID tables, one ngspice run per table point on every core allowed
+tables: venv
+	$(EMBSIZER) tables
+
+charts: venv
+	$(EMBSIZER) charts
 
 netlist: venv
 	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --design $(DESIGN) || exit 1; done
@@ -31,12 +38,12 @@ check-rings: layout
 check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
 
-checks: netlist check-rings check-centroid
+checks: tables netlist check-rings check-centroid
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.firstcut --design $(DESIGN)
 
-unit: venv
+unit: tables
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

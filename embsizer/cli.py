@@ -28,6 +28,21 @@ def _layout(arguments):
     return 0
 
 
+def _tables(arguments):
+    from . import tables
+    return tables.main(arguments.rest)
+
+
+def _lookup(arguments):
+    from . import lookup
+    return lookup.main(arguments.rest)
+
+
+def _charts(arguments):
+    from . import charts
+    return charts.main(arguments.rest)
+
+
 def _check(arguments):
     if arguments.name == "centroid":
         from .checks import centroid
@@ -51,6 +66,13 @@ def main(argv=None):
     layout.add_argument("--design", default=DESIGN)
     layout.add_argument("-o", "--output")
     layout.set_defaults(run=_layout)
+
+    for name, run, text in [("tables", _tables, "build the gm/ID tables from ngspice sweeps"),
+                            ("lookup", _lookup, "size a device from the tables by gm/ID"),
+                            ("charts", _charts, "draw the design charts from the tables")]:
+        command = commands.add_parser(name, help=text, add_help=False)
+        command.add_argument("rest", nargs=argparse.REMAINDER)
+        command.set_defaults(run=run)
 
     check = commands.add_parser("check", help="run a layout check of the project's own")
     check.add_argument("name", choices=["centroid", "rings"])

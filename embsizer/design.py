@@ -15,7 +15,8 @@ FIELDS = {
         "c2": "F", "cload": "F", "vcmo": "V", "vcmi": "V", "common_mode_tolerance": "V",
     },
     "inpair": {
-        "current": "A", "length": "m", "width": "m", "units": "", "fingers": "", "dummies": "",
+        "gm_id": "S/A", "current": "A", "vds": "V", "vsb": "V", "length": "m", "width": "m",
+        "units": "", "fingers": "", "dummies": "",
     },
 }
 COUNTS = {"units", "fingers", "dummies"}

@@ -37,6 +37,19 @@ def operating_point(design_path, folder="build/op/inpair", process="tt", temp=27
     return values
 
 
+def table_width(design_path, point="tt_27", folder="build/lut"):
+    """Return the lookup result for the pair and its width rounded to whole 10 nm fingers (m)."""
+    from . import lookup
+
+    design = design_file.load(design_path)
+    size = design["inpair"]
+    table = lookup.find(point, "sg13_hv_nmos", folder)
+    result = table.size(size["gm_id"], size["current"], size["length"] * 1e6, size["vds"], size["vsb"])
+    fingers = int(size["units"]) * int(size["fingers"])
+    finger = round(result["width"] / fingers / 0.01) * 0.01
+    return result, round(finger * fingers, 4) * 1e-6
+
+
 def check(values):
     """Return the failures of a first-cut operating point."""
     failures = []

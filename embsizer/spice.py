@@ -15,16 +15,16 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="run"):
+def run(deck_text, folder, name="run", kit="ihp-sg13g2"):
     """Run one deck in batch mode in its own folder and return its output.
 
-    The folder gets the kit's .spiceinit and PDK=ihp-sg13g2, because the
+    The folder gets the kit's .spiceinit and PDK set to the kit, because the
     machine's PDK points at another kit. One thread per run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit"
+        spiceinit = kit_root(kit) / "libs.tech/ngspice/.spiceinit"
     except KitError as error:
         raise SpiceError(str(error)) from error
     if not spiceinit.is_file():
@@ -36,7 +36,7 @@ def run(deck_text, folder, name="run"):
     deck = folder / f"{name}.spice"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     result = subprocess.run(
         ["ngspice", "-b", deck.name],
         cwd=folder, env=environment, capture_output=True, text=True,

@@ -19,7 +19,8 @@ echo "vsb = $&v(s)"
 echo "id = $&@n.xm1.nsg13_hv_nmos[ids]"
 echo "gm = $&@n.xm1.nsg13_hv_nmos[gm]"
 echo "gds = $&@n.xm1.nsg13_hv_nmos[gds]"
-echo "cgg = $&@n.xm1.nsg13_hv_nmos[cgg]"
+let cgg = @n.xm1.nsg13_hv_nmos[cgg] + @n.xm1.nsg13_hv_nmos[cgsol] + @n.xm1.nsg13_hv_nmos[cgdol]
+echo "cgg = $&cgg"
 echo "vth = $&@n.xm1.nsg13_hv_nmos[vth]"
 
 * Step the copy's gate by 2 mV around the bias

@@ -1,6 +1,7 @@
 # First-cut input pair tests
 
 import math
+import re
 
 import pytest
 
@@ -59,7 +60,7 @@ def test_design_file_missing_field(tmp_path, field):
 
 
 def test_design_file_non_numeric(tmp_path):
-    text = open(DESIGN).read().replace("width = 160e-6", 'width = "wide"')
+    text = re.sub(r"^width = .*$", 'width = "wide"', open(DESIGN).read(), flags=re.MULTILINE)
     path = tmp_path / "design.toml"
     path.write_text(text)
     with pytest.raises(design.DesignError, match=r"inpair\.width must be a number"):

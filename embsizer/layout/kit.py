@@ -30,14 +30,14 @@ class KitError(RuntimeError):
     pass
 
 
-def kit_root():
-    """Return the ihp-sg13g2 folder under PDK_ROOT, or fail with the reason."""
+def kit_root(name="ihp-sg13g2"):
+    """Return the kit's folder under PDK_ROOT, or fail with the reason."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
-    kit = Path(root) / "ihp-sg13g2"
+        raise KitError(f"PDK_ROOT is not set; it must point at the folder that holds {name}")
+    kit = Path(root) / name
     if not kit.is_dir():
-        raise KitError(f"{kit} does not exist; the IHP SG13G2 kit is not installed under PDK_ROOT")
+        raise KitError(f"{kit} does not exist; the kit {name} is not installed under PDK_ROOT")
     return kit
 
 
