@@ -5,7 +5,20 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | commit | what runs | wall time | peak memory |
 |---|---|---|---|
 | 081636e | Debian and Python installs, 58 unit tests, `signoff run` on the input pair (drc 8 s, lvs and pex under 1 s, the guard_ring fault 3 s) | 47 s | 420 MB |
+| a719cba | as above, plus the tables of all seven points (34 s), 236 unit tests (8 s) and the charts' tests | 88 s | 528 MB |
 
 The time was read with `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
+
+## Tables
+
+The tables of all seven table points are built by `embsizer tables` in one worker pool, one ngspice run per point and one thread per run. The target is under 60 s on two cores.
+
+| commit | points | wall time on two cores | peak memory |
+|---|---|---|---|
+| a719cba | tt_27, ss_85, ss_m40, ff_m40, ff_85, sf_27 and fs_27, both devices | 34.2 s | 528 MB |
+
+The time is the one that `embsizer tables` printed inside the CI run of the same commit, and the peak memory is that of the whole CI run, which the tables set. One point takes about 8.5 s, of which the nested DC sweeps take about two thirds and the .noise grid the rest.
+
+## Plan
 
 The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The benches, the corners and the mismatch runs are not built yet, so the entry above measures only the skeleton.
