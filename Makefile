@@ -1,12 +1,13 @@
 # embsizer flow
 
 DESIGN ?= design/integrator.toml
+SIZING ?= design/integrator.sizing.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair
 
-.PHONY: all venv tables charts netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -20,17 +21,29 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Build the gm/ID tables, one ngspice run per table point on every core allowed
-tables: venv
+LUT := build/lut/tables.stamp
+
+tables: $(LUT)
+
+$(LUT): $(VENV)/installed embsizer/tables.py sim/tables.spice.j2
 	$(EMBSIZER) tables
+	touch $@
 
 charts: venv
 	$(EMBSIZER) charts
 
+# Size the first stage into build/sizing; copy the result to design/ to adopt it
+size: $(LUT)
+	$(EMBSIZER) size --design $(DESIGN)
+
+check-noise-split: venv
+	$(EMBSIZER) noise-split --design $(DESIGN)
+
 netlist: venv
-	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --design $(DESIGN) || exit 1; done
+	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --sizing $(SIZING) || exit 1; done
 
 layout: venv
-	@for cell in $(CELLS); do $(EMBSIZER) layout $$cell --design $(DESIGN) || exit 1; done
+	@for cell in $(CELLS); do $(EMBSIZER) layout $$cell --sizing $(SIZING) || exit 1; done
 
 check-rings: layout
 	$(EMBSIZER) check rings build/gds/inpair.gds --cell inpair
@@ -38,15 +51,15 @@ check-rings: layout
 check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
 
-checks: tables netlist check-rings check-centroid
+checks: size netlist check-rings check-centroid check-noise-split
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.firstcut --design $(DESIGN)
 
-unit: tables
+unit: $(LUT)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: size netlist layout
 	signoff run signoff/integrator.toml
 
 test: unit signoff

@@ -86,11 +86,13 @@ Serious findings
        tail near 50 uA), current budget redone at about 145 uA. Sizing
        integrates the noise transfer functions, and equation (1) stays
        as the closed form.
-     - The first-cut input device (0.614 mS at 25 uA per side in the
-       design file) is compared with a single-point ngspice .op by
-       tests/test_first_cut.py. The unit test of equation (1) on a
-       single-stage amplifier comes with the equations step, the noise
-       row with the bench step and the extraction step, and the noise
+     - The sizing holds gm1 R at 1.5 or more at the end-of-phase bias
+       at every table point (tests/test_sizing.py), and a single .op of
+       M1 holds its gm against the tables (tests/test_first_cut.py). The
+       noise model reproduces equation (1) on the single-stage amplifier
+       within 2 % (tests/test_noise_model.py), and equation (1) itself is
+       held to hand calculations (tests/test_equations.py). The noise row
+       comes with the bench step and the extraction step, and the noise
        prediction rows with the prediction step.
    * - S3
      - The noise was to be read at the output and referred through
@@ -109,7 +111,12 @@ Serious findings
      - gm3/gm1 near 0.3, so the swap moves the prediction by over 50 %,
        and the first-stage noise split check as the sure catch. The
        fault has two [[fault]] entries.
-     - Not built. Both fault entries come with the prediction step.
+     - The first-stage noise split check (tests/test_noise_split.py)
+       compares the .noise split with equation (2) within 25 %, and the
+       [[fault]] gm_swap_split must fail it. The sizing puts gm3/gm1 at
+       0.30 at tt (tests/test_sizing.py). The second entry, on the
+       amplifying-phase noise prediction row, comes with the prediction
+       step.
    * - S5
      - With C2 = 0.5 pF and a 3:1 tail the crossover moves about 5:1 and
        the amplifying-phase margin falls to 46 to 52 degrees at one bias
@@ -130,8 +137,10 @@ Serious findings
      - Complementary follower pairs with near-zero shift, a replica bias
        as the fallback, and a sizing check from the tables that M3 and
        M5 share a region at both bias ends.
-     - Not built. The operating-point report at both bias ends and the
-       dc_gain and swing rows at the low bias come with the bench step.
+     - Partly built. The sizing report lists the region of M1 and M3 at
+       both bias ends and every table point (tests/test_sizing.py). M5,
+       the followers and the region check of M3 against M5 come with the
+       bench step, as do the dc_gain and swing rows at the low bias.
    * - S7
      - The trnoise check compared the held output, a random walk because
        C2 is never reset, with .noise, and its statistical error was
@@ -281,8 +290,10 @@ prints every figure quoted here and a verdict line per case.
      - Holds for the plan. The full scale goes into the design file and
        equation (4) is checked at that scale.
      - The behavioural runs of case 1, held to C1/C2 by
-       tests/test_review_cases.py. The check of equation (4) comes
-       with the equations step. Listed in signoff/pending.
+       tests/test_review_cases.py. Equation (4) is coded and held to the
+       paper's numbers (tests/test_equations.py), but the full scale is
+       not set yet, so its check at that scale is listed in
+       signoff/pending.
    * - R2
      - The load is permanent in the benches but switched in use. The
        next stage samples in phi1, so cload is absent in phi2 and the

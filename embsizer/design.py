@@ -14,12 +14,14 @@ FIELDS = {
         "vdd": "V", "clock_period": "s", "amplify_time": "s", "c1": "F",
         "c2": "F", "cload": "F", "vcmo": "V", "vcmi": "V", "common_mode_tolerance": "V",
     },
-    "inpair": {
-        "gm_id": "S/A", "current": "A", "vds": "V", "vsb": "V", "length": "m", "width": "m",
-        "units": "", "fingers": "", "dummies": "",
+    "first_stage": {
+        "tail_low": "A", "tail_high": "A", "r_switch": "Ohm", "gm_r_min": "", "pair_length": "m",
+        "pair_units": "", "pair_fingers": "", "pair_dummies": "", "load_length": "m", "load_gm_ratio": "",
+        "load_fingers": "",
     },
+    "modulator": {"osr": "", "a1": "", "a2": "", "reference": "V", "dead_zone": "V"},
 }
-COUNTS = {"units", "fingers", "dummies"}
+COUNTS = {"pair_units", "pair_fingers", "pair_dummies", "load_fingers"}
 
 
 def load(path):
@@ -42,7 +44,7 @@ def load(path):
             value = data[section][field]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise DesignError(f"{path}: field {name} must be a number, not {value!r}")
-            if value <= 0 and not (field == "dummies" and value == 0):
+            if value <= 0 and not (field == "pair_dummies" and value == 0):
                 raise DesignError(f"{path}: field {name} must be positive, not {value!r}")
             if field in COUNTS and value != int(value):
                 raise DesignError(f"{path}: field {name} must be a whole number, not {value!r}")

@@ -275,6 +275,27 @@ class Table:
         _, branch, _ = self._falling(L, vds, vsb)
         return float(np.min(branch)), float(branch[0])
 
+    def bias(self, current, width, L, vds, vsb):
+        """Return every quantity at the vgs where a device of this width carries the current."""
+        current = positive(self.path, "current", current)
+        width = positive(self.path, "width", width)
+        L = self._inside("length", L, self.axes["length"])
+        vds = self._inside("vds", vds, self.axes["vds"])
+        vsb = self._inside("vsb", vsb, self.axes["vsb"])
+        grid = self.axes["vgs"]
+        per_width = self._interpolate(("ids",), L, grid, vds, vsb)["ids"] / self.width
+        target = current / width
+        if not per_width[0] < target < per_width[-1]:
+            raise TableError(f"{self.path}: {current:g} A in {width:g} um needs {target:.4g} A/um, outside "
+                             f"{per_width[0]:.4g} to {per_width[-1]:.4g} A/um at L = {L:g} um, "
+                             f"vds = {vds:g} V, vsb = {vsb:g} V")
+        above = int(np.argmax(per_width >= target))
+
+        def excess(value):
+            return float(np.log(self._interpolate(("ids",), L, [value], vds, vsb)["ids"][0] / self.width / target))
+        solution = brentq(excess, grid[above - 1], grid[above], xtol=1e-12)
+        return self.at(L, solution, vds, vsb, width=width)
+
     def size(self, gm_id, current, L, vds, vsb):
         """Find the vgs that gives the target gm/ID, then the width that carries the current."""
         gm_id = positive(self.path, "gm/ID", gm_id)

@@ -41,12 +41,12 @@ def common_centroid_rows(units, dummies):
     return [ends + first + ends, ends + second + ends]
 
 
-def inpair(design, rows=None):
-    """Input pair M1/M2 with dummies; rows may be given to draw another order."""
-    size = design["inpair"]
+def inpair(sizing, rows=None):
+    """Input pair M1/M2 with dummies from the sizing file; rows may be given to draw another order."""
+    size = sizing["inpair"]
     units = int(size["units"])
-    width = snap(size["width"] * 1e6 / units)
-    length = snap(size["length"] * 1e6)
+    width = snap(size["width"] / units)
+    length = snap(size["length"])
     fingers = int(size["fingers"])
     if width / fingers < 0.3 or abs(width / fingers / 0.01 - round(width / fingers / 0.01)) > 1e-6:
         raise ValueError(f"finger width {width / fingers:g} um must be at least 0.3 um and a multiple of 10 nm")

@@ -3,7 +3,7 @@
 .temp {{ temp }}
 
 * Device biased by its current
-vd d 0 {{ vcmo }}
+vd d 0 {{ vdrain }}
 vg g 0 {{ vcmi }}
 is s 0 {{ current }}
 xm1 d g s 0 sg13_hv_nmos w={{ width }}u l={{ length }}u ng={{ fingers }}

@@ -9,7 +9,7 @@ import pytest
 
 from embsizer.layout import kit
 
-DESIGN = Path(__file__).resolve().parents[1] / "design" / "integrator.toml"
+SIZING = Path(__file__).resolve().parents[1] / "design" / "integrator.sizing.toml"
 
 NETS = {"D": "vss", "A": "g1", "B": "g2", "C": "g3"}
 UNIT = dict(w="40u", l="0.6u", ng="4")
@@ -125,11 +125,11 @@ def draw_inpair(tmp_path):
     """Draw the generator's inpair cell into tmp_path; fail when the generator is not there."""
     if importlib.util.find_spec("embsizer.layout.inpair") is None:
         pytest.fail("embsizer.layout.inpair does not exist, so the drawn inpair cell cannot be checked; "
-                    "the generator must provide draw(design_path, gds_path)")
+                    "the generator must provide draw(sizing_path, gds_path)")
     from embsizer.layout import inpair
 
     gds = tmp_path / "inpair.gds"
-    inpair.draw(DESIGN, gds)
+    inpair.draw(SIZING, gds)
     if not gds.is_file():
         pytest.fail(f"embsizer.layout.inpair.draw wrote no {gds.name}")
     return gds

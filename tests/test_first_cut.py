@@ -1,6 +1,5 @@
-# First-cut input pair tests
+# Input pair operating point tests
 
-import math
 import re
 
 import pytest
@@ -8,51 +7,52 @@ import pytest
 from embsizer import design, firstcut, spice
 
 DESIGN = "design/integrator.toml"
-GOOD = {"id": 25e-6, "gm": 0.614e-3, "gm_difference": 0.614e-3}
+SIZING = "design/integrator.sizing.toml"
+GOOD = {"id": 35e-6, "gm": 0.886e-3, "gm_difference": 0.886e-3, "gm_table": 0.886e-3, "gds": 12.3e-6,
+        "gds_table": 12.3e-6, "r_switch": 2000.0, "gm_r_min": 1.5}
 
 
-def test_first_cut_operating_point(tmp_path):
-    print("first cut: ngspice .op of the input device at tt")
-    values = firstcut.operating_point(DESIGN, tmp_path / "op")
-    print(f"first cut: gm = {values['gm'] * 1e3:.4f} mS, gm/ID = {values['gm_id']:.2f}")
+def test_pair_operating_point(tmp_path):
+    print("inpair op: ngspice .op of M1 at tt against the tables")
+    values = firstcut.operating_point(DESIGN, SIZING, tmp_path / "op")
+    print(f"inpair op: gm = {values['gm'] * 1e3:.4f} mS (tables {values['gm_table'] * 1e3:.4f} mS), "
+          f"gm/ID = {values['gm_id']:.2f}, gm1 R = {values['gm'] * values['r_switch']:.2f}")
     assert firstcut.check(values) == []
-    assert values["id"] == pytest.approx(25e-6, rel=1e-3)
+    assert values["id"] == pytest.approx(35e-6, rel=1e-3)
 
 
 def test_weak_inversion_bound(tmp_path):
-    # Check gm/ID against 1/(n UT) with n between 1.2 and 1.6 at 27 C
-    values = firstcut.operating_point(DESIGN, tmp_path / "op")
+    # Compare gm/ID with 1/(n UT), n between 1.2 and 1.6 at 27 C
+    values = firstcut.operating_point(DESIGN, SIZING, tmp_path / "op")
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    print(f"first cut: gm/ID = {values['gm_id']:.2f}, 1/UT = {1 / thermal:.2f}")
     slope = 1 / (values["gm_id"] * thermal)
-    assert 1.2 <= slope <= 1.6, f"implied slope factor {slope:.2f}"
+    print(f"inpair op: gm/ID = {values['gm_id']:.2f}, implied n = {slope:.2f}")
+    assert 1.2 <= slope <= 1.6
 
 
 @pytest.mark.parametrize("change, word", [
-    ({"gm": 0.549e-3, "gm_difference": 0.549e-3}, "gm/ID"),   # gm/ID 21.96, just under 22
-    ({"gm": 0.651e-3, "gm_difference": 0.651e-3, "id": 25e-6}, "gm/ID"),  # 26.04
-    ({"gm": 0.7160e-3, "gm_difference": 0.7160e-3, "id": 28e-6}, "mS is more than"),  # 10.2 % high
-    ({"gm": 0.5840e-3, "gm_difference": 0.5840e-3, "id": 25e-6}, "mS is more than"),  # 10.2 % low
-    ({"gm_difference": 0.614e-3 * 1.021}, "finite difference"),
-    ({"gm_difference": 0.614e-3 * 0.979}, "finite difference"),
+    ({"gm": 0.7695e-3, "gm_difference": 0.7695e-3, "gm_table": 0.7695e-3}, "gm/ID"),  # 21.99 S/A
+    ({"gm": 0.7495e-3, "gm_difference": 0.7495e-3, "gm_table": 0.7495e-3, "id": 30e-6}, "gm1 R"),  # 1.499
+    ({"gm_difference": 0.886e-3 * 1.021}, "finite difference"),
+    ({"gm_difference": 0.886e-3 * 0.979}, "finite difference"),
+    ({"gm_table": 0.886e-3 * 1.021}, "gm from the tables"),
+    ({"gds_table": 12.3e-6 * 0.979}, "gds from the tables"),
 ])
 def test_check_just_past_each_limit(change, word):
-    values = dict(GOOD, **change)
-    failures = firstcut.check(values)
-    print(f"first cut: {change} -> {failures}")
+    failures = firstcut.check(dict(GOOD, **change))
+    print(f"inpair op: {change} -> {failures}")
     assert any(word in failure for failure in failures)
 
 
 def test_check_just_inside_limits():
-    assert firstcut.check(dict(GOOD, gm_difference=0.614e-3 * 1.019)) == []
-    assert firstcut.check(dict(GOOD, gm=0.586e-3, gm_difference=0.586e-3)) == []
+    assert firstcut.check(dict(GOOD, gm_difference=0.886e-3 * 1.019, gm_table=0.886e-3 * 0.981)) == []
+    assert firstcut.check(dict(GOOD, gm=0.7701e-3, gm_difference=0.7701e-3, gm_table=0.7701e-3)) == []
 
 
-@pytest.mark.parametrize("field", ["inpair.width", "conditions.vcmi", "inpair.units"])
+@pytest.mark.parametrize("field", ["first_stage.tail_low", "conditions.vcmi", "first_stage.pair_units"])
 def test_design_file_missing_field(tmp_path, field):
     section, name = field.split(".")
-    lines = [line for line in open(DESIGN).read().splitlines()
-             if not line.startswith(f"{name} ")]
+    lines = [line for line in open(DESIGN).read().splitlines() if not line.startswith(f"{name} ")]
     path = tmp_path / "design.toml"
     path.write_text("\n".join(lines))
     with pytest.raises(design.DesignError, match=field.replace(".", r"\.")):
@@ -60,10 +60,10 @@ def test_design_file_missing_field(tmp_path, field):
 
 
 def test_design_file_non_numeric(tmp_path):
-    text = re.sub(r"^width = .*$", 'width = "wide"', open(DESIGN).read(), flags=re.MULTILINE)
+    text = re.sub(r"^r_switch = .*$", 'r_switch = "two k"', open(DESIGN).read(), flags=re.MULTILINE)
     path = tmp_path / "design.toml"
     path.write_text(text)
-    with pytest.raises(design.DesignError, match=r"inpair\.width must be a number"):
+    with pytest.raises(design.DesignError, match=r"first_stage\.r_switch must be a number"):
         design.load(path)
 
 

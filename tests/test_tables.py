@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from embsizer import design, firstcut, lookup, spice, tables
+from embsizer import lookup, spice, tables
 
 DEVICES = ["sg13_hv_nmos", "sg13_hv_pmos"]
 THERMAL = 1.380649e-23 / 1.602176634e-19  # V/K
@@ -127,13 +127,6 @@ def test_gamma_against_model_white_noise(device):
     assert np.all(ratio >= 0.85) and np.all(ratio <= 1.6)
     assert np.all(ratio[inverted] <= 1.25)
     assert np.all((data["gamma"] > 0.3) & (data["gamma"] < 2.0))
-
-
-def test_design_width_comes_from_the_tables():
-    result, width = firstcut.table_width("design/integrator.toml")
-    stated = design.load("design/integrator.toml")["inpair"]["width"]
-    print(f"tables: lookup W = {result['width']:.2f} um, rounded {width * 1e6:.2f} um, design file {stated * 1e6:.2f} um")
-    assert stated == pytest.approx(width, abs=1e-12)
 
 
 def test_unknown_kit_fails(tmp_path):

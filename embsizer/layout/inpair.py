@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import design as design_file
+from .. import sizing as sizing_file
 from .. import topology
 from . import kit
 
@@ -80,9 +80,9 @@ def _via(layout, cell, x, y):
     _box(layout, cell, kit.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
-def build(design, rows=None):
+def build(sizing, rows=None):
     """Return the layout and top cell of inpair."""
-    cell_description = topology.inpair(design, rows=rows)
+    cell_description = topology.inpair(sizing, rows=rows)
     devices = {device.name: device for device in cell_description.devices}
     layout = kit.new_layout()
     top = layout.create_cell(cell_description.name)
@@ -205,10 +205,9 @@ def build(design, rows=None):
     return layout, top
 
 
-def draw(design_path, gds_path, rows=None):
-    """Draw inpair from a design file into a GDS file."""
-    design = design_file.load(design_path)
-    layout, top = build(design, rows=rows)
+def draw(sizing_path, gds_path, rows=None):
+    """Draw inpair from a sizing file into a GDS file."""
+    layout, top = build(sizing_file.load_sizing(sizing_path), rows=rows)
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_path))

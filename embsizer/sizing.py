@@ -1,0 +1,314 @@
+# First-stage sizing
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from . import design as design_file
+from . import lookup
+from .tables import POINTS
+
+DESIGN = "design/integrator.toml"
+OUTPUT = "build/sizing/integrator.sizing.toml"
+REPORT = "build/sizing/first_stage.txt"
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+NOMINAL = "tt_27"
+FINGER_GRID = 0.01  # um
+
+# Regions by inversion coefficient: weak below 0.1, strong above 10
+WEAK, STRONG = 0.1, 10.0
+SUBTHRESHOLD = 22.0  # S/A, the least gm/ID that the design calls subthreshold
+
+
+class SizingError(ValueError):
+    pass
+
+
+def inversion(gm_id, limit):
+    """Return the inversion coefficient from gm/ID and its weak-inversion limit.
+
+    The EKV relation gm/ID = limit (sqrt(1 + 4 IC) - 1) / (2 IC) is inverted,
+    which gives IC = (1 - g) / g^2 for g = gm/ID / limit.
+    """
+    level = min(gm_id / limit, 1.0)
+    return (1 - level) / level ** 2
+
+
+def region(coefficient):
+    """Name the inversion region from the inversion coefficient."""
+    if coefficient < WEAK:
+        return "weak"
+    if coefficient > STRONG:
+        return "strong"
+    return "moderate"
+
+
+def round_width(width, fingers):
+    """Round a width (um) to whole fingers on the 10 nm grid."""
+    finger = round(width / fingers / FINGER_GRID) * FINGER_GRID
+    if finger < 0.3:
+        raise SizingError(f"a finger of {finger:.2f} um is under the 0.3 um that the PCells draw")
+    return round(finger * fingers, 4)
+
+
+def pair_bias(table, stage, conditions, current, width):
+    """Bias M1 at a current: the tail follows vcmi less VGS, and the drain sits at the load's VSG below vdd."""
+    vsb, vds = 0.3, 1.5
+    for _ in range(6):
+        point = table.bias(current, width, stage["pair_length"] * 1e6, vds, vsb)
+        vsb = conditions["vcmi"] - point["vgs"]
+        if vsb <= 0:
+            raise SizingError(f"{table.point}: M1 needs VGS = {point['vgs']:.3f} V, above vcmi = {conditions['vcmi']} V")
+        vds = conditions["vdd"] - stage["load_vsg_guess"] - vsb
+    return table.bias(current, width, stage["pair_length"] * 1e6, vds, vsb)
+
+
+def load_bias(table, stage, current, width):
+    """Bias M3 at a current with its drain at its gate, as the first-stage common-mode loop holds it."""
+    vsd = stage["load_vsg_guess"]
+    for _ in range(6):
+        point = table.bias(current, width, stage["load_length"] * 1e6, vsd, 0.0)
+        vsd = point["vgs"]
+    return point
+
+
+def widest(requests):
+    """Return the greatest width of (point, width) pairs and its point."""
+    if not requests:
+        raise SizingError("no table point gave a width")
+    return max(requests, key=lambda request: request[1])
+
+
+def size(design_path=DESIGN, folder="build/lut"):
+    """Size M1 to M4 and report both bias ends at every table point."""
+    design = design_file.load(design_path)
+    conditions, stage = design["conditions"], design["first_stage"]
+    stage = dict(stage, load_vsg_guess=1.0)
+    low, high = stage["tail_low"] / 2, stage["tail_high"] / 2
+    if high <= low:
+        raise SizingError(f"{design_path}: first_stage.tail_high must exceed first_stage.tail_low")
+    points = list(POINTS)
+
+    # Size M1 for gm1 R at the end-of-phase bias at every table point
+    gm_needed = stage["gm_r_min"] / stage["r_switch"]
+    requests = []
+    for point in points:
+        table = lookup.find(point, NMOS, folder)
+        width = 100.0
+        for _ in range(4):
+            bias = pair_bias(table, stage, conditions, low, width)
+            try:
+                result = table.size(gm_needed / low, low, stage["pair_length"] * 1e6, bias["vds"], bias["vsb"])
+            except lookup.TableError as error:
+                raise SizingError(f"gm1 R = {stage['gm_r_min']} is out of reach at {point} with "
+                                  f"{low * 1e6:.1f} uA per side: {error}") from None
+            width = result["width"]
+        requests.append((point, width))
+    sizing_point, width = widest(requests)
+    fingers = int(stage["pair_units"] * stage["pair_fingers"])
+    pair_width = round_width(width, fingers)
+
+    # Size M3 for gm3/gm1 at the nominal point
+    nominal = lookup.find(NOMINAL, NMOS, folder)
+    pair = pair_bias(nominal, stage, conditions, low, pair_width)
+    stage["load_vsg_guess"] = 1.0
+    pmos = lookup.find(NOMINAL, PMOS, folder)
+    target = stage["load_gm_ratio"] * pair["gm"] / low
+    load_width = 10.0
+    for _ in range(4):
+        vsg = load_bias(pmos, stage, low, load_width)["vgs"]
+        try:
+            result = pmos.size(target, low, stage["load_length"] * 1e6, vsg, 0.0)
+        except lookup.TableError as error:
+            raise SizingError(f"gm3/gm1 = {stage['load_gm_ratio']} is out of reach: {error}") from None
+        load_width = result["width"]
+    load_width = round_width(load_width, int(stage["load_fingers"]))
+
+    sizing = {
+        "inpair": {"length": stage["pair_length"] * 1e6, "width": pair_width, "units": int(stage["pair_units"]),
+                   "fingers": int(stage["pair_fingers"]), "dummies": int(stage["pair_dummies"])},
+        "load": {"length": stage["load_length"] * 1e6, "width": load_width, "fingers": int(stage["load_fingers"])},
+        "bias": {"tail_low": stage["tail_low"], "tail_high": stage["tail_high"]},
+        "sized_at": sizing_point,
+    }
+    report = first_stage_report(sizing, design, points, folder)
+    return sizing, report
+
+
+def first_stage_report(sizing, design, points, folder):
+    """Return report rows: every first-stage device at both bias ends and every table point."""
+    conditions, stage = design["conditions"], dict(design["first_stage"], load_vsg_guess=1.0)
+    from . import equations
+
+    rows = []
+    for point in points:
+        nmos, pmos = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
+        for end, tail in (("high", stage["tail_high"]), ("low", stage["tail_low"])):
+            current = tail / 2
+            stage["load_vsg_guess"] = load_bias(pmos, stage, current, sizing["load"]["width"])["vgs"]
+            pair = pair_bias(nmos, stage, conditions, current, sizing["inpair"]["width"])
+            load = load_bias(pmos, stage, current, sizing["load"]["width"])
+            pair_limit = nmos.gm_id_range(sizing["inpair"]["length"], pair["vds"], pair["vsb"])[1]
+            load_limit = pmos.gm_id_range(sizing["load"]["length"], load["vds"], 0.0)[1]
+            gamma_pair = nmos.gamma(sizing["inpair"]["length"], pair["gm_id"], vds=pair["vds"], vsb=pair["vsb"])
+            gamma_load = pmos.gamma(sizing["load"]["length"], load["gm_id"], vds=load["vds"], vsb=0.0)
+            for device, values, limit in (("M1", pair, pair_limit), ("M3", load, load_limit)):
+                rows.append({
+                    "point": point, "end": end, "device": device, "current": current, "vgs": values["vgs"],
+                    "vds": values["vds"], "vsb": values["vsb"], "gm_id": values["gm_id"],
+                    "ic": inversion(values["gm_id"], limit), "gm_gds": values["gm_gds"], "ft": values["ft"],
+                    "gm": values["gm"], "gamma": gamma_pair if device == "M1" else gamma_load,
+                })
+            for row in rows[-2:]:
+                row["region"] = region(row["ic"])
+            rows[-2]["gm_r"] = pair["gm"] * stage["r_switch"]
+            rows[-1]["gm_ratio"] = load["gm"] / pair["gm"]
+            rows[-2]["gamma_amp"] = float(equations.gamma_amp(gamma_pair, pair["gm"], load["gm"]))
+    return rows
+
+
+def gain_bounds(design):
+    """Return the open-loop gain that equations (5) and (6) ask for, with the idle pattern behind (6)."""
+    from . import equations, modulator
+
+    conditions, loop = design["conditions"], design["modulator"]
+    pattern = modulator.idle_pattern(a1=loop["a1"], a2=loop["a2"], reference=loop["reference"])
+    osr_bound = float(equations.gain_bound_osr(loop["osr"], conditions["c1"], conditions["c2"]))
+    dead_zone_bound = float(modulator.dead_zone_gain(pattern["p"], loop["dead_zone"]))
+    return {"p": pattern["p"], "osr_bound": osr_bound, "dead_zone_bound": dead_zone_bound,
+            "required": float(equations.required_gain(loop["osr"], conditions["c1"], conditions["c2"],
+                                                      pattern["p"], loop["dead_zone"]))}
+
+
+def format_bounds(bounds, design):
+    from . import equations
+
+    loop, conditions = design["modulator"], design["conditions"]
+    return (f"gain bound (5): {equations.db(bounds['osr_bound']):.1f} dB at OSR {loop['osr']:g} and "
+            f"C1/C2 = {conditions['c1'] / conditions['c2']:g}\n"
+            f"gain bound (6): {equations.db(bounds['dead_zone_bound']):.1f} dB for an idle pattern p = "
+            f"{bounds['p']:.3g} V (a1 = {loop['a1']:g}, a2 = {loop['a2']:g}, reference {loop['reference']:g} V) "
+            f"and a dead zone of {loop['dead_zone'] * 1e6:g} uV\n"
+            f"open-loop gain needed: {equations.db(bounds['required']):.1f} dB")
+
+
+def check(rows, stage):
+    """Return the failures of the first-stage placement."""
+    failures = []
+    for row in rows:
+        where = f"{row['device']} at {row['point']}, {row['end']} bias"
+        if row["device"] == "M1":
+            if row["end"] == "low" and row["gm_r"] < stage["gm_r_min"] * (1 - 1e-9):
+                failures.append(f"{where}: gm1 R = {row['gm_r']:.3f} is under {stage['gm_r_min']}")
+            if row["point"] == NOMINAL and row["end"] == "low" and row["gm_id"] < SUBTHRESHOLD:
+                failures.append(f"{where}: gm/ID = {row['gm_id']:.2f} is under {SUBTHRESHOLD:g}, not subthreshold")
+        if row["device"] == "M3" and row["point"] == NOMINAL and row["end"] == "low" and row["region"] != "moderate":
+            failures.append(f"{where}: the load is in {row['region']} inversion, not moderate")
+    return failures
+
+
+def write_sizing(sizing, design_path, path=OUTPUT):
+    """Write the sizing file; every number is rounded so that a rebuild gives the same text."""
+    lines = [
+        "# Integrator sizing",
+        "# Generated by `embsizer size` from the design file and the gm/ID tables. Do not edit it:",
+        "# change the design file and run `make size`, then copy build/sizing/integrator.sizing.toml here.",
+        f"# Design file: {Path(design_path).as_posix()}. M1 is sized at {sizing['sized_at']}, M3 at {NOMINAL}.",
+        "",
+        "[inpair]",
+        f"length = {sizing['inpair']['length']:.4g}      # um",
+        f"width = {sizing['inpair']['width']:.4f}     # um per device",
+        f"units = {sizing['inpair']['units']}",
+        f"fingers = {sizing['inpair']['fingers']}",
+        f"dummies = {sizing['inpair']['dummies']}",
+        "",
+        "[load]",
+        f"length = {sizing['load']['length']:.4g}      # um",
+        f"width = {sizing['load']['width']:.4f}     # um per device",
+        f"fingers = {sizing['load']['fingers']}",
+        "",
+        "[bias]",
+        f"tail_low = {sizing['bias']['tail_low']:.4g}     # A, end of the amplifying phase",
+        f"tail_high = {sizing['bias']['tail_high']:.4g}    # A, start of the amplifying phase",
+        "",
+    ]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def load_sizing(path):
+    """Read a sizing file and check its fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing file {path} does not exist; run `embsizer size`")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
+    fields = {"inpair": ("length", "width", "units", "fingers", "dummies"), "load": ("length", "width", "fingers"),
+              "bias": ("tail_low", "tail_high")}
+    for section, names in fields.items():
+        for name in names:
+            value = data.get(section, {}).get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                if not (name == "dummies" and value == 0):
+                    raise SizingError(f"{path}: field {section}.{name} must be a positive number, not {value!r}")
+    return data
+
+
+def format_report(rows):
+    header = (f"{'point':8s} {'bias':4s} {'dev':3s} {'ID uA':>6s} {'VGS':>6s} {'VDS':>6s} {'VSB':>5s} "
+              f"{'gm/ID':>6s} {'IC':>6s} {'region':8s} {'gm/gds':>7s} {'fT GHz':>7s} {'gamma':>6s} {'extra':s}")
+    lines = [header]
+    for row in rows:
+        extra = ""
+        if "gm_r" in row:
+            extra = f"gm1 R = {row['gm_r']:.2f}, gamma_amp = {row['gamma_amp']:.3f}"
+        if "gm_ratio" in row:
+            extra = f"gm3/gm1 = {row['gm_ratio']:.3f}"
+        lines.append(f"{row['point']:8s} {row['end']:4s} {row['device']:3s} {row['current'] * 1e6:6.1f} "
+                     f"{row['vgs']:6.3f} {row['vds']:6.3f} {row['vsb']:5.3f} {row['gm_id']:6.2f} {row['ic']:6.2f} "
+                     f"{row['region']:8s} {row['gm_gds']:7.1f} {row['ft'] / 1e9:7.3f} {row['gamma']:6.3f} {extra}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="embsizer size", description="Size the first stage from the tables.")
+    parser.add_argument("--design", default=DESIGN)
+    parser.add_argument("--folder", default="build/lut")
+    parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--report", default=REPORT)
+    arguments = parser.parse_args(argv)
+    print(f"size: first stage from {arguments.design} and the tables in {arguments.folder}")
+    try:
+        sizing, rows = size(arguments.design, arguments.folder)
+    except (SizingError, design_file.DesignError, lookup.TableError) as error:
+        print(f"size: error: {error}", file=sys.stderr)
+        return 1
+
+    # Write nothing until every step has passed
+    design = design_file.load(arguments.design)
+    try:
+        bounds = gain_bounds(design)
+    except ValueError as error:
+        print(f"size: error: {error}", file=sys.stderr)
+        return 1
+    text = format_report(rows) + "\n\n" + format_bounds(bounds, design)
+    failures = check(rows, design["first_stage"])
+    print(text)
+    path = write_sizing(sizing, arguments.design, arguments.output)
+    report = Path(arguments.report)
+    report.write_text(text + "\n" + "".join(f"FAIL {failure}\n" for failure in failures))
+    print(f"size: M1, M2 {sizing['inpair']['width']:.2f} um / {sizing['inpair']['length']:g} um "
+          f"(sized at {sizing['sized_at']}), M3, M4 {sizing['load']['width']:.2f} um / {sizing['load']['length']:g} um")
+    print(f"size: wrote {path} and {report}")
+    for failure in failures:
+        print(f"size: FAIL {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -26,7 +26,21 @@ Each table holds ids, gm, gds, gmb, vth and the total capacitances cgg, cgs, cgd
 
 `embsizer lookup POINT DEVICE --gm-id G --id I --length L --vds V --vsb V` returns W, VGS, gm, gds, gm/gds, fT, Cgg and gamma for a target gm/ID. Lookups interpolate ln(ids) by cubic Hermite steps whose slopes are the table's own gm, gmb and gds, and they never extrapolate. You get the best results with a length on the grid, in saturation, and with fingers near 10 um. The errors that the tests found outside that range are listed in signoff/pending. `embsizer charts` draws the design charts in doc/charts.
 
-The first cell is the input pair `inpair` (M1, M2 and their dummies). Its size comes from design/integrator.toml, its netlist from templates/inpair.spice.j2, and its layout from embsizer/layout/inpair.py with the PDK's own PCells (nmosHV, ptap1). Every other row of the specification is open and listed in signoff/pending.
+## Sizing the first stage
+
+The first stage is the NMOS pair M1, M2 with the PMOS loads M3, M4, after section II.B of the reference paper. `embsizer size` places it from design/integrator.toml and the tables, and writes build/sizing/integrator.sizing.toml and a report (build/sizing/first_stage.txt). The committed copy, design/integrator.sizing.toml, is what the netlists and layouts read, and sign-off holds it equal to the rebuilt file. To adopt a new sizing, you run `make size` and copy the file.
+
+The pair is sized for gm1 R of at least 1.5 at the end-of-phase bias (35 uA per side, R = 2 kOhm) at every table point, as the noise budget asks. The widest need is at ss_85, which sets M1 and M2 to 267.68 um by 0.6 um. At tt the pair then runs at gm/ID = 25.4 (subthreshold by the design's bound of 22 S/A, inversion coefficient 0.24) with gm/gds = 72. M3 and M4 are sized for gm3/gm1 = 0.3 at tt, which puts them in moderate inversion (gm/ID = 7.6) at 40.66 um by 1 um, and gives gamma_amp = 0.91 from equation (2) with gamma from the tables. The report lists the region, gm/ID, gm/gds and fT of both devices at both bias ends (140 uA and 70 uA of tail) and every table point, and `make size` fails when gm1 R, the subthreshold bound or the load's region is missed.
+
+Note that the pair's gate capacitance is about 0.36 pF per side at this size (single .op, `make inpair-op`), well above the 0.2 pF of summing-node capacitance that the plan's phase-margin estimate assumes. The loop model of a later step has to carry it.
+
+The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 and C1/C2 = 16. Equation (6) asks for 47.0 dB for the idle pattern of a second-order single-bit loop (a1 = a2 = 0.5, p = 0.5 V at the model's 1 V reference) and a dead zone of 10 uV. The block's own full scale is not set yet, so the second figure is the model's.
+
+The equations (1) to (6) of the reference paper are coded once in sympy (embsizer/equations.py) and turned into numpy functions. The noise model (embsizer/noise_model.py) integrates the noise transfer of a small-signal network from 1 kHz to 10 GHz. Its first use is the single-stage amplifier for which equation (1) was derived, which it reproduces within 0.1 %.
+
+`embsizer noise-split` runs the first stage alone in a .noise analysis at tt and compares the load-to-pair noise power ratio at 10 MHz with the one that equation (2) implies (gm3/gm1 weighted by the two devices' own gamma). The run gives 0.411 against 0.417, and the limit is 25 %.
+
+The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlist comes from templates/inpair.spice.j2 and its layout from embsizer/layout/inpair.py with the PDK's own PCells (nmosHV, ptap1), both from the committed sizing file. Every other row of the specification is open and listed in signoff/pending.
 
 | port | function |
 |---|---|
@@ -35,9 +49,7 @@ The first cell is the input pair `inpair` (M1, M2 and their dummies). Its size c
 | tail | common source, fed by the tail current source |
 | vss | ground, substrate and guard ring |
 
-M1 and M2 are split into four unit devices each (39.88 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
-
-The width comes from the tt_27 table at gm/ID = 24.5 and 25 uA per side (the end-of-phase bias), L = 0.6 um, VDS = 1.34 V and VSB = 0.31 V. The lookup gives W = 159.5 um, gm = 0.613 mS, gm/gds = 71 and Cgg = 230 fF, and `make inpair-op` repeats the point as a single ngspice .op (gm/ID = 24.5). Note that at 85 C the same gm/ID lies so close to the weak-inversion limit that the lookup at ss_85 asks for 1.2 mm of width, so the pair cannot hold gm/ID = 24.5 at the hot corners.
+M1 and M2 are split into four unit devices each (66.92 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
 
 ## Integrator pins
 
@@ -59,7 +71,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # unit tests and the whole sign-off
 
-`make` builds the tables, writes build/netlist/inpair.spice and build/gds/inpair.gds, then runs the guard-ring rule and the centroid check on the drawn cell. `make charts` redraws the design charts, and `make inpair-op` repeats the .op run behind the first-cut size.
+`make` builds the tables, sizes the first stage, writes build/netlist/inpair.spice and build/gds/inpair.gds, then runs the guard-ring rule, the centroid check and the noise split check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
@@ -69,10 +81,11 @@ The project's own layout checks are:
 
 | check | command | rule |
 |---|---|---|
+| noise split | `embsizer noise-split` | the first stage's load-to-pair noise ratio from .noise lies within 25 % of the one that equation (2) implies |
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --nets g1 g2 --dummy vss` | the centroids of the two devices coincide within 5 nm, and every row ends in a dummy |
 
-A matched group is a subcell whose name contains `_match_`. The guard_ring fault in signoff/integrator.toml applies tests/faults/guard_ring.patch to a copy, which removes the ring from the generator, and the guard-ring rule must then fail.
+A matched group is a subcell whose name contains `_match_`. Two faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail.
 
 ## Specification
 
