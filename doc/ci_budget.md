@@ -6,6 +6,7 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 |---|---|---|---|
 | 081636e | Debian and Python installs, 58 unit tests, `signoff run` on the input pair (drc 8 s, lvs and pex under 1 s, the guard_ring fault 3 s) | 47 s | 420 MB |
 | a719cba | as above, plus the tables of all seven points (34 s), 236 unit tests (8 s) and the charts' tests | 88 s | 528 MB |
+| a381125 | as above, plus the first-stage sizing, 447 unit tests (12 s), the [[rebuilt]] sizing file and the gm_swap_split fault (both faults 11 s) | 115 s | 528 MB |
 
 The time was read with `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
