@@ -1,12 +1,24 @@
 # embsizer command line
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 from . import design as design_file
 
 SIZING = "design/integrator.sizing.toml"
+
+# Commands whose modules parse their own arguments
+OWN_PARSERS = {
+    "tables": ("embsizer.tables", "build the gm/ID tables from ngspice sweeps"),
+    "size": ("embsizer.sizing", "size the first stage from the design file and the tables"),
+    "lookup": ("embsizer.lookup", "size a device from the tables by gm/ID"),
+    "charts": ("embsizer.charts", "draw the design charts from the tables"),
+    "noise-split": ("embsizer.noise_split", "compare the first stage's noise split with equation (2)"),
+    "check centroid": ("embsizer.checks.centroid", "check the common centroid of a matched pair"),
+    "check rings": ("embsizer.checks.guard_ring", "check the guard rings of matched groups"),
+}
 
 
 def _netlist(arguments):
@@ -28,87 +40,27 @@ def _layout(arguments):
     return 0
 
 
-def _tables(arguments):
-    from . import tables
-    return tables.main(arguments.rest)
-
-
-def _size(arguments):
-    from . import sizing
-    return sizing.main(arguments.rest)
-
-
-def _noise_split(arguments):
-    from . import noise_split
-    return noise_split.main(arguments.rest)
-
-
-def _lookup(arguments):
-    from . import lookup
-    return lookup.main(arguments.rest)
-
-
-def _charts(arguments):
-    from . import charts
-    return charts.main(arguments.rest)
-
-
-def _check(arguments):
-    if arguments.name == "centroid":
-        from .checks import centroid
-        return centroid.main(arguments.rest)
-    from .checks import guard_ring
-    return guard_ring.main(arguments.rest)
-
-
-PASSED_ON = {}
-
-
-def _check_passed(arguments):
-    if not arguments.rest or arguments.rest[0] not in ("centroid", "rings"):
-        print("embsizer check: error: name centroid or rings", file=sys.stderr)
-        return 2
-    return _check(argparse.Namespace(name=arguments.rest[0], rest=arguments.rest[1:]))
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="embsizer", description="Size, draw and check the SC integrator on IHP SG13G2.")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    netlist = commands.add_parser("netlist", help="render a cell's netlist from its template")
-    netlist.add_argument("cell")
-    netlist.add_argument("--sizing", default=SIZING)
-    netlist.add_argument("-o", "--output")
-    netlist.set_defaults(run=_netlist)
-
-    layout = commands.add_parser("layout", help="draw a cell's layout")
-    layout.add_argument("cell")
-    layout.add_argument("--sizing", default=SIZING)
-    layout.add_argument("-o", "--output")
-    layout.set_defaults(run=_layout)
-
-    for name, run, text in [("tables", _tables, "build the gm/ID tables from ngspice sweeps"),
-                            ("size", _size, "size the first stage from the design file and the tables"),
-                            ("lookup", _lookup, "size a device from the tables by gm/ID"),
-                            ("charts", _charts, "draw the design charts from the tables"),
-                            ("noise-split", _noise_split, "compare the first stage's noise split with equation (2)")]:
-        command = commands.add_parser(name, help=text, add_help=False)
-        command.add_argument("rest", nargs=argparse.REMAINDER)
-        command.set_defaults(run=run)
-
-    PASSED_ON.update({"tables": _tables, "size": _size, "lookup": _lookup, "charts": _charts,
-                      "noise-split": _noise_split, "check": _check_passed})
-
-    check = commands.add_parser("check", help="run a layout check of the project's own")
-    check.add_argument("name", choices=["centroid", "rings"])
-    check.add_argument("rest", nargs=argparse.REMAINDER)
-    check.set_defaults(run=_check)
-
-    # Hand the commands with their own parsers every argument after the name
     argv = sys.argv[1:] if argv is None else list(argv)
-    for name, run in PASSED_ON.items():
-        if argv[:1] == [name]:
-            return run(argparse.Namespace(rest=argv[1:]))
+
+    # Hand every argument after the command's name to its own parser
+    for name, (module, _) in OWN_PARSERS.items():
+        words = name.split()
+        if argv[:len(words)] == words:
+            return importlib.import_module(module).main(argv[len(words):])
+
+    parser = argparse.ArgumentParser(
+        prog="embsizer", description="Size, draw and check the SC integrator on IHP SG13G2.",
+        epilog="Also: " + "; ".join(f"{name} ({text})" for name, (_, text) in OWN_PARSERS.items())
+               + ". Each takes --help.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, run, text in [("netlist", _netlist, "render a cell's netlist from its template"),
+                            ("layout", _layout, "draw a cell's layout")]:
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cell")
+        command.add_argument("--sizing", default=SIZING)
+        command.add_argument("-o", "--output")
+        command.set_defaults(run=run)
 
     arguments = parser.parse_args(argv)
     try:
