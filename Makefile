@@ -54,7 +54,7 @@ check-centroid: layout
 checks: size netlist check-rings check-centroid check-noise-split
 
 inpair-op: venv
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.firstcut --design $(DESIGN)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)
 
 unit: $(LUT)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests

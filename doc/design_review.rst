@@ -88,7 +88,7 @@ Serious findings
        as the closed form.
      - The sizing holds gm1 R at 1.5 or more at the end-of-phase bias
        at every table point (tests/test_sizing.py), and a single .op of
-       M1 holds its gm against the tables (tests/test_first_cut.py). The
+       M1 holds its gm against the tables (tests/test_pair_op.py). The
        noise model reproduces equation (1) on the single-stage amplifier
        within 2 % (tests/test_noise_model.py), and equation (1) itself is
        held to hand calculations (tests/test_equations.py). The noise row
@@ -313,8 +313,8 @@ prints every figure quoted here and a verdict line per case.
        mode. With 1.65 V at the input and 1.0 V at the reference they
        reach 0.416 V after one period, 0.351 V after three and 0.350 V
        after eight (case3/unequal). That leaves the input pair at most
-       0.35 V between gate and source, about half of the 0.69 V that the
-       first-cut device needs at 25 uA (make inpair-op), so the pair is
+       0.35 V between gate and source, about half of the 0.68 V that M1
+       needs at its end-of-phase bias (make inpair-op), so the pair is
        switched off. This last step is reasoning, because the testbench
        amplifier is ideal. With equal common modes the summing nodes stay
        at 1.000 V (case3/equal).

@@ -24,28 +24,33 @@ FIELDS = {
 COUNTS = {"pair_units", "pair_fingers", "pair_dummies", "load_fingers"}
 
 
-def load(path):
-    """Read a design file and check that every field is present and numeric."""
+def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError):
+    """Read a TOML file whose fields must all be present, numeric and positive."""
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"design file {path} does not exist")
+        raise error(f"{kind} {path} does not exist")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from error
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{kind} {path} is not valid TOML: {problem}") from problem
 
-    for section, fields in FIELDS.items():
+    for section, names in fields.items():
         if not isinstance(data.get(section), dict):
-            raise DesignError(f"{path}: section [{section}] is missing")
-        for field in fields:
+            raise error(f"{path}: section [{section}] is missing, so field {section}.{next(iter(names))} is missing")
+        for field in names:
             name = f"{section}.{field}"
             if field not in data[section]:
-                raise DesignError(f"{path}: field {name} is missing")
+                raise error(f"{path}: field {name} is missing")
             value = data[section][field]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise DesignError(f"{path}: field {name} must be a number, not {value!r}")
-            if value <= 0 and not (field == "pair_dummies" and value == 0):
-                raise DesignError(f"{path}: field {name} must be positive, not {value!r}")
-            if field in COUNTS and value != int(value):
-                raise DesignError(f"{path}: field {name} must be a whole number, not {value!r}")
+                raise error(f"{path}: field {name} must be a number, not {value!r}")
+            if value <= 0 and not (field in may_be_zero and value == 0):
+                raise error(f"{path}: field {name} must be positive, not {value!r}")
+            if field in counts and value != int(value):
+                raise error(f"{path}: field {name} must be a whole number, not {value!r}")
     return data
+
+
+def load(path):
+    """Read a design file and check that every field is present and numeric."""
+    return read_fields(path, "design file", FIELDS, COUNTS, ("pair_dummies",))

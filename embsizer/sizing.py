@@ -2,11 +2,10 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from . import design as design_file
-from . import lookup
+from . import equations, lookup, modulator
 from .tables import POINTS
 
 DESIGN = "design/integrator.toml"
@@ -15,10 +14,19 @@ REPORT = "build/sizing/first_stage.txt"
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 NOMINAL = "tt_27"
 FINGER_GRID = 0.01  # um
+LOAD_VSG_START = 1.0  # V, first guess of the load's VSG
 
 # Regions by inversion coefficient: weak below 0.1, strong above 10
 WEAK, STRONG = 0.1, 10.0
 SUBTHRESHOLD = 22.0  # S/A, the least gm/ID that the design calls subthreshold
+
+
+# Fields of the sizing file; lengths and widths in um
+SIZING_FIELDS = {
+    "inpair": ("length", "width", "units", "fingers", "dummies"),
+    "load": ("length", "width", "fingers"),
+    "bias": ("tail_low", "tail_high"),
+}
 
 
 class SizingError(ValueError):
@@ -52,21 +60,21 @@ def round_width(width, fingers):
     return round(finger * fingers, 4)
 
 
-def pair_bias(table, stage, conditions, current, width):
+def pair_bias(table, stage, conditions, current, width, load_vsg):
     """Bias M1 at a current: the tail follows vcmi less VGS, and the drain sits at the load's VSG below vdd."""
-    vsb, vds = 0.3, 1.5
+    vsb, vds = 0.3, conditions["vdd"] - load_vsg - 0.3
     for _ in range(6):
         point = table.bias(current, width, stage["pair_length"] * 1e6, vds, vsb)
         vsb = conditions["vcmi"] - point["vgs"]
         if vsb <= 0:
             raise SizingError(f"{table.point}: M1 needs VGS = {point['vgs']:.3f} V, above vcmi = {conditions['vcmi']} V")
-        vds = conditions["vdd"] - stage["load_vsg_guess"] - vsb
+        vds = conditions["vdd"] - load_vsg - vsb
     return table.bias(current, width, stage["pair_length"] * 1e6, vds, vsb)
 
 
 def load_bias(table, stage, current, width):
     """Bias M3 at a current with its drain at its gate, as the first-stage common-mode loop holds it."""
-    vsd = stage["load_vsg_guess"]
+    vsd = LOAD_VSG_START
     for _ in range(6):
         point = table.bias(current, width, stage["load_length"] * 1e6, vsd, 0.0)
         vsd = point["vgs"]
@@ -80,50 +88,58 @@ def widest(requests):
     return max(requests, key=lambda request: request[1])
 
 
+def size_pair(stage, conditions, current, load_vsg, folder):
+    """Return the point that needs the widest M1 for gm1 R, and that width rounded to fingers."""
+    gm_needed = stage["gm_r_min"] / stage["r_switch"]
+    requests = []
+    for point, vsg in load_vsg.items():
+        table = lookup.find(point, NMOS, folder)
+        width = 100.0
+        for _ in range(4):
+            bias = pair_bias(table, stage, conditions, current, width, vsg)
+            try:
+                result = table.size(gm_needed / current, current, stage["pair_length"] * 1e6, bias["vds"], bias["vsb"])
+            except lookup.TableError as error:
+                raise SizingError(f"gm1 R = {stage['gm_r_min']} is out of reach at {point} with "
+                                  f"{current * 1e6:.1f} uA per side: {error}") from None
+            width = result["width"]
+        requests.append((point, width))
+    point, width = widest(requests)
+    return point, round_width(width, int(stage["pair_units"] * stage["pair_fingers"]))
+
+
+def size_load(stage, conditions, current, pair_width, load_vsg, folder):
+    """Return the M3 width, rounded to fingers, that gives gm3/gm1 at the nominal point."""
+    pair = pair_bias(lookup.find(NOMINAL, NMOS, folder), stage, conditions, current, pair_width, load_vsg)
+    pmos = lookup.find(NOMINAL, PMOS, folder)
+    target = stage["load_gm_ratio"] * pair["gm"] / current
+    width = 10.0
+    for _ in range(4):
+        vsg = load_bias(pmos, stage, current, width)["vgs"]
+        try:
+            result = pmos.size(target, current, stage["load_length"] * 1e6, vsg, 0.0)
+        except lookup.TableError as error:
+            raise SizingError(f"gm3/gm1 = {stage['load_gm_ratio']} is out of reach: {error}") from None
+        width = result["width"]
+    return round_width(width, int(stage["load_fingers"]))
+
+
 def size(design_path=DESIGN, folder="build/lut"):
     """Size M1 to M4 and report both bias ends at every table point."""
     design = design_file.load(design_path)
     conditions, stage = design["conditions"], design["first_stage"]
-    stage = dict(stage, load_vsg_guess=1.0)
     low, high = stage["tail_low"] / 2, stage["tail_high"] / 2
     if high <= low:
         raise SizingError(f"{design_path}: first_stage.tail_high must exceed first_stage.tail_low")
     points = list(POINTS)
 
-    # Size M1 for gm1 R at the end-of-phase bias at every table point
-    gm_needed = stage["gm_r_min"] / stage["r_switch"]
-    requests = []
-    for point in points:
-        table = lookup.find(point, NMOS, folder)
-        width = 100.0
-        for _ in range(4):
-            bias = pair_bias(table, stage, conditions, low, width)
-            try:
-                result = table.size(gm_needed / low, low, stage["pair_length"] * 1e6, bias["vds"], bias["vsb"])
-            except lookup.TableError as error:
-                raise SizingError(f"gm1 R = {stage['gm_r_min']} is out of reach at {point} with "
-                                  f"{low * 1e6:.1f} uA per side: {error}") from None
-            width = result["width"]
-        requests.append((point, width))
-    sizing_point, width = widest(requests)
-    fingers = int(stage["pair_units"] * stage["pair_fingers"])
-    pair_width = round_width(width, fingers)
-
-    # Size M3 for gm3/gm1 at the nominal point
-    nominal = lookup.find(NOMINAL, NMOS, folder)
-    pair = pair_bias(nominal, stage, conditions, low, pair_width)
-    stage["load_vsg_guess"] = 1.0
-    pmos = lookup.find(NOMINAL, PMOS, folder)
-    target = stage["load_gm_ratio"] * pair["gm"] / low
-    load_width = 10.0
-    for _ in range(4):
-        vsg = load_bias(pmos, stage, low, load_width)["vgs"]
-        try:
-            result = pmos.size(target, low, stage["load_length"] * 1e6, vsg, 0.0)
-        except lookup.TableError as error:
-            raise SizingError(f"gm3/gm1 = {stage['load_gm_ratio']} is out of reach: {error}") from None
-        load_width = result["width"]
-    load_width = round_width(load_width, int(stage["load_fingers"]))
+    # Size M1, then M3, then both again with the drain level that M3 really sets
+    load_vsg = {point: LOAD_VSG_START for point in points}
+    for _ in range(2):
+        sizing_point, pair_width = size_pair(stage, conditions, low, load_vsg, folder)
+        load_width = size_load(stage, conditions, low, pair_width, load_vsg[NOMINAL], folder)
+        load_vsg = {point: load_bias(lookup.find(point, PMOS, folder), stage, low, load_width)["vgs"]
+                    for point in points}
 
     sizing = {
         "inpair": {"length": stage["pair_length"] * 1e6, "width": pair_width, "units": int(stage["pair_units"]),
@@ -138,17 +154,14 @@ def size(design_path=DESIGN, folder="build/lut"):
 
 def first_stage_report(sizing, design, points, folder):
     """Return report rows: every first-stage device at both bias ends and every table point."""
-    conditions, stage = design["conditions"], dict(design["first_stage"], load_vsg_guess=1.0)
-    from . import equations
-
+    conditions, stage = design["conditions"], design["first_stage"]
     rows = []
     for point in points:
         nmos, pmos = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
         for end, tail in (("high", stage["tail_high"]), ("low", stage["tail_low"])):
             current = tail / 2
-            stage["load_vsg_guess"] = load_bias(pmos, stage, current, sizing["load"]["width"])["vgs"]
-            pair = pair_bias(nmos, stage, conditions, current, sizing["inpair"]["width"])
             load = load_bias(pmos, stage, current, sizing["load"]["width"])
+            pair = pair_bias(nmos, stage, conditions, current, sizing["inpair"]["width"], load["vgs"])
             pair_limit = nmos.gm_id_range(sizing["inpair"]["length"], pair["vds"], pair["vsb"])[1]
             load_limit = pmos.gm_id_range(sizing["load"]["length"], load["vds"], 0.0)[1]
             gamma_pair = nmos.gamma(sizing["inpair"]["length"], pair["gm_id"], vds=pair["vds"], vsb=pair["vsb"])
@@ -170,8 +183,6 @@ def first_stage_report(sizing, design, points, folder):
 
 def gain_bounds(design):
     """Return the open-loop gain that equations (5) and (6) ask for, with the idle pattern behind (6)."""
-    from . import equations, modulator
-
     conditions, loop = design["conditions"], design["modulator"]
     pattern = modulator.idle_pattern(a1=loop["a1"], a2=loop["a2"], reference=loop["reference"])
     osr_bound = float(equations.gain_bound_osr(loop["osr"], conditions["c1"], conditions["c2"]))
@@ -182,8 +193,6 @@ def gain_bounds(design):
 
 
 def format_bounds(bounds, design):
-    from . import equations
-
     loop, conditions = design["modulator"], design["conditions"]
     return (f"gain bound (5): {equations.db(bounds['osr_bound']):.1f} dB at OSR {loop['osr']:g} and "
             f"C1/C2 = {conditions['c1'] / conditions['c2']:g}\n"
@@ -241,22 +250,10 @@ def write_sizing(sizing, design_path, path=OUTPUT):
 
 def load_sizing(path):
     """Read a sizing file and check its fields."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise SizingError(f"sizing file {path} does not exist; run `embsizer size`")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
-    fields = {"inpair": ("length", "width", "units", "fingers", "dummies"), "load": ("length", "width", "fingers"),
-              "bias": ("tail_low", "tail_high")}
-    for section, names in fields.items():
-        for name in names:
-            value = data.get(section, {}).get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                if not (name == "dummies" and value == 0):
-                    raise SizingError(f"{path}: field {section}.{name} must be a positive number, not {value!r}")
-    return data
+    return design_file.read_fields(path, "sizing file", SIZING_FIELDS, ("units", "fingers", "dummies"),
+                                   ("dummies",), SizingError)
 
 
 def format_report(rows):

@@ -10,7 +10,7 @@ from . import design as design_file
 from . import lookup, spice
 from . import sizing as sizing_file
 
-DECK = Path(__file__).resolve().parent.parent / "sim/inpair_op.spice.j2"
+DECK = Path(__file__).resolve().parent.parent / "sim/pair_op.spice.j2"
 NAMES = ["vsb", "id", "gm", "gds", "cgg", "vth", "gm_difference"]
 
 # Agreement of the .op with the tables and with its own finite difference
@@ -30,7 +30,7 @@ def operating_point(design_path, sizing_path, folder="build/op/inpair", process=
         current=current, width=f"{size['inpair']['width']:g}", length=f"{size['inpair']['length']:g}",
         fingers=int(size["inpair"]["fingers"]) * int(size["inpair"]["units"]),
     )
-    values = spice.figures(spice.run(deck, folder, "inpair_op"))
+    values = spice.figures(spice.run(deck, folder, "pair_op"))
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise spice.SpiceError(f"the .op run in {folder} printed no {', '.join(missing)}")

@@ -1,4 +1,4 @@
-* inpair first cut: one input device at its end-of-phase bias
+* inpair: M1 alone at its end-of-phase bias
 .lib cornerMOShv.lib mos_{{ process }}
 .temp {{ temp }}
 

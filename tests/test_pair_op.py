@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from embsizer import design, firstcut, spice
+from embsizer import design, pair_op, spice
 
 DESIGN = "design/integrator.toml"
 SIZING = "design/integrator.sizing.toml"
@@ -14,16 +14,16 @@ GOOD = {"id": 35e-6, "gm": 0.886e-3, "gm_difference": 0.886e-3, "gm_table": 0.88
 
 def test_pair_operating_point(tmp_path):
     print("inpair op: ngspice .op of M1 at tt against the tables")
-    values = firstcut.operating_point(DESIGN, SIZING, tmp_path / "op")
+    values = pair_op.operating_point(DESIGN, SIZING, tmp_path / "op")
     print(f"inpair op: gm = {values['gm'] * 1e3:.4f} mS (tables {values['gm_table'] * 1e3:.4f} mS), "
           f"gm/ID = {values['gm_id']:.2f}, gm1 R = {values['gm'] * values['r_switch']:.2f}")
-    assert firstcut.check(values) == []
+    assert pair_op.check(values) == []
     assert values["id"] == pytest.approx(35e-6, rel=1e-3)
 
 
 def test_weak_inversion_bound(tmp_path):
     # Compare gm/ID with 1/(n UT), n between 1.2 and 1.6 at 27 C
-    values = firstcut.operating_point(DESIGN, SIZING, tmp_path / "op")
+    values = pair_op.operating_point(DESIGN, SIZING, tmp_path / "op")
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
     slope = 1 / (values["gm_id"] * thermal)
     print(f"inpair op: gm/ID = {values['gm_id']:.2f}, implied n = {slope:.2f}")
@@ -39,14 +39,14 @@ def test_weak_inversion_bound(tmp_path):
     ({"gds_table": 12.3e-6 * 0.979}, "gds from the tables"),
 ])
 def test_check_just_past_each_limit(change, word):
-    failures = firstcut.check(dict(GOOD, **change))
+    failures = pair_op.check(dict(GOOD, **change))
     print(f"inpair op: {change} -> {failures}")
     assert any(word in failure for failure in failures)
 
 
 def test_check_just_inside_limits():
-    assert firstcut.check(dict(GOOD, gm_difference=0.886e-3 * 1.019, gm_table=0.886e-3 * 0.981)) == []
-    assert firstcut.check(dict(GOOD, gm=0.7701e-3, gm_difference=0.7701e-3, gm_table=0.7701e-3)) == []
+    assert pair_op.check(dict(GOOD, gm_difference=0.886e-3 * 1.019, gm_table=0.886e-3 * 0.981)) == []
+    assert pair_op.check(dict(GOOD, gm=0.7701e-3, gm_difference=0.7701e-3, gm_table=0.7701e-3)) == []
 
 
 @pytest.mark.parametrize("field", ["first_stage.tail_low", "conditions.vcmi", "first_stage.pair_units"])

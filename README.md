@@ -30,7 +30,7 @@ Each table holds ids, gm, gds, gmb, vth and the total capacitances cgg, cgs, cgd
 
 The first stage is the NMOS pair M1, M2 with the PMOS loads M3, M4, after section II.B of the reference paper. `embsizer size` places it from design/integrator.toml and the tables, and writes build/sizing/integrator.sizing.toml and a report (build/sizing/first_stage.txt). The committed copy, design/integrator.sizing.toml, is what the netlists and layouts read, and sign-off holds it equal to the rebuilt file. To adopt a new sizing, you run `make size` and copy the file.
 
-The pair is sized for gm1 R of at least 1.5 at the end-of-phase bias (35 uA per side, R = 2 kOhm) at every table point, as the noise budget asks. The widest need is at ss_85, which sets M1 and M2 to 267.68 um by 0.6 um. At tt the pair then runs at gm/ID = 25.4 (subthreshold by the design's bound of 22 S/A, inversion coefficient 0.24) with gm/gds = 72. M3 and M4 are sized for gm3/gm1 = 0.3 at tt, which puts them in moderate inversion (gm/ID = 7.6) at 40.66 um by 1 um, and gives gamma_amp = 0.91 from equation (2) with gamma from the tables. The report lists the region, gm/ID, gm/gds and fT of both devices at both bias ends (140 uA and 70 uA of tail) and every table point, and `make size` fails when gm1 R, the subthreshold bound or the load's region is missed.
+The pair is sized for gm1 R of at least 1.5 at the end-of-phase bias (35 uA per side, R = 2 kOhm) at every table point, as the noise budget asks. The widest need is at ss_85, which sets M1 and M2 to 266.40 um by 0.6 um. At tt the pair then runs at gm/ID = 25.4 (subthreshold by the design's bound of 22 S/A, inversion coefficient 0.24) with gm/gds = 72. M3 and M4 are sized for gm3/gm1 = 0.3 at tt, which puts them in moderate inversion (gm/ID = 7.6) at 40.70 um by 1 um, and gives gamma_amp = 0.91 from equation (2) with gamma from the tables. The report lists the region, gm/ID, gm/gds and fT of both devices at both bias ends (140 uA and 70 uA of tail) and every table point, and `make size` fails when gm1 R, the subthreshold bound or the load's region is missed.
 
 Note that the pair's gate capacitance is about 0.36 pF per side at this size (single .op, `make inpair-op`), well above the 0.2 pF of summing-node capacitance that the plan's phase-margin estimate assumes. The loop model of a later step has to carry it.
 
@@ -38,7 +38,7 @@ The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 a
 
 The equations (1) to (6) of the reference paper are coded once in sympy (embsizer/equations.py) and turned into numpy functions. The noise model (embsizer/noise_model.py) integrates the noise transfer of a small-signal network from 1 kHz to 10 GHz. Its first use is the single-stage amplifier for which equation (1) was derived, which it reproduces within 0.1 %.
 
-`embsizer noise-split` runs the first stage alone in a .noise analysis at tt and compares the load-to-pair noise power ratio at 10 MHz with the one that equation (2) implies (gm3/gm1 weighted by the two devices' own gamma). The run gives 0.411 against 0.417, and the limit is 25 %.
+`embsizer noise-split` runs the first stage alone in a .noise analysis at tt and compares the load-to-pair noise power ratio at 10 MHz with the one that equation (2) implies (gm3/gm1 weighted by the two devices' own gamma). The run gives 0.412 against 0.418, and the limit is 25 %.
 
 The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlist comes from templates/inpair.spice.j2 and its layout from embsizer/layout/inpair.py with the PDK's own PCells (nmosHV, ptap1), both from the committed sizing file. Every other row of the specification is open and listed in signoff/pending.
 
@@ -49,7 +49,7 @@ The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlis
 | tail | common source, fed by the tail current source |
 | vss | ground, substrate and guard ring |
 
-M1 and M2 are split into four unit devices each (66.92 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
+M1 and M2 are split into four unit devices each (66.60 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
 
 ## Integrator pins
 
