@@ -8,7 +8,7 @@ from . import sizing as sizing_file
 from . import topology
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = {"inpair": topology.inpair}
+CELLS = {"inpair": topology.inpair, "varsource": topology.varsource}
 
 
 def render(cell_name, sizing_path, rows=None):

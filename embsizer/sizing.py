@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from . import equations, lookup, modulator
+from . import equations, lookup, modulator, varsource
 from .tables import POINTS
 
 DESIGN = "design/integrator.toml"
@@ -26,7 +26,10 @@ SIZING_FIELDS = {
     "inpair": ("length", "width", "units", "fingers", "dummies"),
     "load": ("length", "width", "fingers"),
     "bias": ("tail_low", "tail_high"),
+    "varsource": ("iref", "length", "width", "fingers", "tail_units", "diode_units", "switched_units", "dummies",
+                  "switch_width", "switch_length", "cap_side", "close_delay", "open_lead"),
 }
+SIZING_COUNTS = ("units", "fingers", "dummies", "tail_units", "diode_units", "switched_units")
 
 
 class SizingError(ValueError):
@@ -124,9 +127,14 @@ def size_load(stage, conditions, current, pair_width, load_vsg, folder):
     return round_width(width, int(stage["load_fingers"]))
 
 
+def tail_levels(rows):
+    """Return the pair's tail level at the high bias, the lowest of the phase, at every table point."""
+    return {row["point"]: row["vsb"] for row in rows if row["device"] == "M1" and row["end"] == "high"}
+
+
 def size(design_path=DESIGN, folder="build/lut"):
-    """Size M1 to M4 and report both bias ends at every table point."""
-    design = design_file.load(design_path)
+    """Size M1 to M4 and the variable current source, and report both bias ends at every table point."""
+    design = varsource.load_design(design_path)
     conditions, stage = design["conditions"], design["first_stage"]
     low, high = stage["tail_low"] / 2, stage["tail_high"] / 2
     if high <= low:
@@ -149,6 +157,8 @@ def size(design_path=DESIGN, folder="build/lut"):
         "sized_at": sizing_point,
     }
     report = first_stage_report(sizing, design, points, folder)
+    sizing["varsource"], sizing["varsource_figures"], sizing["varsource_failures"] = varsource.size_source(
+        design, tail_levels(report), folder)
     return sizing, report
 
 
@@ -242,6 +252,24 @@ def write_sizing(sizing, design_path, path=OUTPUT):
         f"tail_high = {sizing['bias']['tail_high']:.4g}    # A, start of the amplifying phase",
         "",
     ]
+    source = sizing["varsource"]
+    lines += [
+        "[varsource]",
+        f"iref = {source['iref']:.4g}        # A",
+        f"length = {source['length']:.4g}      # um, every mirror unit",
+        f"width = {source['width']:.4f}     # um per unit",
+        f"fingers = {source['fingers']}",
+        f"tail_units = {source['tail_units']}        # M13",
+        f"diode_units = {source['diode_units']}        # M14",
+        f"switched_units = {source['switched_units']}     # M15",
+        f"dummies = {source['dummies']}",
+        f"switch_width = {source['switch_width']:.4g}  # um",
+        f"switch_length = {source['switch_length']:.4g} # um",
+        f"cap_side = {source['cap_side']:.4g}    # um, square C_CS",
+        f"close_delay = {source['close_delay']:.4g}  # s after the start of the amplifying phase",
+        f"open_lead = {source['open_lead']:.4g}    # s before the next amplifying phase",
+        "",
+    ]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -252,8 +280,7 @@ def load_sizing(path):
     """Read a sizing file and check its fields."""
     if not Path(path).is_file():
         raise SizingError(f"sizing file {path} does not exist; run `embsizer size`")
-    return design_file.read_fields(path, "sizing file", SIZING_FIELDS, ("units", "fingers", "dummies"),
-                                   ("dummies",), SizingError)
+    return design_file.read_fields(path, "sizing file", SIZING_FIELDS, SIZING_COUNTS, ("dummies",), SizingError)
 
 
 def format_report(rows):
@@ -272,6 +299,18 @@ def format_report(rows):
     return "\n".join(lines)
 
 
+def format_source(sizing):
+    source, figures = sizing["varsource"], sizing["varsource_figures"]
+    ratio = source["tail_units"] / source["diode_units"]
+    return (f"variable current source: M13:M14:M15 = {ratio:g}:1:{source['switched_units'] / source['diode_units']:g} "
+            f"({source['tail_units']}, {source['diode_units']} and {source['switched_units']} units of "
+            f"{source['width']:.2f} um / {source['length']:g} um), iref {source['iref'] * 1e6:g} uA, "
+            f"C_CS {source['cap_side']:g} um square\n"
+            f"tail at {NOMINAL} into {figures['level']:.3f} V: {figures['high'] * 1e6:.1f} uA with phics open "
+            f"({100 * figures['high_error']:+.1f} %), {figures['low'] * 1e6:.1f} uA with it closed "
+            f"({100 * figures['low_error']:+.1f} %); gate at {figures['vgs_high']:.3f} V and {figures['vgs_low']:.3f} V")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="embsizer size", description="Size the first stage from the tables.")
     parser.add_argument("--design", default=DESIGN)
@@ -282,25 +321,35 @@ def main(argv=None):
     print(f"size: first stage from {arguments.design} and the tables in {arguments.folder}")
     try:
         sizing, rows = size(arguments.design, arguments.folder)
-    except (SizingError, design_file.DesignError, lookup.TableError) as error:
+    except (SizingError, design_file.DesignError, lookup.TableError, varsource.SourceError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1
 
     # Write nothing until every step has passed
-    design = design_file.load(arguments.design)
+    design = varsource.load_design(arguments.design)
     try:
         bounds = gain_bounds(design)
     except ValueError as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1
-    text = format_report(rows) + "\n\n" + format_bounds(bounds, design)
-    failures = check(rows, design["first_stage"])
+    # Predict the tail's return at the specification's corners
+    try:
+        predictions = [varsource.predict_point(point, design, sizing["varsource"], tail_levels(rows), arguments.folder)
+                       for point in varsource.CORNERS]
+    except (varsource.SourceError, lookup.TableError) as error:
+        print(f"size: error: {error}", file=sys.stderr)
+        return 1
+    text = (format_report(rows) + "\n\n" + format_bounds(bounds, design) + "\n\n"
+            + format_source(sizing) + "\n\n" + varsource.format_predictions(predictions))
+    failures = check(rows, design["first_stage"]) + sizing["varsource_failures"] + varsource.check_return(predictions)
     print(text)
     path = write_sizing(sizing, arguments.design, arguments.output)
     report = Path(arguments.report)
     report.write_text(text + "\n" + "".join(f"FAIL {failure}\n" for failure in failures))
     print(f"size: M1, M2 {sizing['inpair']['width']:.2f} um / {sizing['inpair']['length']:g} um "
-          f"(sized at {sizing['sized_at']}), M3, M4 {sizing['load']['width']:.2f} um / {sizing['load']['length']:g} um")
+          f"(sized at {sizing['sized_at']}), M3, M4 {sizing['load']['width']:.2f} um / {sizing['load']['length']:g} um, "
+          f"M13 {sizing['varsource']['tail_units']} units of {sizing['varsource']['width']:.2f} um / "
+          f"{sizing['varsource']['length']:g} um")
     print(f"size: wrote {path} and {report}")
     for failure in failures:
         print(f"size: FAIL {failure}")
