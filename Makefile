@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -32,12 +32,19 @@ $(LUT): $(VENV)/installed embsizer/tables.py sim/tables.spice.j2
 charts: venv
 	$(EMBSIZER) charts
 
-# Size the first stage into build/sizing; copy the result to design/ to adopt it
+# Size the first stage and the variable current source into build/sizing; copy the result to design/ to adopt it
 size: $(LUT)
 	$(EMBSIZER) size --design $(DESIGN)
 
 check-noise-split: venv
 	$(EMBSIZER) noise-split --design $(DESIGN)
+
+# Predict the tail current at every table point, then hold it against a transient at three corners
+predict: $(LUT)
+	$(EMBSIZER) predict varsource --design $(DESIGN) --sizing $(SIZING)
+
+check-tanh: $(LUT) netlist
+	$(EMBSIZER) check tanh --design $(DESIGN) --sizing $(SIZING)
 
 netlist: venv
 	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --sizing $(SIZING) || exit 1; done
@@ -50,8 +57,9 @@ check-rings: layout
 
 check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
+	$(EMBSIZER) check centroid build/gds/varsource.gds --cell varsource --device M13 iref tail --device M14 iref iref --device M15 '?' iref --dummy vss
 
-checks: size netlist check-rings check-centroid check-noise-split
+checks: size netlist check-rings check-centroid check-noise-split predict check-tanh
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)
@@ -62,7 +70,7 @@ unit: $(LUT)
 signoff: size netlist layout
 	signoff run signoff/integrator.toml
 
-test: unit signoff
+test: checks unit signoff
 
 # Copy the locked specification; developers only, CI never calls it
 lock:

@@ -327,3 +327,96 @@ prints every figure quoted here and a verdict line per case.
        tests/test_review_cases.py. The settle bench runs at both ends
        of the tolerance once it exists, in the bench step. Listed in
        signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first stage was sized from the tables and
+after the second review: the full scale and the modulator were set, the
+input pair moved to L = 0.45 um with a summing-node budget of 0.25 pF, the
+tail became 140 uA high and 70 uA low, iref became 10 uA with
+M13:M14:M15 = 14:1:1, and vcmi became 1.2 V. One reviewer read the changed
+parts by hand calculation and small numerical nodal models, and no circuit
+was simulated for them. The plan was then fixed, and no requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The output stage followed the tail through the first-stage
+       common-mode scheme, so gm_out rose from 0.12 to 0.24 mS with gm1 at
+       the high-bias end, which gives 39 to 43 degrees in the amplifying
+       phase.
+     - serious
+     - The output stage's quiescent current is fixed from iref. The
+       first-stage common-mode loop regulates to the gate level of a
+       replica of M5 fed by a fixed fraction of iref, 40 uA for both sides
+       all period.
+     - Not built. The openloop bench prints the output stage's quiescent
+       current at both bias ends and `make size` fails when the two differ
+       by more than 10 %, with the amplifier step. The pm_amplify rows at
+       both bias ends and the loop model at six points come with the loop
+       bench.
+   * - V2
+     - Cc stayed on the output during phi2, so linear settling grew from
+       63.6 to 77.1 ns at tt and from 57.2 to 76.8 ns at ff at -40 C.
+     - serious
+     - Both plates of Cc are held during phi2, the first-stage side at its
+       quiescent level and the output side at vcmo. hold_mv is the output
+       at the end of phi1 less the output at the end of phi2.
+     - Not built. A settle run with Cc left on the output during phi2 is
+       shown beside the clean run, and the settling rows and hold_mv with
+       the kick's peak, come with the integrator and its settle bench.
+   * - V3
+     - The loop model lumped the pair's Cgd into a grounded Cs, which
+       misses the sampling-phase margin at tt, high bias, by 20 to 35 %
+       (47.6 degrees lumped, 59.4 to 70.4 degrees with 10 to 30 fF
+       stamped).
+     - serious
+     - The loop model stamps the tables' cgd between the summing node and
+       the first-stage output in both phases and takes Cs = cgg - cgd plus
+       wiring.
+     - Not built. The gain prediction with cgd stamped comes with the
+       amplifier, the loop model, the pm_prediction row and the test that
+       the lumped form misses come with the loop bench.
+   * - V4
+     - The tail could not return in time. With iref of 5 uA (a ratio of
+       28) and M13 at the pair's gm/ID, the tail starts the amplifying
+       phase near 95 % of its high value.
+     - minor
+     - iref of 10 uA, small C_CS, M13 at a lower gm/ID than the pair, and
+       vcmi of 1.2 V for its headroom. The sized cell has M13:M14:M15 =
+       15:1:1 (see the README), M14 at gm/ID = 8 with L = 1 um, and C_CS of
+       50 fF.
+     - tests/test_varsource.py predicts the plan's first cut (5 uA, ratio
+       28, M13 at gm/ID = 25 with L = 0.45 um) at tt, ss at 85 C and ff
+       at -40 C, where it starts the amplifying phase at 86 %, 83 % and
+       89 % of its high value, and the same ratio with the sized unit at
+       tt, which starts at 97.5 %. Each must miss the 1 % return. The same
+       file holds the sized cell within 1 % at all three corners, and
+       `make size` fails when it is not. `embsizer check tanh` holds the
+       prediction against a transient of the cell at the three corners.
+   * - V5
+     - The stability numbers used Cs = 0.2 pF. At 0.25 pF the largest lead
+       is 53.1 degrees and the sampling-phase feedback factor 0.50, and
+       the modelled gm1 range left out tt and ff at -40 C at the high bias.
+     - minor
+     - The plan's table and text were updated, and the loop model covers
+       those points.
+     - Not built. The loop model at six points comes with the loop bench.
+   * - V6
+     - In a linear model at ss 85 C a static twin with a 70 uA tail settles
+       in 66 ns against 69 ns for the dynamic bias, so the saving row can
+       come out negative.
+     - minor
+     - The twin study shows where the high tail pays (slewing) and
+       shortens the high windows where it does not. The stretch row stays
+       printed whatever it shows.
+     - Not built. The twin study comes with the static twin.

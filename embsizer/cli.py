@@ -12,11 +12,13 @@ SIZING = "design/integrator.sizing.toml"
 # Commands whose modules parse their own arguments
 OWN_PARSERS = {
     "tables": ("embsizer.tables", "build the gm/ID tables from ngspice sweeps"),
-    "size": ("embsizer.sizing", "size the first stage from the design file and the tables"),
+    "size": ("embsizer.sizing", "size the first stage and the variable current source from the tables"),
     "lookup": ("embsizer.lookup", "size a device from the tables by gm/ID"),
     "charts": ("embsizer.charts", "draw the design charts from the tables"),
     "noise-split": ("embsizer.noise_split", "compare the first stage's noise split with equation (2)"),
-    "check centroid": ("embsizer.checks.centroid", "check the common centroid of a matched pair"),
+    "predict varsource": ("embsizer.varsource", "predict the tail current of the variable current source"),
+    "check tanh": ("embsizer.tanh_check", "hold the predicted tail current against a transient"),
+    "check centroid": ("embsizer.checks.centroid", "check the common centroid of a matched pair or ratio group"),
     "check rings": ("embsizer.checks.guard_ring", "check the guard rings of matched groups"),
 }
 

@@ -12,11 +12,11 @@ FOLDER = "build/lut"
 STRINGS = ("device", "point", "process", "kit_version", "ngspice_version")
 SCALARS = ("temp", "width", "noise_vds", "noise_vsb")
 AXES = ("length", "vsb", "vds", "vgs")
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "vth")
 NOISE_AXES = ("noise_length", "noise_vgs")
 NOISE = ("gamma", "sid_1k", "noise_gm", "noise_id")
 LOGARITHMIC = {"ids", "gm", "gds", "gmb"}
-SCALED = {"ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd"}
+SCALED = {"ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg"}
 UNITS = {"length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 SUBSTEPS = 8
 
@@ -240,6 +240,19 @@ class Table:
         result["ft"] = float(ratio(result["gm"], 2 * math.pi * result["cgg"]))
         result.update(length=L, vgs=vgs, vds=vds, vsb=vsb, width=width)
         return result
+
+    def along(self, L, vgs, vds, vsb, width=None):
+        """Interpolate every quantity over an array of vgs at one length, vds and vsb, for a width in um."""
+        L = self._inside("length", L, self.axes["length"])
+        vsb = self._inside("vsb", vsb, self.axes["vsb"])
+        vds = self._inside("vds", vds, self.axes["vds"])
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
+        for value in (float(np.min(vgs)), float(np.max(vgs))):
+            self._inside("vgs", value, self.axes["vgs"])
+        vgs = np.clip(vgs, self.axes["vgs"][0], self.axes["vgs"][-1])
+        width, factor = self._scale(width)
+        values = self._interpolate(QUANTITIES, L, vgs, vds, vsb)
+        return {name: value * (factor if name in SCALED else 1.0) for name, value in values.items()}
 
     def gm_id_curve(self, L, vds, vsb):
         """Return vgs, finely sampled on the table's axis, and gm/ID along it."""

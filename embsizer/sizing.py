@@ -27,7 +27,7 @@ SIZING_FIELDS = {
     "load": ("length", "width", "fingers"),
     "bias": ("tail_low", "tail_high"),
     "varsource": ("iref", "length", "width", "fingers", "tail_units", "diode_units", "switched_units", "dummies",
-                  "switch_width", "switch_length", "cap_side", "close_delay", "open_lead"),
+                  "switch_width", "switch_length", "cap_side", "close_delay", "open_lead", "phics_gap", "clock_edge"),
 }
 SIZING_COUNTS = ("units", "fingers", "dummies", "tail_units", "diode_units", "switched_units")
 
@@ -268,6 +268,8 @@ def write_sizing(sizing, design_path, path=OUTPUT):
         f"cap_side = {source['cap_side']:.4g}    # um, square C_CS",
         f"close_delay = {source['close_delay']:.4g}  # s after the start of the amplifying phase",
         f"open_lead = {source['open_lead']:.4g}    # s before the next amplifying phase",
+        f"phics_gap = {source['phics_gap']:.4g}    # s, phics_b falls this long before phics rises and rises after it falls",
+        f"clock_edge = {source['clock_edge']:.4g}  # s, rise and fall of phics and phics_b",
         "",
     ]
     path = Path(path)
@@ -334,8 +336,8 @@ def main(argv=None):
         return 1
     # Predict the tail's return at the specification's corners
     try:
-        predictions = [varsource.predict_point(point, design, sizing["varsource"], tail_levels(rows), arguments.folder)
-                       for point in varsource.CORNERS]
+        predictions = varsource.predict_points(list(varsource.CORNERS), design, sizing["varsource"], tail_levels(rows),
+                                               arguments.folder)
     except (varsource.SourceError, lookup.TableError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1

@@ -39,7 +39,7 @@ DEVICES = [
      "lengths": [0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0],
      "noise_lengths": [0.4, 0.6, 1.0, 2.0, 5.0, 10.0]},
 ]
-QUANTITIES = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth"]
+QUANTITIES = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "vth"]
 
 # PSP reports intrinsic capacitances; overlap and junction parts are read apart
 SAVED = QUANTITIES + ["cgsol", "cgdol", "cjd", "sid"]
@@ -193,6 +193,7 @@ def build_point(point, folder="build/lut", kit="ihp-sg13g2"):
                 total["cgs"][index, bias] = values["cgs"] + values["cgsol"]
                 total["cgd"][index, bias] = values["cgd"] + values["cgdol"]
                 total["cdd"][index, bias] = values["cdd"] + values["cgdol"] + values["cjd"]
+                total["cdg"][index, bias] = values["cdg"] + values["cgdol"]
 
     written = []
     for device in DEVICES:

@@ -120,8 +120,9 @@ def varsource(sizing, rows=None):
     """Variable current source M13 to M15 with C_CS and the M15 gate switches, from the sizing file.
 
     M14 is the diode on iref, M13 mirrors it into the tail, and M15 joins M14
-    through a transmission gate while phics is high. While phics is low an NMOS
-    holds the gate of M15 at vss, so it is off and never floats.
+    through an NMOS switch while phics is high. While phics_b is high a second
+    NMOS holds the gate of M15 at vss, so it is off and never floats. No device
+    uses vdd, which the cell carries as a rail for the level above.
     """
     size = sizing["varsource"]
     width = snap(size["width"])
@@ -155,8 +156,7 @@ def varsource(sizing, rows=None):
     check_finger(switch_width, 1)
     cell.devices += [
         Device("MS1", "sg13_hv_nmos", "g15", "phics", "iref", "vss", switch_width, switch_length, 1),
-        Device("MS2", "sg13_hv_pmos", "g15", "phics_b", "iref", "vdd", switch_width, switch_length, 1),
-        Device("MS3", "sg13_hv_nmos", "g15", "phics_b", "vss", "vss", switch_width, switch_length, 1),
+        Device("MS2", "sg13_hv_nmos", "g15", "phics_b", "vss", "vss", switch_width, switch_length, 1),
     ]
     side = snap(size["cap_side"])
     cell.capacitors.append(Capacitor("C_CS", "cap_cmim", "iref", "vss", side, side))

@@ -25,16 +25,16 @@ CAP_GRID = 0.01      # um
 CORNERS = {"tt_27": "typ", "ss_85": "wcs", "ff_m40": "bcs"}
 
 # Integration of the gate node
-VOLTAGE_STEPS = 400
+VOLTAGE_STEPS = 240
 TIME_STEP = 0.1e-9   # s, output grid of a period
-PERIODS = 8          # from the high DC state to the periodic state
+PERIODS = 4          # from the high DC state to the periodic state
 SETTLED = 1e-4       # largest change of I13 between the last two periods, as a share of the high current
 BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
 
 # Fields of the design file's [varsource] section
 FIELDS = {"varsource": {
     "iref": "A", "length": "m", "diode_gm_id": "S/A", "diode_units": "", "switched_units": "", "fingers": "",
-    "dummies": "", "tail_tolerance": "", "c_cs": "F", "close_delay": "s", "open_lead": "s",
+    "dummies": "", "tail_tolerance": "", "c_cs": "F", "close_delay": "s", "open_lead": "s", "phics_gap": "s", "clock_edge": "s",
     "return_tolerance": "", "switch_width": "m", "switch_length": "m",
 }}
 COUNTS = ("diode_units", "switched_units", "fingers", "dummies")
@@ -153,7 +153,7 @@ def size_source(design, tail_levels, folder="build/lut"):
         "dummies": int(source["dummies"]), "iref": source["iref"],
         "switch_width": round(source["switch_width"] * 1e6, 4), "switch_length": round(source["switch_length"] * 1e6, 4),
         "cap_side": cmim_side(source["c_cs"]), "close_delay": source["close_delay"],
-        "open_lead": source["open_lead"],
+        "open_lead": source["open_lead"], "phics_gap": source["phics_gap"], "clock_edge": source["clock_edge"],
     }
 
     # Take the even number of M13 units that brings the high tail nearest its target
@@ -164,142 +164,271 @@ def size_source(design, tail_levels, folder="build/lut"):
     figures = {"high": tail_current(table, size, high, level), "low": tail_current(table, size, low, level),
                "vgs_high": high, "vgs_low": low, "level": level}
 
+    return size, figures, check_tails(figures, stage, source["tail_tolerance"])
+
+
+def check_tails(figures, stage, tolerance):
+    """Return the failures of the high and low tail at tt against the first stage's targets."""
     failures = []
     for end, target in (("high", stage["tail_high"]), ("low", stage["tail_low"])):
         error = figures[end] / target - 1
         figures[f"{end}_error"] = error
-        if abs(error) > source["tail_tolerance"]:
+        if not abs(error) <= tolerance:
             failures.append(f"the {end} tail at {NOMINAL} is {figures[end] * 1e6:.1f} uA, {100 * error:+.1f} % off "
-                            f"{target * 1e6:.0f} uA, beyond {100 * source['tail_tolerance']:g} %")
-    return size, figures, failures
+                            f"{target * 1e6:.0f} uA, beyond {100 * tolerance:g} %")
+    return failures
 
 
 # Prediction
 
+class Plane:
+    """Bilinear interpolation on a regular grid, clamped at its edges."""
+
+    def __init__(self, x, y, values):
+        self.x, self.y, self.values = np.asarray(x, float), np.asarray(y, float), np.asarray(values, float)
+
+    def __call__(self, x, y):
+        column = np.clip((x - self.x[0]) / (self.x[1] - self.x[0]), 0, len(self.x) - 1 - 1e-12)
+        row = np.clip((y - self.y[0]) / (self.y[1] - self.y[0]), 0, len(self.y) - 1 - 1e-12)
+        left, bottom = int(column), int(row)
+        across, up = column - left, row - bottom
+        block = self.values[bottom:bottom + 2, left:left + 2]
+        return float((block[0, 0] * (1 - across) + block[0, 1] * across) * (1 - up)
+                     + (block[1, 0] * (1 - across) + block[1, 1] * across) * up)
+
+
+@dataclass
+class Clock:
+    """phics and phics_b with linear edges; phics_b leads the closing edge and lags the opening one.
+
+    The closed interval may wrap through the start of the period.
+    """
+    period: float
+    close_delay: float
+    open_lead: float
+    gap: float
+    edge: float
+    vdd: float
+
+    def __post_init__(self):
+        centres = sorted(self.centres)
+        inside = centres[0] - self.edge / 2 > 0 and centres[-1] + self.edge / 2 < self.period
+        apart = all(later - earlier > self.edge for earlier, later in zip(centres, centres[1:]))
+        if not (inside and apart):
+            raise SourceError(f"phics edges at {self.close_delay * 1e9:g} ns and "
+                              f"{(self.period - self.open_lead) * 1e9:g} ns, with phics_b {self.gap * 1e9:g} ns "
+                              f"outside them and edges of {self.edge * 1e9:g} ns, do not fit apart inside a period "
+                              f"of {self.period * 1e9:g} ns")
+
+    @property
+    def centres(self):
+        opening = self.period - self.open_lead
+        return (self.close_delay - self.gap, self.close_delay, opening, opening + self.gap)
+
+    @property
+    def breaks(self):
+        """Edge starts and ends inside one period, in time order."""
+        return sorted(centre + side * self.edge / 2 for centre in self.centres for side in (-1, 1))
+
+    def _wave(self, time, rise, fall):
+        since = np.mod(time - rise + self.edge / 2, self.period)
+        high = np.mod(fall - rise, self.period)
+        if since < self.edge:
+            return self.vdd * since / self.edge, self.vdd / self.edge
+        if since < high:
+            return self.vdd, 0.0
+        if since < high + self.edge:
+            return self.vdd * (high + self.edge - since) / self.edge, -self.vdd / self.edge
+        return 0.0, 0.0
+
+    def phics(self, time):
+        """Return phics and its slope."""
+        return self._wave(time, self.close_delay, self.period - self.open_lead)
+
+    def phics_b(self, time):
+        """Return phics_b and its slope."""
+        value, slope = self._wave(time, self.close_delay - self.gap, self.period - self.open_lead + self.gap)
+        return self.vdd - value, -slope
+
+
 @dataclass
 class Node:
-    """The common gate node at one table point, tabulated against its voltage."""
+    """The common gate node (iref) and the M15 gate (g15) at one table point."""
     point: str
-    voltages: np.ndarray
-    diode: np.ndarray          # current of the diode units at vds = vgs
-    switched: np.ndarray       # current of the M15 units as a diode
+    voltages: np.ndarray       # grid of the common gate
+    diode: np.ndarray          # current of the M14 units
+    diode_cap: np.ndarray      # C_CS, M13 and the M14 units as diodes
     tail: np.ndarray           # I13
-    fixed_cap: np.ndarray      # C_CS, M13 and M14 with its drain, and the M15 drain
-    switched_cap: np.ndarray   # gate of M15, added while it is joined
-    gate_voltages: np.ndarray
-    gate_charge: np.ndarray    # charge that the M15 gate takes from 0 V
+    tail_coupling: np.ndarray  # cdg of M13, whose displacement current the tail carries too
+    switched: Plane            # current of the M15 units against (g15, iref)
+    switched_gate: Plane       # cgg of the M15 units
+    switched_back: Plane       # cgd of the M15 units
+    switched_drain: Plane      # cdd of the M15 units
+    switched_coupling: Plane   # cdg of the M15 units
+    gate_switch: Plane         # current of the phics switch against (vgs, vds)
+    gate_switch_coupling: np.ndarray  # cdg of the phics switch at a small vds, against vgs
+    hold: Plane                # current of the phics_b switch against (vgs, vds)
+    hold_coupling: np.ndarray  # cdg of the phics_b switch at a small vds, against vgs
+    switch_gates: np.ndarray   # vgs grid of both switches
+    switch_drain: float        # drain capacitance of one switch, off
+    conductance: np.ndarray    # small-signal conductance of one mirror unit as a diode
+    diode_units: int
+    switched_units: int
     iref: float
     level: float
     c_cs: float
-    gm_diode: np.ndarray = field(default=None)
-    gm_switched: np.ndarray = field(default=None)
+    scale: float = 1.0         # multiplies every capacitance; the tests plant a wrong one with it
 
     def interpolate(self, values, voltage):
-        return np.interp(voltage, self.voltages, values)
+        return float(np.interp(voltage, self.voltages, values))
+
+
+def switch_plane(table, length, width, gates, drains, source):
+    """Tabulate a switch's current against vgs and vds, going linearly to zero below the table's least vds."""
+    least = float(table.axes["vds"][0])
+    rows = []
+    for drain in drains:
+        current = table.along(length, gates, max(drain, least), source, width=width)["ids"]
+        rows.append(current * min(drain / least, 1.0))
+    return Plane(gates, drains, np.array(rows))
 
 
 def tabulate(table, size, level, c_cs, iref):
-    """Tabulate the currents, capacitances and M15 gate charge of the cell at one point."""
+    """Tabulate the currents and capacitances of the cell at one point."""
     length, width = size["length"], size["width"]
+    diode_units, switched_units = size["diode_units"], size["switched_units"]
     high, low = gate_levels(table, size, iref)
-    lowest = max(float(table.axes["vgs"][0]), low - 0.25)
-    voltages = np.linspace(lowest, high + 0.25, VOLTAGE_STEPS)
-    rows = {"diode": [], "diode_cap": [], "tail": [], "tail_cap": [], "gm": [], "off_drain": []}
-    off = table.at(length, float(table.axes["vgs"][0]), high, 0.0, width=width)
+    floor = float(table.axes["vgs"][0])
+    voltages = np.linspace(max(floor, low - 0.25), high + 0.25, VOLTAGE_STEPS)
+
+    # Mirror devices on the common gate
+    diode, diode_cap, conductance = [], [], []
     for voltage in voltages:
         unit = table.at(length, voltage, voltage, 0.0, width=width)
-        tail = table.at(length, voltage, level, 0.0, width=width * size["tail_units"])
-        rows["diode"].append(unit["ids"])
-        rows["diode_cap"].append(unit["cgg"] + unit["cdd"] - 2 * unit["cgd"])
-        rows["gm"].append(unit["gm"] + unit["gds"])
-        rows["tail"].append(tail["ids"])
-        rows["tail_cap"].append(tail["cgg"])
-    rows = {name: np.array(values) for name, values in rows.items()}
-    diode_units, switched_units = size["diode_units"], size["switched_units"]
+        diode.append(unit["ids"])
+        diode_cap.append(unit["cgg"] - unit["cgd"] + unit["cdd"] - unit["cdg"])
+        conductance.append(unit["gm"] + unit["gds"])
+    tail = table.along(length, voltages, level, 0.0, width=width * size["tail_units"])
 
-    # Charge of the M15 gate from 0 V, its drain on the gate node near the high level
-    gate_voltages = np.concatenate([[0.0], np.linspace(float(table.axes["vgs"][0]), high + 0.25, 200)])
-    gate_cap = np.array([table.at(length, max(voltage, float(table.axes["vgs"][0])), high, 0.0,
-                                  width=width * switched_units)["cgg"] for voltage in gate_voltages])
-    gate_charge = np.concatenate([[0.0], np.cumsum(0.5 * (gate_cap[1:] + gate_cap[:-1]) * np.diff(gate_voltages))])
+    # M15 against its gate and its drain, which sits on the common gate
+    gates = np.linspace(floor, high + 0.25, 160)
+    drains = np.linspace(voltages[0], voltages[-1], 48)
+    planes = {name: [] for name in ("ids", "cgg", "cgd", "cdd", "cdg")}
+    for drain in drains:
+        values = table.along(length, gates, drain, 0.0, width=width * switched_units)
+        for name in planes:
+            planes[name].append(values[name])
 
-    # The M15 drain stays on the node, so its drain capacitance counts while it is off too
-    switched_drain = off["cdd"] * switched_units
-    fixed = c_cs + rows["tail_cap"] + diode_units * rows["diode_cap"] + switched_drain
-    switched_cap = switched_units * rows["diode_cap"] - switched_drain
-    return Node(point=table.point, voltages=voltages, diode=diode_units * rows["diode"],
-                switched=switched_units * rows["diode"], tail=rows["tail"], fixed_cap=fixed,
-                switched_cap=switched_cap, gate_voltages=gate_voltages, gate_charge=gate_charge, iref=iref,
-                level=level, c_cs=c_cs, gm_diode=diode_units * rows["gm"], gm_switched=switched_units * rows["gm"])
+    # Switches on the M15 gate, the phics one with its source near the common gate
+    switch_length, switch_width = size["switch_length"], size["switch_width"]
+    switch_gates = np.linspace(floor, float(table.axes["vgs"][-1]), 130)
+    switch_drains = np.linspace(0.0, 1.2, 49)
+    least = float(table.axes["vds"][0])
+    gate_switch = table.along(switch_length, switch_gates, least, low, width=switch_width)
+    hold = table.along(switch_length, switch_gates, least, 0.0, width=switch_width)
+    off = table.at(switch_length, floor, high, 0.0, width=switch_width)
 
-
-def phics_closed(time, period, close_delay, open_lead):
-    """Return True where phics is closed (M15 joined) at a time from the start of an amplifying phase."""
-    phase = np.mod(time, period)
-    return (phase >= close_delay) & (phase < period - open_lead)
-
-
-def _derivative(node, closed):
-    def rate(_, state):
-        voltage = state[0]
-        current = node.iref - node.interpolate(node.diode, voltage)
-        capacitance = node.interpolate(node.fixed_cap, voltage)
-        if closed:
-            current -= node.interpolate(node.switched, voltage)
-            capacitance += node.interpolate(node.switched_cap, voltage)
-        return [current / capacitance]
-    return rate
+    return Node(
+        point=table.point, voltages=voltages, diode=diode_units * np.array(diode),
+        diode_cap=c_cs + tail["cgg"] + diode_units * np.array(diode_cap), tail=tail["ids"],
+        tail_coupling=tail["cdg"],
+        switched=Plane(gates, drains, planes["ids"]), switched_gate=Plane(gates, drains, planes["cgg"]),
+        switched_back=Plane(gates, drains, planes["cgd"]), switched_drain=Plane(gates, drains, planes["cdd"]),
+        switched_coupling=Plane(gates, drains, planes["cdg"]),
+        gate_switch=switch_plane(table, switch_length, switch_width, switch_gates, switch_drains, low),
+        gate_switch_coupling=gate_switch["cdg"],
+        hold=switch_plane(table, switch_length, switch_width, switch_gates, switch_drains, 0.0),
+        hold_coupling=hold["cdg"], switch_gates=switch_gates, switch_drain=off["cdd"],
+        conductance=np.array(conductance), diode_units=diode_units, switched_units=switched_units, iref=iref,
+        level=level, c_cs=c_cs,
+    )
 
 
-def share_charge(node, voltage):
-    """Return the node voltage after the grounded M15 gate joins it."""
-    capacitance = node.interpolate(node.fixed_cap, voltage)
-
-    def balance(after):
-        return capacitance * (voltage - after) - np.interp(after, node.gate_voltages, node.gate_charge)
-    return brentq(balance, 0.0, voltage, xtol=1e-9)
+def switch_current(plane, gate, high, low):
+    """Return the current from the higher to the lower terminal of a switch, with its sign."""
+    if high < low:
+        return -switch_current(plane, gate, low, high)
+    return plane(gate - low, high - low)
 
 
-def dc_level(node, closed):
-    current = node.diode + (node.switched if closed else 0.0)
-    return brentq(lambda voltage: node.interpolate(current, voltage) - node.iref,
-                  node.voltages[0], node.voltages[-1], xtol=1e-9)
+def rates(node, clock, time, common, gate):
+    """Return the slopes of the common gate and of the M15 gate at one time."""
+    phics, phics_slope = clock.phics(time)
+    phics_b, phics_b_slope = clock.phics_b(time)
+    drain = min(max(common, node.voltages[0]), node.voltages[-1])
+
+    # Conduction currents
+    through = switch_current(node.gate_switch, phics, common, gate)
+    hold = switch_current(node.hold, phics_b, gate, 0.0)
+    switched = node.switched(max(gate, 0.0), drain)
+    on_common = node.iref - node.interpolate(node.diode, common) - switched - through
+    on_gate = through - hold
+
+    # Charge that the switch gates push into both nodes as their clocks move
+    low = min(common, gate)
+    push = np.interp(phics - low, node.switch_gates, node.gate_switch_coupling) * phics_slope
+    on_common += push
+    on_gate += push + np.interp(phics_b - min(gate, 0.0), node.switch_gates, node.hold_coupling) * phics_b_slope
+
+    # Solve the two nodes together, coupled by the M15 capacitances
+    scale = node.scale
+    common_cap = (node.interpolate(node.diode_cap, common) + node.switched_drain(max(gate, 0.0), drain)
+                  + node.switch_drain) * scale
+    gate_cap = (node.switched_gate(max(gate, 0.0), drain) + 2 * node.switch_drain) * scale
+    coupling = node.switched_coupling(max(gate, 0.0), drain) * scale
+    back = node.switched_back(max(gate, 0.0), drain) * scale
+    determinant = common_cap * gate_cap - coupling * back
+    return ((on_common * gate_cap + coupling * on_gate) / determinant,
+            (on_gate * common_cap + back * on_common) / determinant)
 
 
-def integrate(node, period, close_delay, open_lead, periods=PERIODS, share=True, capacitance_scale=1.0):
-    """Integrate the gate node from the high DC state; return time (s), voltage and I13 of every period.
+def dc_level(node, joined):
+    """Return the common gate at DC with phics open, or closed with M15 as a diode."""
+    def excess(voltage):
+        current = node.interpolate(node.diode, voltage)
+        if joined:
+            current += node.switched(voltage, voltage)
+        return current - node.iref
+    return brentq(excess, node.voltages[0], node.voltages[-1], xtol=1e-9)
 
-    capacitance_scale multiplies C_G, which the tests use to plant a wrong prediction.
+
+def integrate(node, clock, periods=PERIODS):
+    """Integrate both nodes from the high DC state; return time (s), common gate and I13 of every period.
+
+    I13 is the current into the tail pin, so it carries the displacement current of M13 too.
     """
-    if not 0 < close_delay < period - open_lead < period:
-        raise SourceError(f"phics edges at {close_delay * 1e9:g} ns and {(period - open_lead) * 1e9:g} ns "
-                          f"do not lie inside a period of {period * 1e9:g} ns in that order")
-    scaled = Node(**{**node.__dict__, "fixed_cap": node.fixed_cap * capacitance_scale,
-                     "switched_cap": node.switched_cap * capacitance_scale,
-                     "gate_charge": node.gate_charge * capacitance_scale})
-    voltage = dc_level(scaled, closed=False)
-    steps = int(round(period / TIME_STEP))
-    grid = np.arange(steps + 1) * TIME_STEP
-    times, voltages = [], []
-    segments = [(0.0, close_delay, False), (close_delay, period - open_lead, True), (period - open_lead, period, False)]
+    state = [dc_level(node, joined=False), 0.0]
+    grid = np.arange(int(round(clock.period / TIME_STEP)) + 1) * TIME_STEP
+    cuts = [0.0] + [value for value in clock.breaks] + [clock.period]
+
+    def right(time, values):
+        return list(rates(node, clock, time, values[0], values[1]))
+
+    times, commons, gates = [], [], []
     for number in range(periods):
-        pieces_time, pieces_voltage = [], []
-        for start, stop, closed in segments:
-            if closed and share:
-                voltage = share_charge(scaled, voltage)
-            inside = grid[(grid >= start) & (grid <= stop)]
-            evaluate = np.unique(np.concatenate([[start], inside, [stop]]))
-            solution = solve_ivp(_derivative(scaled, closed), (start, stop), [voltage], t_eval=evaluate,
-                                 max_step=0.2e-9, rtol=1e-9, atol=1e-12)
+        base = number * clock.period
+        for index, (start, stop) in enumerate(zip(cuts[:-1], cuts[1:])):
+            if stop <= start:
+                continue
+            fast = index % 2 == 1
+            inside = grid[(grid > start) & (grid < stop)]
+            evaluate = np.concatenate([[start], inside, [stop]]) + base
+            solution = solve_ivp(right, (base + start, base + stop), state, method="LSODA", t_eval=evaluate,
+                                 max_step=clock.edge / 20 if fast else 2e-9, rtol=1e-8, atol=[1e-9, 1e-9])
             if not solution.success:
-                raise SourceError(f"the gate node could not be integrated at {node.point}: {solution.message}")
-            pieces_time.append(solution.t + number * period)
-            pieces_voltage.append(solution.y[0])
-            voltage = float(solution.y[0][-1])
-        times.append(np.concatenate(pieces_time))
-        voltages.append(np.concatenate(pieces_voltage))
-    time, voltage = np.concatenate(times), np.concatenate(voltages)
-    return time, voltage, scaled.interpolate(scaled.tail, voltage)
+                raise SourceError(f"the gate nodes could not be integrated at {node.point}: {solution.message}")
+            times.append(solution.t)
+            commons.append(solution.y[0])
+            gates.append(solution.y[1])
+            state = [float(solution.y[0][-1]), float(solution.y[1][-1])]
+    time, common, gate = np.concatenate(times), np.concatenate(commons), np.concatenate(gates)
+
+    # Add the displacement current of M13 over the last two periods, the only ones read
+    slope = np.zeros_like(time)
+    late = np.flatnonzero(time >= (periods - 2) * clock.period)
+    slope[late] = [rates(node, clock, time[index], common[index], gate[index])[0] for index in late]
+    coupling = np.interp(common, node.voltages, node.tail_coupling) * node.scale
+    return time, common, np.interp(common, node.voltages, node.tail) - coupling * slope
 
 
 def last_period(time, values, period, periods):
@@ -311,17 +440,22 @@ def last_period(time, values, period, periods):
     return grid, np.interp(grid, local, values[keep])
 
 
-def return_time(grid, current, high, tolerance, period, open_lead):
-    """Return the time from the opening of phics until I13 stays within tolerance of its high value."""
+def return_time(grid, current, high, tolerance, period, open_lead, close_delay):
+    """Return the time from the opening of phics until I13 stays within tolerance of its high value.
+
+    The window runs on into the next period until phics closes again; a tail that is not back by then
+    never returns, which gives infinity.
+    """
     opening = period - open_lead
-    after = grid >= opening - 1e-15
-    short = np.flatnonzero(current[after] < (1 - tolerance) * high)
+    after, wrapped = grid >= opening - 1e-15, grid < close_delay - 1e-15
+    time = np.concatenate([grid[after], grid[wrapped] + period])
+    values = np.concatenate([current[after], current[wrapped]])
+    short = np.flatnonzero(values < (1 - tolerance) * high)
     if short.size == 0:
         return 0.0
-    last = short[-1]
-    if last == after.sum() - 1:
+    if short[-1] == values.size - 1:
         return math.inf
-    return float(grid[after][last + 1] - opening)
+    return float(time[short[-1] + 1] - opening)
 
 
 # Closed forms of one edge, each with its final current, its first current and a time constant
@@ -354,13 +488,13 @@ def fit_edge(time, current, final, form):
     return math.exp(result.x), float(result.fun)
 
 
-def edges(time, current, period, close_delay, open_lead, periods):
-    """Return the fall (from closing) and rise (from opening) of the last period, each from its edge."""
-    base = (periods - 1) * period
-    fall = (time > base + close_delay) & (time < base + period - open_lead)
-    rise = (time > base - open_lead) & (time < base + close_delay)
-    fall_time, rise_time = time[fall] - (base + close_delay), time[rise] - (base - open_lead)
-    return (fall_time, current[fall]), (rise_time, current[rise])
+def edges(time, current, period, close, release, periods):
+    """Return the fall (from close) and the rise (from release) of the periodic state, each from its edge."""
+    base = (periods - 2) * period
+    closed = np.mod(release - close, period)
+    fall = (time > base + close) & (time < base + close + closed)
+    rise = (time > base + close + closed) & (time < base + close + period)
+    return (time[fall] - (base + close), current[fall]), (time[rise] - (base + close + closed), current[rise])
 
 
 @dataclass
@@ -392,27 +526,22 @@ class Prediction:
         return self.return_time < self.open_lead
 
 
-def predict(node, period, amplify_time, close_delay, open_lead, tolerance, passives, capacitance_scale=1.0,
-            swap_edges=False):
-    """Predict I13 through one period of the periodic state at one point, with its closed forms.
-
-    swap_edges exchanges the two phics edges, which the tests use to plant a wrong prediction.
-    """
-    if swap_edges:
-        close_delay, open_lead = period - open_lead, period - close_delay
-    time, _, current = integrate(node, period, close_delay, open_lead, capacitance_scale=capacitance_scale)
-    previous = (time >= (PERIODS - 2) * period) & (time < (PERIODS - 1) * period)
+def predict(node, clock, amplify_time, tolerance, passives):
+    """Predict I13 through one period of the periodic state at one point, with its closed forms."""
+    time, _, current = integrate(node, clock)
+    period = clock.period
     grid, periodic = last_period(time, current, period, PERIODS)
-    _, before = last_period(time[:np.flatnonzero(previous)[-1] + 1], current[:np.flatnonzero(previous)[-1] + 1],
-                            period, PERIODS - 1)
-    high = float(node.interpolate(node.tail, dc_level(node, closed=False)))
-    low = float(node.interpolate(node.tail, dc_level(node, closed=True)))
+    earlier = time < (PERIODS - 1) * period + 1e-15
+    _, before = last_period(time[earlier], current[earlier], period, PERIODS - 1)
+    voltage_low, voltage_high = dc_level(node, joined=True), dc_level(node, joined=False)
+    high = node.interpolate(node.tail, voltage_high)
+    low = node.interpolate(node.tail, voltage_low)
     if np.max(np.abs(periodic - before)) > SETTLED * high:
         raise SourceError(f"I13 at {node.point} did not reach its periodic state in {PERIODS} periods")
 
-    # Fit both closed forms to both edges
-    (fall_time, fall_current), (rise_time, rise_current) = edges(time, current, period, close_delay, open_lead,
-                                                                 PERIODS)
+    # Fit both closed forms to both edges, each from the end of its clock edges
+    close, release = clock.close_delay + clock.edge / 2, period - clock.open_lead + clock.gap + clock.edge / 2
+    (fall_time, fall_current), (rise_time, rise_current) = edges(time, current, period, close, release, PERIODS)
     fall_tau, rise_tau, fit_error = {}, {}, {}
     for form in FORMS:
         fall_tau[form], fall_error = fit_edge(fall_time, fall_current, low, form)
@@ -420,22 +549,30 @@ def predict(node, period, amplify_time, close_delay, open_lead, tolerance, passi
         fit_error[form] = max(fall_error, rise_error) / high
     form = min(fit_error, key=fit_error.get)
 
-    voltage_low, voltage_high = dc_level(node, closed=True), dc_level(node, closed=False)
+    # Give C_G and the diode conductance of both states for the hand check of tau
+    units = node.diode_units + node.switched_units
+    joined_cap = (node.interpolate(node.diode_cap, voltage_low) + node.switched_gate(voltage_low, voltage_low)
+                  - node.switched_back(voltage_low, voltage_low) + node.switched_drain(voltage_low, voltage_low)
+                  - node.switched_coupling(voltage_low, voltage_low))
     return Prediction(
         point=node.point, passives=passives, level=node.level, c_cs=node.c_cs, high=high, low=low,
         start=float(periodic[0]), end=float(np.interp(amplify_time, grid, periodic)),
-        return_time=return_time(grid, periodic, high, tolerance, period, open_lead), open_lead=open_lead,
-        tolerance=tolerance, fall_tau=fall_tau, rise_tau=rise_tau, fit_error=fit_error, form=form,
-        closed_cap=float(node.interpolate(node.fixed_cap + node.switched_cap, voltage_low) * capacitance_scale),
-        open_cap=float(node.interpolate(node.fixed_cap, voltage_high) * capacitance_scale),
-        gm_closed=float(node.interpolate(node.gm_diode + node.gm_switched, voltage_low)),
-        gm_open=float(node.interpolate(node.gm_diode, voltage_high)),
+        return_time=return_time(grid, periodic, high, tolerance, period, clock.open_lead, clock.close_delay),
+        open_lead=clock.open_lead, tolerance=tolerance, fall_tau=fall_tau, rise_tau=rise_tau, fit_error=fit_error,
+        form=form, closed_cap=joined_cap * node.scale,
+        open_cap=node.interpolate(node.diode_cap, voltage_high) * node.scale,
+        gm_closed=node.interpolate(node.conductance, voltage_low) * units,
+        gm_open=node.interpolate(node.conductance, voltage_high) * node.diode_units,
         time=grid, current=periodic,
     )
 
 
-def predict_point(point, design, size, levels, folder="build/lut", **planted):
-    """Predict the tail at one table point from the sizing file's devices."""
+def predict_point(point, design, size, levels, folder="build/lut", scale=1.0, swap_edges=False):
+    """Predict the tail at one table point from the sizing file's devices.
+
+    scale multiplies every capacitance and swap_edges exchanges the two phics edges, which the tests
+    use to plant a wrong prediction.
+    """
     conditions, source = design["conditions"], design["varsource"]
     passives = CORNERS.get(point, "typ")
     table = lookup.find(point, NMOS, folder)
@@ -443,8 +580,23 @@ def predict_point(point, design, size, levels, folder="build/lut", **planted):
         node = tabulate(table, size, levels[point], cmim(size["cap_side"], size["cap_side"], passives), size["iref"])
     except lookup.TableError as error:
         raise SourceError(f"the variable current source cannot be tabulated at {point}: {error}") from None
-    return predict(node, conditions["clock_period"], conditions["amplify_time"], size["close_delay"],
-                   size["open_lead"], source["return_tolerance"], passives, **planted)
+    node.scale = scale
+    period = conditions["clock_period"]
+    close_delay, open_lead = size["close_delay"], size["open_lead"]
+    if swap_edges:
+        close_delay, open_lead = period - open_lead, period - close_delay
+    clock = Clock(period, close_delay, open_lead, size["phics_gap"], size["clock_edge"], conditions["vdd"])
+    return predict(node, clock, conditions["amplify_time"], source["return_tolerance"], passives)
+
+
+def predict_points(points, design, size, levels, folder="build/lut", **planted):
+    """Predict several table points, one process each on the cores allowed."""
+    from concurrent.futures import ProcessPoolExecutor
+    from .tables import workers
+
+    with ProcessPoolExecutor(max_workers=max(1, min(workers(), len(points)))) as pool:
+        futures = [pool.submit(predict_point, point, design, size, levels, folder, **planted) for point in points]
+        return [future.result() for future in futures]
 
 
 def check_return(predictions):
@@ -492,3 +644,34 @@ def write_predictions(predictions, folder):
     path = folder / "varsource.toml"
     path.write_text("\n".join(lines))
     return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="embsizer predict varsource",
+                                     description="Predict the tail current of varsource through the clock period.")
+    parser.add_argument("--design", default="design/integrator.toml")
+    parser.add_argument("--sizing", default="design/integrator.sizing.toml")
+    parser.add_argument("--folder", default="build/lut")
+    parser.add_argument("--output", default="build/predict/schematic")
+    parser.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
+    arguments = parser.parse_args(argv)
+
+    # Import here, because the sizing module imports this one
+    from . import sizing as sizing_file
+
+    print(f"predict: varsource from {arguments.sizing} at {', '.join(arguments.points)}")
+    try:
+        design = load_design(arguments.design)
+        size = sizing_file.load_sizing(arguments.sizing)
+        levels = sizing_file.tail_levels(sizing_file.first_stage_report(size, design, list(POINTS), arguments.folder))
+        predictions = predict_points(arguments.points, design, size["varsource"], levels, arguments.folder)
+    except (SourceError, design_file.DesignError, lookup.TableError, sizing_file.SizingError) as error:
+        print(f"predict: error: {error}", file=sys.stderr)
+        return 1
+    print(format_predictions(predictions))
+    path = write_predictions(predictions, arguments.output)
+    print(f"predict: wrote {path} and one waveform per point beside it")
+    failures = check_return(predictions)
+    for failure in failures:
+        print(f"predict: FAIL {failure}")
+    return 1 if failures else 0

@@ -66,7 +66,8 @@ def model(length, vgs, vds, vsb, width=10.0, temp=27.0):
     cdd = width * (OVERLAP + JUNCTION / np.sqrt(1 + vds / 0.7))
     return {
         "ids": ids, "gm": gm, "gds": gds, "gmb": SIGMA * gm, "cgg": cgs + cgd + cgb,
-        "cgs": cgs, "cgd": cgd, "cdd": cdd, "vth": threshold, "forward": forward,
+        "cgs": cgs, "cgd": cgd, "cdd": cdd, "cdg": width * (COX * length * 0.4 * inversion + OVERLAP),
+        "vth": threshold, "forward": forward,
     }
 
 

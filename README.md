@@ -22,7 +22,7 @@ embsizer sizes from gm/ID tables of the PDK's own models. `embsizer tables` runs
 | VDS | 0.05 V to 3.3 V in 0.25 V steps |
 | VSB | 0, 0.15, 0.3, 0.45, 0.6, 0.8, 1, 1.3 and 1.6 V |
 
-Each table holds ids, gm, gds, gmb, vth and the total capacitances cgg, cgs, cgd and cdd (PSP's intrinsic values with the overlap and junction parts added) for a reference device of four 10 um fingers. A small grid of .noise runs at VDS = 1.8 V and VSB = 0 adds the drain current noise at 1 kHz and the thermal noise factor gamma, which is the white part of a fit to the spectrum from 1 kHz to 1 GHz.
+Each table holds ids, gm, gds, gmb, vth and the total capacitances cgg, cgs, cgd, cdd and cdg (PSP's intrinsic values with the overlap and junction parts added) for a reference device of four 10 um fingers. A small grid of .noise runs at VDS = 1.8 V and VSB = 0 adds the drain current noise at 1 kHz and the thermal noise factor gamma, which is the white part of a fit to the spectrum from 1 kHz to 1 GHz.
 
 `embsizer lookup POINT DEVICE --gm-id G --id I --length L --vds V --vsb V` returns W, VGS, gm, gds, gm/gds, fT, Cgg and gamma for a target gm/ID. Lookups interpolate ln(ids) by cubic Hermite steps whose slopes are the table's own gm, gmb and gds, and they never extrapolate. You get the best results with a length on the grid, in saturation, and with fingers near 10 um. The errors that the tests found outside that range are listed in signoff/pending. `embsizer charts` draws the design charts in doc/charts.
 
@@ -83,7 +83,7 @@ The project's own layout checks are:
 |---|---|---|
 | noise split | `embsizer noise-split` | the first stage's load-to-pair noise ratio from .noise lies within 25 % of the one that equation (2) implies |
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
-| centroid | `embsizer check centroid GDS --cell CELL --nets g1 g2 --dummy vss` | the centroids of the two devices coincide within 5 nm, and every row ends in a dummy |
+| centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
 A matched group is a subcell whose name contains `_match_`. Two faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail.
 
