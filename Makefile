@@ -47,6 +47,7 @@ layout: venv
 
 check-rings: layout
 	$(EMBSIZER) check rings build/gds/inpair.gds --cell inpair
+	$(EMBSIZER) check rings build/gds/varsource.gds --cell varsource
 
 check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss

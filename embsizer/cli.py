@@ -30,8 +30,8 @@ def _netlist(arguments):
 
 
 def _layout(arguments):
-    from .layout import inpair
-    cells = {"inpair": inpair.draw}
+    from .layout import inpair, varsource
+    cells = {"inpair": inpair.draw, "varsource": varsource.draw}
     if arguments.cell not in cells:
         raise ValueError(f"no layout generator for cell {arguments.cell}; known cells: {', '.join(cells)}")
     output = Path(arguments.output or f"build/gds/{arguments.cell}.gds")

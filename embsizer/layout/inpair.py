@@ -7,13 +7,10 @@ import klayout.db as db
 from .. import sizing as sizing_file
 from .. import topology
 from . import kit
+from .drawing import BAR_METAL, POLY_ENDCAP, VIA_PAD
+from .drawing import box as _box, label as _label, via1 as _via, gated_unit
 
 # Drawing rules in nm, taken from the kit's rule values
-CONT = 160
-CONT_POLY_ENCLOSURE = 70
-POLY_ENDCAP = 180
-VIA = 190
-VIA_PAD = 290          # Metal1 pad under a Via1, 50 nm endcap on every side
 TRACK = 400            # Metal2 track width
 STRAP = 400            # Metal1 strap width
 UNIT_GAP = 1000        # diffusion gap between unit devices
@@ -21,10 +18,6 @@ RING_WIDTH = 780       # ptap1 minimum width
 RING_METAL = 500
 RING_CLEARANCE = 1500  # from the thick-oxide edge to the ring
 TGO_MARGIN = 400       # thick oxide beyond the group's poly
-
-# Gate contact bar above the diffusion, relative to its top edge
-BAR_POLY = (POLY_ENDCAP, POLY_ENDCAP + 300)
-BAR_METAL = (200, 460)
 
 # Metal2 gate tracks between the rows, relative to the top of the first row
 GATE_TRACKS = {"g1": 1100, "g2": 1900}
@@ -35,51 +28,6 @@ ROW_TRACKS = {"tail": 2000, "d1": 5000, "d2": 8000}
 STRAP_ORDER = ["tail", "d1", "d2"]
 
 
-def _box(layout, cell, layer, left, bottom, right, top):
-    cell.shapes(layout.layer(*layer)).insert(db.Box(int(left), int(bottom), int(right), int(top)))
-
-
-def _label(layout, cell, text, x, y):
-    cell.shapes(layout.layer(*kit.METAL1_TEXT)).insert(db.Text(text, db.Trans(int(x), int(y))))
-
-
-def _shapes(layout, cell, layer):
-    return sorted(
-        (box for box in (shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged().each())),
-        key=lambda box: (box.left, box.bottom),
-    )
-
-
-def _unit(layout, device):
-    """One unit device with its gate contact bar."""
-    unit = layout.create_cell("inpair_unit")
-    mos = kit.pcell(layout, "nmosHV", w=f"{device.width:g}u", l=f"{device.length:g}u", ng=device.fingers)
-    unit.insert(db.CellInstArray(mos.cell_index(), db.Trans()))
-
-    # Measure the PCell
-    active = _shapes(layout, mos, kit.ACTIV)[0]
-    fingers = [box for box in _shapes(layout, mos, kit.GATPOLY)]
-    strips = [box for box in _shapes(layout, mos, kit.METAL1)]
-    top = active.top
-
-    # Draw the poly bar, contacts and Metal1 bar
-    left, right = fingers[0].left, fingers[-1].right
-    _box(layout, unit, kit.GATPOLY, left, top + BAR_POLY[0], right, top + BAR_POLY[1])
-    middle = top + (BAR_POLY[0] + BAR_POLY[1]) // 2
-    for finger in fingers:
-        x = finger.center().x
-        _box(layout, unit, kit.CONT, x - CONT // 2, middle - CONT // 2, x + CONT // 2, middle + CONT // 2)
-    _box(layout, unit, kit.METAL1, left, top + BAR_METAL[0], right, top + BAR_METAL[1])
-    return unit, active, strips
-
-
-def _via(layout, cell, x, y):
-    """Via1 with a Metal1 pad; the Metal2 above is drawn by the caller."""
-    half = VIA_PAD // 2
-    _box(layout, cell, kit.METAL1, x - half, y - half, x + half, y + half)
-    _box(layout, cell, kit.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-
-
 def build(sizing, rows=None):
     """Return the layout and top cell of inpair."""
     cell_description = topology.inpair(sizing, rows=rows)
@@ -87,7 +35,7 @@ def build(sizing, rows=None):
     layout = kit.new_layout()
     top = layout.create_cell(cell_description.name)
     group = layout.create_cell(f"{cell_description.name}_match_pair")
-    unit, active, strips = _unit(layout, cell_description.devices[0])
+    unit, active, strips = gated_unit(layout, f"{cell_description.name}_unit", cell_description.devices[0])
 
     width, height = active.width(), active.height()
     pitch = width + UNIT_GAP

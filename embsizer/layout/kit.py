@@ -20,10 +20,22 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 SUBSTRATE = (40, 0)
 THICKGATEOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 TEXT = (63, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+# Kit PCells of the netlist models
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"}
 
 
 class KitError(RuntimeError):

@@ -51,6 +51,18 @@ The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlis
 
 M1 and M2 are split into four unit devices each (66.60 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
 
+The second cell is the variable current source `varsource`. M14 is the diode on iref, M13 mirrors it into the tail, and M15 is joined to M14 by the transmission gate MS1, MS2 while phics is high. While phics is low, MS3 holds the gate of M15 (net g15) at vss. C_CS is connected from iref, the common gate of M13 and M14, to vss. The netlist comes from templates/varsource.spice.j2 and the layout from embsizer/layout/varsource.py, both from the topology in embsizer/topology.py.
+
+| port | function |
+|---|---|
+| iref | reference current input, drain and gate of M14, top plate of C_CS |
+| phics, phics_b | switch phase and its complement |
+| tail | drain of M13, the tail current of the first stage |
+| vdd | NWell of MS2 |
+| vss | ground, substrate, guard ring and bottom plate of C_CS |
+
+The mirror units (1.84 um by 1 um, one finger) are placed in the topology's two rows inside the matched group `varsource_match_mirror`, with a dummy tied to vss at every row end and a closed ptap ring tied to vss around them. The rows are ordered so that M13, M14 and M15 each have their centroid at the centre of the group. The sources run in Metal1 to the ring, and Metal2 tracks take the drains and gates to Metal1 straps right of the ring. The switches sit in one row below C_CS, with MS2 in an NWell that a 1 um ntap1 ties to vdd. C_CS is the kit's cmim, whose top plate is taken down to the iref strap and whose bottom plate to the ring by via stacks.
+
 ## Integrator pins
 
 The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
@@ -71,7 +83,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # unit tests and the whole sign-off
 
-`make` builds the tables, sizes the first stage, writes build/netlist/inpair.spice and build/gds/inpair.gds, then runs the guard-ring rule, the centroid check and the noise split check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage, writes the netlists and layouts of inpair and varsource into build/netlist and build/gds, then runs the guard-ring rule on both cells, the centroid check and the noise split check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
