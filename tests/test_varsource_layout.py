@@ -49,18 +49,22 @@ def test_generator_draws_the_cell(drawn):
     side = round(description.capacitors[0].width * 1000)
     assert [(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())] == [(side, side)]
 
-    # Find every port and no internal net among the labels, each over the top cell's own Metal1
+    # Find every port once among the labels, and otherwise only nets of the topology
     texts = [shape for shape in top.shapes(layout.layer(*kit.METAL1_TEXT)).each() if shape.is_text()]
     labels = sorted(shape.text_string for shape in texts)
+    nets = {net for device in description.devices for net in (device.drain, device.gate, device.source, device.bulk)}
     print(f"varsource layout: labels {labels}")
-    assert labels == sorted(description.ports)
+    assert all(labels.count(port) == 1 for port in description.ports)
+    assert set(labels) <= nets | set(description.ports)
+
+    # Check that every label lies over the top cell's own Metal1
     metal = db.Region(top.shapes(layout.layer(*kit.METAL1))).merged()
     for shape in texts:
         spot = shape.text_pos
         assert metal.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).count() == 1, \
             f"label {shape.text_string} is not over Metal1 of {CELL}"
 
-    # Keep every shape on the 5 nm grid
+    # Check that every shape is on the 5 nm grid
     off_grid = []
     for index in layout.layer_indexes():
         for polygon in db.Region(top.begin_shapes_rec(index)).each():

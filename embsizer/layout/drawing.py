@@ -74,7 +74,7 @@ def gate_bar(layout, unit):
 
 
 def via1(layout, cell, x, y):
-    """Via1 with a Metal1 pad; the Metal2 above is drawn by the caller."""
+    """Via1 with a Metal1 pad. The Metal2 above is drawn by the caller."""
     half = VIA_PAD // 2
     box(layout, cell, kit.METAL1, x - half, y - half, x + half, y + half)
     box(layout, cell, kit.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
@@ -99,7 +99,7 @@ def via_stack(layout, cell, x, y, levels, columns=2, first=0):
 
 
 def tap_ring(layout, cell, inner, tap="ptap1", width=RING_WIDTH, metal=RING_METAL):
-    """Draw a closed ring of tap cells around the box inner with a Metal1 ring on top; return its outer box."""
+    """Draw a closed ring of tap cells around the box inner with a Metal1 ring on top, and return its outer box."""
     outer = inner.enlarged(width, width)
     across = outer.width()
     up = inner.height()

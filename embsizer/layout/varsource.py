@@ -80,7 +80,7 @@ class Router:
 
 
 def _mirror(layout, top, description, devices_by_name):
-    """Place the unit devices in the topology's rows inside one matched group; return the placement."""
+    """Place the unit devices in the topology's rows inside one matched group and return the placement."""
     group_devices = [devices_by_name[name] for row in description.rows for name in row]
     first = next(device for device in group_devices if not _is_dummy(device))
     for device in group_devices:
@@ -217,17 +217,18 @@ def build(sizing, rows=None):
     switch_top = _switches(layout, top, router, description, switches, outer, ring_net, ring_x)
     _capacitor(layout, top, router, description, outer, ring_net, ring_x, row_track_y, gate_track_y, switch_top)
 
-    # Draw the straps and label the ports on them
+    # Draw the straps and label their nets
+    # Internal nets such as g15 are labelled too, so that the project's own checks can name them.
+    # The extracted netlist keeps them internal.
     for net, x in router.strap_x.items():
         low, high = router.strap_span[net]
         drawing.box(layout, top, kit.METAL1, x - STRAP // 2, low, x + STRAP // 2, high)
-        if net in description.ports:
-            drawing.label(layout, top, net, x, (low + high) // 2)
+        drawing.label(layout, top, net, x, (low + high) // 2)
     return layout, top
 
 
 def _switches(layout, top, router, description, switches, outer, ring_net, ring_x):
-    """Draw the switch row right of the straps, NMOS first; return the top of its gate bars."""
+    """Draw the switch row right of the straps, NMOS first, and return the top of its gate bars."""
     if not switches:
         return outer.bottom
     order = [device for device in switches if device.model != "sg13_hv_pmos"]

@@ -63,6 +63,8 @@ The second cell is the variable current source `varsource`. M14 is the diode on 
 
 The mirror units (1.84 um by 1 um, one finger) are placed in the topology's two rows inside the matched group `varsource_match_mirror`, with a dummy tied to vss at every row end and a closed ptap ring tied to vss around them. The rows are ordered so that M13, M14 and M15 each have their centroid at the centre of the group. The sources run in Metal1 to the ring, and Metal2 tracks take the drains and gates to Metal1 straps right of the ring. The switches sit in one row below C_CS, with MS2 in an NWell that a 1 um ntap1 ties to vdd. C_CS is the kit's cmim, whose top plate is taken down to the iref strap and whose bottom plate to the ring by via stacks.
 
+The ports are labelled on Metal1 in the top cell. The internal net g15 is labelled on its strap as well, so that the project's own checks can name it, and the extracted netlist keeps it internal.
+
 ## Integrator pins
 
 The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
