@@ -58,7 +58,7 @@ check-rings: layout
 
 check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
-	$(EMBSIZER) check centroid build/gds/varsource.gds --cell varsource --device M13 iref tail --device M14 iref iref --device M15 '?' iref --dummy vss
+	$(EMBSIZER) check centroid build/gds/varsource.gds --cell varsource --device M13 iref tail --device M14 iref iref --device M15 g15 iref --dummy vss
 
 checks: size netlist check-rings check-centroid check-noise-split predict check-tanh
 

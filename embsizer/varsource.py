@@ -277,7 +277,6 @@ class Node:
     iref: float
     level: float
     c_cs: float
-    scale: float = 1.0         # multiplies every capacitance; the tests plant a wrong one with it
 
     def interpolate(self, values, voltage):
         return float(np.interp(voltage, self.voltages, values))
@@ -371,12 +370,11 @@ def rates(node, clock, time, common, gate):
     on_gate += push + np.interp(phics_b - min(gate, 0.0), node.switch_gates, node.hold_coupling) * phics_b_slope
 
     # Solve the two nodes together, coupled by the M15 capacitances
-    scale = node.scale
     common_cap = (node.interpolate(node.diode_cap, common) + node.switched_drain(max(gate, 0.0), drain)
-                  + node.switch_drain) * scale
-    gate_cap = (node.switched_gate(max(gate, 0.0), drain) + 2 * node.switch_drain) * scale
-    coupling = node.switched_coupling(max(gate, 0.0), drain) * scale
-    back = node.switched_back(max(gate, 0.0), drain) * scale
+                  + node.switch_drain)
+    gate_cap = node.switched_gate(max(gate, 0.0), drain) + 2 * node.switch_drain
+    coupling = node.switched_coupling(max(gate, 0.0), drain)
+    back = node.switched_back(max(gate, 0.0), drain)
     determinant = common_cap * gate_cap - coupling * back
     return ((on_common * gate_cap + coupling * on_gate) / determinant,
             (on_gate * common_cap + back * on_common) / determinant)
@@ -427,7 +425,7 @@ def integrate(node, clock, periods=PERIODS):
     slope = np.zeros_like(time)
     late = np.flatnonzero(time >= (periods - 2) * clock.period)
     slope[late] = [rates(node, clock, time[index], common[index], gate[index])[0] for index in late]
-    coupling = np.interp(common, node.voltages, node.tail_coupling) * node.scale
+    coupling = np.interp(common, node.voltages, node.tail_coupling)
     return time, common, np.interp(common, node.voltages, node.tail) - coupling * slope
 
 
@@ -559,43 +557,40 @@ def predict(node, clock, amplify_time, tolerance, passives):
         start=float(periodic[0]), end=float(np.interp(amplify_time, grid, periodic)),
         return_time=return_time(grid, periodic, high, tolerance, period, clock.open_lead, clock.close_delay),
         open_lead=clock.open_lead, tolerance=tolerance, fall_tau=fall_tau, rise_tau=rise_tau, fit_error=fit_error,
-        form=form, closed_cap=joined_cap * node.scale,
-        open_cap=node.interpolate(node.diode_cap, voltage_high) * node.scale,
+        form=form, closed_cap=joined_cap, open_cap=node.interpolate(node.diode_cap, voltage_high),
         gm_closed=node.interpolate(node.conductance, voltage_low) * units,
         gm_open=node.interpolate(node.conductance, voltage_high) * node.diode_units,
         time=grid, current=periodic,
     )
 
 
-def predict_point(point, design, size, levels, folder="build/lut", scale=1.0, swap_edges=False):
-    """Predict the tail at one table point from the sizing file's devices.
-
-    scale multiplies every capacitance and swap_edges exchanges the two phics edges, which the tests
-    use to plant a wrong prediction.
-    """
-    conditions, source = design["conditions"], design["varsource"]
+def setting(point, design, size, levels, folder="build/lut"):
+    """Return the tabulated cell, the clock and the passives corner of one table point."""
+    conditions = design["conditions"]
     passives = CORNERS.get(point, "typ")
     table = lookup.find(point, NMOS, folder)
     try:
         node = tabulate(table, size, levels[point], cmim(size["cap_side"], size["cap_side"], passives), size["iref"])
     except lookup.TableError as error:
         raise SourceError(f"the variable current source cannot be tabulated at {point}: {error}") from None
-    node.scale = scale
-    period = conditions["clock_period"]
-    close_delay, open_lead = size["close_delay"], size["open_lead"]
-    if swap_edges:
-        close_delay, open_lead = period - open_lead, period - close_delay
-    clock = Clock(period, close_delay, open_lead, size["phics_gap"], size["clock_edge"], conditions["vdd"])
-    return predict(node, clock, conditions["amplify_time"], source["return_tolerance"], passives)
+    clock = Clock(conditions["clock_period"], size["close_delay"], size["open_lead"], size["phics_gap"],
+                  size["clock_edge"], conditions["vdd"])
+    return node, clock, passives
 
 
-def predict_points(points, design, size, levels, folder="build/lut", **planted):
+def predict_point(point, design, size, levels, folder="build/lut"):
+    """Predict the tail at one table point from the sizing file's devices."""
+    node, clock, passives = setting(point, design, size, levels, folder)
+    return predict(node, clock, design["conditions"]["amplify_time"], design["varsource"]["return_tolerance"], passives)
+
+
+def predict_points(points, design, size, levels, folder="build/lut"):
     """Predict several table points, one process each on the cores allowed."""
     from concurrent.futures import ProcessPoolExecutor
     from .tables import workers
 
     with ProcessPoolExecutor(max_workers=max(1, min(workers(), len(points)))) as pool:
-        futures = [pool.submit(predict_point, point, design, size, levels, folder, **planted) for point in points]
+        futures = [pool.submit(predict_point, point, design, size, levels, folder) for point in points]
         return [future.result() for future in futures]
 
 

@@ -129,6 +129,7 @@ def test_drawn_inpair(tmp_path):
 # Ratio groups with the letters of topology.varsource, A for M13, B for M14 and C for M15
 RATIO_ROWS = ("DACBAAD", "DAABCAD")
 DEVICES = [("M13", "iref", "tail"), ("M14", "iref", "iref"), ("M15", "?", "iref")]
+DRAWN = ["--device", "M13", "iref", "tail", "--device", "M14", "iref", "iref", "--device", "M15", "g15", "iref"]
 ARGUMENTS = ["--device", "M13", "iref", "tail", "--device", "M14", "iref", "iref", "--device", "M15", "?", "iref"]
 
 
@@ -346,7 +347,7 @@ def swap(rows, row, first, second):
 
 
 def check_drawn(path):
-    return centroid.main([str(path), "--cell", "varsource", *ARGUMENTS, "--dummy", "vss"])
+    return centroid.main([str(path), "--cell", "varsource", *DRAWN, "--dummy", "vss"])
 
 
 def test_drawn_varsource(tmp_path):

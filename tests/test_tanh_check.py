@@ -1,5 +1,6 @@
 # Tail prediction against the transient, tests
 
+import dataclasses
 from types import SimpleNamespace
 
 import numpy as np
@@ -14,6 +15,16 @@ SIZING = "design/integrator.sizing.toml"
 PERIOD = 200e-9
 
 
+def halve_gate(node):
+    """Return a copy of the tabulated cell with every capacitance on both gate nodes halved."""
+    def half(plane):
+        return varsource.Plane(plane.x, plane.y, plane.values / 2)
+    return dataclasses.replace(
+        node, diode_cap=node.diode_cap / 2, switched_gate=half(node.switched_gate),
+        switched_back=half(node.switched_back), switched_drain=half(node.switched_drain),
+        switched_coupling=half(node.switched_coupling), switch_drain=node.switch_drain / 2)
+
+
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     """Simulate the cell at tt once and predict it clean, with C_G halved and with the phics edges swapped."""
@@ -25,11 +36,12 @@ def run(tmp_path_factory):
     netlist.write("varsource", SIZING, cell)
     print("tanh: transient of varsource at tt_27")
     time, current = tanh_check.simulate("tt_27", design, size["varsource"], levels["tt_27"], folder, cell)
-    predictions = {
-        "clean": varsource.predict_point("tt_27", design, size["varsource"], levels),
-        "halved": varsource.predict_point("tt_27", design, size["varsource"], levels, scale=0.5),
-        "swapped": varsource.predict_point("tt_27", design, size["varsource"], levels, swap_edges=True),
-    }
+    node, clock, passives = varsource.setting("tt_27", design, size["varsource"], levels)
+    swapped = dataclasses.replace(clock, close_delay=clock.period - clock.open_lead,
+                                  open_lead=clock.period - clock.close_delay)
+    predictions = {name: varsource.predict(cell, timing, design["conditions"]["amplify_time"], 0.01, passives)
+                   for name, cell, timing in (("clean", node, clock), ("halved", halve_gate(node), clock),
+                                              ("swapped", node, swapped))}
     return SimpleNamespace(time=time, current=current, predictions=predictions, folder=folder)
 
 

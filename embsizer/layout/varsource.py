@@ -17,6 +17,7 @@ ROW_TRACKS = (400, 1440)        # Metal2 drain tracks, from each row's outer dif
 TRACK = 400                     # Metal2 track width
 RING_CLEARANCE = 600            # from the thick-oxide edge to the ring
 METAL1_SPACE = 180
+METAL1_AREA = 90000             # nm2, M1.d
 
 # Straps right of the ring
 STRAP = 400
@@ -26,14 +27,13 @@ STRAP_CLEARANCE = 600           # from the ring to the first strap
 # Switch row right of the straps
 SWITCH_CLEARANCE = 800          # from the last strap to the first switch
 SWITCH_GAP = 700                # diffusion gap between NMOS switches
-WELL_CLEARANCE = 700            # NMOS diffusion to the NWell, above NW.d1 (0.62 um in thick oxide)
-WELL_ENCLOSURE = 620            # NWell beyond the PMOS diffusion, as the PCell draws it
 DRAIN_TRACK = 500               # from the switch diffusion's bottom edge
 SOURCE_TRACKS = (1250, 550)     # below the lowest one, which sits on the ring's bottom side
 TGO_MARGIN = 400                # thick oxide beyond the switch gate bars
-NTAP_SIZE = 1000                # 1 um, so that the ntap1's nBuLay passes NBL.a
-NTAP_CLEARANCE = 350            # thick-oxide edge to the ntap1, above TGO.b
-NTAP_WELL = 240                 # NWell beyond the ntap1, NW.e
+
+# Supply rail below the cell
+RAIL = 800
+RAIL_SPACE = 600
 
 # C_CS and its via stacks
 MIM_METAL5 = 600                # bottom plate beyond MIM, MIM.c
@@ -224,15 +224,27 @@ def build(sizing, rows=None):
         low, high = router.strap_span[net]
         drawing.box(layout, top, kit.METAL1, x - STRAP // 2, low, x + STRAP // 2, high)
         drawing.label(layout, top, net, x, (low + high) // 2)
+
+    # Carry the ports that no device uses as rails below the cell, for the level above
+    used = {net for device in description.devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    used |= {net for capacitor in description.capacitors for net in (capacitor.plus, capacitor.minus)}
+    extent = top.bbox()
+    for net in [port for port in description.ports if port not in used]:
+        high = extent.bottom - RAIL_SPACE
+        drawing.box(layout, top, kit.METAL1, extent.left, high - RAIL, extent.right, high)
+        drawing.label(layout, top, net, extent.center().x, high - RAIL // 2)
+        extent = top.bbox()
     return layout, top
 
 
 def _switches(layout, top, router, description, switches, outer, ring_net, ring_x):
-    """Draw the switch row right of the straps, NMOS first, and return the top of its gate bars."""
+    """Draw the switch row right of the straps and return the top of its gate bars."""
     if not switches:
         return outer.bottom
-    order = [device for device in switches if device.model != "sg13_hv_pmos"]
-    order += [device for device in switches if device.model == "sg13_hv_pmos"]
+    order = list(switches)
+    strangers = [device.name for device in order if device.model != "sg13_hv_nmos" or device.bulk != ring_net]
+    if strangers:
+        raise ValueError(f"the switches {', '.join(strangers)} are not NMOS on {ring_net}; the switch row has no NWell")
     drains = _unique(device.drain for device in order)
     if len(drains) != 1 or drains[0] not in router.strap_x:
         raise ValueError(f"the switches drain into {drains}; the switch row needs one drain net from the group")
@@ -260,10 +272,7 @@ def _switches(layout, top, router, description, switches, outer, ring_net, ring_
     for device in order:
         unit, active, strips = units[(device.model, device.width, device.length, device.fingers)]
         if previous is not None:
-            if previous.model != device.model and device.model == "sg13_hv_pmos":
-                x += WELL_CLEARANCE + WELL_ENCLOSURE
-            else:
-                x += SWITCH_GAP
+            x += SWITCH_GAP
         trans = db.Trans(x, bottom - active.bottom)
         top.insert(db.CellInstArray(unit.cell_index(), trans))
         placed.append((device, unit, trans * active, [trans * strip for strip in strips], trans))
@@ -279,32 +288,15 @@ def _switches(layout, top, router, description, switches, outer, ring_net, ring_
     oxide.top = max(oxide.top, active_top + drawing.BAR_POLY[1] + TGO_MARGIN)
     drawing.box(layout, top, kit.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
 
-    # Put the PMOS switches and an ntap1 into one NWell
-    pmos = [item for item in placed if item[0].model == "sg13_hv_pmos"]
-    if pmos:
-        bulks = _unique(item[0].bulk for item in pmos)
-        if len(bulks) != 1:
-            raise ValueError(f"the PMOS switches have the bulks {bulks}; one NWell needs one supply")
-        tap_left = oxide.right + NTAP_CLEARANCE
-        tap_bottom = bottom
-        tap = kit.pcell(layout, "ntap1", w=f"{NTAP_SIZE / 1000:g}u", l=f"{NTAP_SIZE / 1000:g}u")
-        top.insert(db.CellInstArray(tap.cell_index(), db.Trans(tap_left, tap_bottom)))
-        tap_metal = db.Box()
-        for found in drawing.merged_boxes(layout, tap, kit.METAL1):
-            tap_metal += found.moved(tap_left, tap_bottom)
-        drawing.box(layout, top, kit.METAL1, tap_metal.left, tap_metal.bottom, tap_metal.right, tap_metal.top)
-        drawing.label(layout, top, bulks[0], tap_metal.center().x, tap_metal.center().y)
-        well = db.Box(tap_left, tap_bottom, tap_left + NTAP_SIZE, tap_bottom + NTAP_SIZE).enlarged(NTAP_WELL, NTAP_WELL)
-        for device, unit, active, strips, trans in pmos:
-            well += active.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
-        drawing.box(layout, top, kit.NWELL, well.left, well.bottom, well.right, well.top)
-
-    # Join the drains on one track over the diffusion
-    drain_y = bottom + DRAIN_TRACK
+    # Join the drains on one track over the diffusion, at its middle where the diffusion is narrow
+    drain_y = bottom + min(DRAIN_TRACK, min(active.height() for _, _, active, _, _ in placed) // 2)
     right = 0
     for device, unit, active, strips, trans in placed:
         for strip in strips[1::2]:
             drawing.via1(layout, top, strip.center().x, drain_y)
+            x, high = strip.center().x, max(strip.top, drain_y + VIA_PAD // 2)
+            low = min(strip.bottom, drain_y - VIA_PAD // 2, high - _on_grid(-(-METAL1_AREA // VIA_PAD) + GRID))
+            drawing.box(layout, top, kit.METAL1, x - VIA_PAD // 2, low, x + VIA_PAD // 2, high)
             right = max(right, strip.center().x)
     router.track(drains[0], drain_y, router.strap_x[drains[0]] - VIA_PAD // 2, right + VIA_PAD // 2)
 
