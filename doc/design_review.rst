@@ -35,7 +35,7 @@ steps are named by their content:
      - the paper's equations with unit tests, first stage placed in
        subthreshold and moderate inversion
    * - current source step
-     - the variable current source and its tanh prediction
+     - the variable current source and its tanh prediction (built)
    * - bench step
      - the whole amplifier and integrator from templates, with the
        testbenches, sized at tt on the schematic

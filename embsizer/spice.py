@@ -19,7 +19,9 @@ def run(deck_text, folder, name="run", kit="ihp-sg13g2"):
     """Run one deck in batch mode in its own folder and return its output.
 
     The folder gets the kit's .spiceinit and PDK set to the kit, because the
-    machine's PDK points at another kit. One thread per run.
+    machine's PDK points at another kit. One thread per run: ngspice takes its
+    thread count from num_threads, not from OMP_NUM_THREADS, and several runs
+    that each spread over every core allowed slow down many times over.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -29,7 +31,7 @@ def run(deck_text, folder, name="run", kit="ihp-sg13g2"):
         raise SpiceError(str(error)) from error
     if not spiceinit.is_file():
         raise SpiceError(f"the kit's ngspice set-up is missing: {spiceinit}")
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
 

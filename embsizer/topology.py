@@ -86,6 +86,26 @@ def ratio_rows(counts, dummies):
     return [ends + "".join(row) + ends for row in rows]
 
 
+def place_units(cell, rows, terminals, prefixes, size):
+    """Add one NMOS unit device per letter of the rows, named PREFIX_N; return the count of each letter.
+
+    terminals maps a letter to its (drain, gate, source), and size gives (width, length, fingers).
+    """
+    count = dict.fromkeys(prefixes, 0)
+    for row in rows:
+        names = []
+        for letter in row:
+            if letter not in prefixes:
+                raise ValueError(f"row {row} holds the letter {letter}, which is none of {', '.join(prefixes)}")
+            count[letter] += 1
+            name = f"{prefixes[letter]}_{count[letter]}"
+            drain, gate, source = terminals[letter]
+            cell.devices.append(Device(name, "sg13_hv_nmos", drain, gate, source, "vss", *size))
+            names.append(name)
+        cell.rows.append(names)
+    return count
+
+
 def inpair(sizing, rows=None):
     """Input pair M1/M2 with dummies from the sizing file; rows may be given to draw another order."""
     size = sizing["inpair"]
@@ -98,19 +118,7 @@ def inpair(sizing, rows=None):
     rows = rows or common_centroid_rows(units, int(size["dummies"]))
     cell = Cell("inpair", ["d1", "d2", "g1", "g2", "tail", "vss"])
     terminals = {"A": ("d1", "g1", "tail"), "B": ("d2", "g2", "tail"), "D": ("vss", "vss", "vss")}
-    prefixes = {"A": "M1", "B": "M2", "D": "MD"}
-    count = {"A": 0, "B": 0, "D": 0}
-    placed = []
-    for row in rows:
-        names = []
-        for letter in row:
-            count[letter] += 1
-            name = f"{prefixes[letter]}_{count[letter]}"
-            drain, gate, source = terminals[letter]
-            cell.devices.append(Device(name, "sg13_hv_nmos", drain, gate, source, "vss", width, length, fingers))
-            names.append(name)
-        placed.append(names)
-    cell.rows = placed
+    count = place_units(cell, rows, terminals, {"A": "M1", "B": "M2", "D": "MD"}, (width, length, fingers))
     if count["A"] != count["B"]:
         raise ValueError(f"rows {rows} hold {count['A']} units of M1 and {count['B']} of M2")
     return cell
@@ -133,20 +141,10 @@ def varsource(sizing, rows=None):
     rows = rows or ratio_rows(counts, int(size["dummies"]))
 
     cell = Cell("varsource", ["iref", "phics", "phics_b", "tail", "vdd", "vss"])
-    terminals = {"A": ("tail", "iref"), "B": ("iref", "iref"), "C": ("iref", "g15"), "D": ("vss", "vss")}
+    terminals = {"A": ("tail", "iref", "vss"), "B": ("iref", "iref", "vss"), "C": ("iref", "g15", "vss"),
+                 "D": ("vss", "vss", "vss")}
     prefixes = {"A": "M13", "B": "M14", "C": "M15", "D": "MD"}
-    count = dict.fromkeys(prefixes, 0)
-    placed = []
-    for row in rows:
-        names = []
-        for letter in row:
-            count[letter] += 1
-            name = f"{prefixes[letter]}_{count[letter]}"
-            drain, gate = terminals[letter]
-            cell.devices.append(Device(name, "sg13_hv_nmos", drain, gate, "vss", "vss", width, length, fingers))
-            names.append(name)
-        placed.append(names)
-    cell.rows = placed
+    count = place_units(cell, rows, terminals, prefixes, (width, length, fingers))
     for letter, wanted in counts.items():
         if count[letter] != wanted:
             raise ValueError(f"rows {rows} hold {count[letter]} units of {prefixes[letter]}, not {wanted}")

@@ -1,5 +1,7 @@
 # Shared drawing steps
 
+from pathlib import Path
+
 import klayout.db as db
 
 from . import kit
@@ -115,3 +117,30 @@ def tap_ring(layout, cell, inner, tap="ptap1", width=RING_WIDTH, metal=RING_META
     ring_metal = db.Region(outer.enlarged(-inset, -inset)) - db.Region(inner.enlarged(inset, inset))
     cell.shapes(layout.layer(*kit.METAL1)).insert(ring_metal)
     return outer
+
+
+def place_rows(layout, group, unit, rows, devices, pitch, row_space, height, width):
+    """Place one unit per name of two rows, the second turned by 180 degrees above the first.
+
+    Returns (row, column, device, transformation) for every unit.
+    """
+    placed = []
+    second_bottom = height + row_space
+    for row_index, row in enumerate(rows):
+        for column, name in enumerate(row):
+            x = column * pitch
+            if row_index == 0:
+                trans = db.Trans(db.Trans.R0, x, 0)
+            else:
+                trans = db.Trans(db.Trans.R180, x + width, second_bottom + height)
+            group.insert(db.CellInstArray(unit.cell_index(), trans))
+            placed.append((row_index, column, devices[name], trans))
+    return placed
+
+
+def write(layout, gds_path):
+    """Write a layout to a GDS file, making its folder."""
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_path))
+    return gds_path

@@ -1,14 +1,12 @@
 # Input pair layout
 
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import sizing as sizing_file
 from .. import topology
 from . import kit
 from .drawing import BAR_METAL, POLY_ENDCAP, VIA_PAD
-from .drawing import box as _box, label as _label, via1 as _via, gated_unit
+from .drawing import box as _box, label as _label, via1 as _via, gated_unit, place_rows, write
 
 # Drawing rules in nm, taken from the kit's rule values
 TRACK = 400            # Metal2 track width
@@ -42,16 +40,7 @@ def build(sizing, rows=None):
     second_bottom = height + ROW_SPACE
 
     # Place the units, the second row turned by 180 degrees
-    placed = []
-    for row_index, row in enumerate(cell_description.rows):
-        for column, name in enumerate(row):
-            x = column * pitch
-            if row_index == 0:
-                trans = db.Trans(db.Trans.R0, x, 0)
-            else:
-                trans = db.Trans(db.Trans.R180, x + width, second_bottom + height)
-            group.insert(db.CellInstArray(unit.cell_index(), trans))
-            placed.append((row_index, column, devices[name], trans))
+    placed = place_rows(layout, group, unit, cell_description.rows, devices, pitch, ROW_SPACE, height, width)
     columns = max(len(row) for row in cell_description.rows)
     right_edge = (columns - 1) * pitch + width
 
@@ -155,8 +144,5 @@ def build(sizing, rows=None):
 
 def draw(sizing_path, gds_path, rows=None):
     """Draw inpair from a sizing file into a GDS file."""
-    layout, top = build(sizing_file.load_sizing(sizing_path), rows=rows)
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_path))
-    return gds_path
+    layout, _ = build(sizing_file.load_sizing(sizing_path), rows=rows)
+    return write(layout, gds_path)

@@ -1,7 +1,5 @@
 # Variable current source layout
 
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import sizing as sizing_file
@@ -94,16 +92,7 @@ def _mirror(layout, top, description, devices_by_name):
     second_bottom = height + ROW_SPACE
 
     # Place the units, the second row turned by 180 degrees
-    placed = []
-    for row_index, row in enumerate(description.rows):
-        for column, name in enumerate(row):
-            x = column * pitch
-            if row_index == 0:
-                trans = db.Trans(db.Trans.R0, x, 0)
-            else:
-                trans = db.Trans(db.Trans.R180, x + width, second_bottom + height)
-            group.insert(db.CellInstArray(unit.cell_index(), trans))
-            placed.append((row_index, column, devices_by_name[name], trans))
+    placed = drawing.place_rows(layout, group, unit, description.rows, devices_by_name, pitch, ROW_SPACE, height, width)
 
     # Cover the group with one thick-oxide area
     oxide = db.Box()
@@ -375,8 +364,5 @@ def _capacitor(layout, top, router, description, outer, ring_net, ring_x, row_tr
 
 def draw(sizing_path, gds_path, rows=None):
     """Draw varsource from a sizing file into a GDS file."""
-    layout, top = build(sizing_file.load_sizing(sizing_path), rows=rows)
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_path))
-    return gds_path
+    layout, _ = build(sizing_file.load_sizing(sizing_path), rows=rows)
+    return drawing.write(layout, gds_path)
