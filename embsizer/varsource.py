@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +29,6 @@ VOLTAGE_STEPS = 240
 TIME_STEP = 0.1e-9   # s, output grid of a period
 PERIODS = 4          # from the high DC state to the periodic state
 SETTLED = 1e-4       # largest change of I13 between the last two periods, as a share of the high current
-BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
 
 # Fields of the design file's [varsource] section
 FIELDS = {"varsource": {
@@ -74,9 +73,8 @@ def cmim_constants(passives="typ", kit="ihp-sg13g2"):
     if section is None:
         raise SourceError(f"{corner} has no section cap_{passives}")
     area = re.search(r"\.param\s+cap_carea\s*=\s*([\d.eE*+-]+)", section.group(1))
-    cpara = re.search(r"\.param\s+cap_cpara\s*=\s*([\d.eE*+-]+)", section.group(1))
     core = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", model.read_text(), re.I)
-    if area is None or cpara is None or core is None:
+    if area is None or core is None:
         raise SourceError(f"the cap_cmim parameters of cap_{passives} cannot be read from {corner} and {model}")
     perimeter = re.search(r"CJSW\s*=\s*([\d.eE+-]+)", core.group(1), re.I)
     if perimeter is None:

@@ -34,10 +34,6 @@ TAP = 0.78
 GATE_CONTACT = db.DPoint(2.11, 10.43)
 
 
-def um(value):
-    return round(value * 1000)
-
-
 def unit_cell(layout, device, gate, cache, diffusions=None):
     """Return a unit of four fingers with its gate bar, contact and labelled Metal1.
 

@@ -96,6 +96,8 @@ The time constants are those of the square-law forms, which fit better at these 
 | ss_85 | 2.45 % |
 | ff_m40 | 4.11 % |
 
+The figures of both tables are those that `make test` printed in the CI run of commit 2c9181f.
+
 ### Drawing
 
 The mirror units are placed in two rows inside the matched group `varsource_match_mirror`, with a dummy tied to vss at every row end and a closed ptap ring tied to vss around them. The rows are point-symmetric about the centre of the group, with M14 and M15 as pairs in the middle, so that M13, M14 and M15 each have their centroid at the centre. The sources run in Metal1 to the ring, and Metal2 tracks take the drains and gates to Metal1 straps right of the ring. The switches sit in one row right of the straps, below C_CS, the kit's cmim, whose top plate is taken down to the iref strap and whose bottom plate to the ring by via stacks. The ports are labelled on Metal1 in the top cell. The internal net g15 is labelled on its strap as well, so that the project's own checks can name it, and the extracted netlist keeps it internal.

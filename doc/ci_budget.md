@@ -7,6 +7,7 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | 081636e | Debian and Python installs, 58 unit tests, `signoff run` on the input pair (drc 8 s, lvs and pex under 1 s, the guard_ring fault 3 s) | 47 s | 420 MB |
 | a719cba | as above, plus the tables of all seven points (34 s), 236 unit tests (8 s) and the charts' tests | 88 s | 528 MB |
 | a381125 | as above, plus the first-stage sizing, 447 unit tests (12 s), the [[rebuilt]] sizing file and the gm_swap_split fault (both faults 11 s) | 115 s | 528 MB |
+| 2c9181f | as above, plus the variable current source: its sizing with the tail prediction at three corners, `make predict` at seven table points, `make check-tanh` (three 4-period transients), the varsource layout with the guard-ring and centroid checks, 543 unit tests (52 s) and drc, lvs and pex on both cells | 195 s | 568 MB |
 
 The time was read with `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
@@ -19,6 +20,10 @@ The tables of all seven table points are built by `embsizer tables` in one worke
 | a719cba | tt_27, ss_85, ss_m40, ff_m40, ff_85, sf_27 and fs_27, both devices | 34.2 s | 528 MB |
 
 The time is the one that `embsizer tables` printed inside the CI run of the same commit, and the peak memory is that of the whole CI run, which the tables set. One point takes about 8.5 s, of which the nested DC sweeps take about two thirds and the .noise grid the rest.
+
+## ngspice threads
+
+ngspice takes its thread count from its own variable num_threads, not from OMP_NUM_THREADS. Before every run was held to one thread, the three transients of `make check-tanh` took 6 min 46 s on two cores, against 20 s after, because each run spread over both cores and the runs fought for them. embsizer's runner now appends `set num_threads=1` to the kit's .spiceinit in every run folder.
 
 ## Plan
 
