@@ -132,6 +132,11 @@ def tail_levels(rows):
     return {row["point"]: row["vsb"] for row in rows if row["device"] == "M1" and row["end"] == "high"}
 
 
+def sized_tail_levels(sizing, design, folder="build/lut"):
+    """Return the tail levels that the first stage of a sizing file sets at every table point."""
+    return tail_levels(first_stage_report(sizing, design, list(POINTS), folder))
+
+
 def size(design_path=DESIGN, folder="build/lut"):
     """Size M1 to M4 and the variable current source, and report both bias ends at every table point."""
     design = varsource.load_design(design_path)
@@ -157,8 +162,9 @@ def size(design_path=DESIGN, folder="build/lut"):
         "sized_at": sizing_point,
     }
     report = first_stage_report(sizing, design, points, folder)
+    sizing["tail_levels"] = tail_levels(report)
     sizing["varsource"], sizing["varsource_figures"], sizing["varsource_failures"] = varsource.size_source(
-        design, tail_levels(report), folder)
+        design, sizing["tail_levels"], folder)
     return sizing, report
 
 
@@ -336,8 +342,8 @@ def main(argv=None):
         return 1
     # Predict the tail's return at the specification's corners
     try:
-        predictions = varsource.predict_points(list(varsource.CORNERS), design, sizing["varsource"], tail_levels(rows),
-                                               arguments.folder)
+        predictions = varsource.predict_points(list(varsource.CORNERS), design, sizing["varsource"],
+                                               sizing["tail_levels"], arguments.folder)
     except (varsource.SourceError, lookup.TableError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1

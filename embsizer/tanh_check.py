@@ -103,8 +103,7 @@ def run(design_path, sizing_path, points, folder=FOLDER, tables="build/lut", net
     """Predict and simulate I13 at each point; return {point: (share, failure, prediction)}."""
     design = varsource.load_design(design_path)
     size = sizing_file.load_sizing(sizing_path)
-    rows = sizing_file.first_stage_report(size, design, list(POINTS), tables)
-    levels = sizing_file.tail_levels(rows)
+    levels = sizing_file.sized_tail_levels(size, design, tables)
     period = design["conditions"]["clock_period"]
 
     predictions = varsource.predict_points(points, design, size["varsource"], levels, tables)

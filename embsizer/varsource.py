@@ -656,7 +656,7 @@ def main(argv=None):
     try:
         design = load_design(arguments.design)
         size = sizing_file.load_sizing(arguments.sizing)
-        levels = sizing_file.tail_levels(sizing_file.first_stage_report(size, design, list(POINTS), arguments.folder))
+        levels = sizing_file.sized_tail_levels(size, design, arguments.folder)
         predictions = predict_points(arguments.points, design, size["varsource"], levels, arguments.folder)
     except (SourceError, design_file.DesignError, lookup.TableError, sizing_file.SizingError) as error:
         print(f"predict: error: {error}", file=sys.stderr)

@@ -8,7 +8,6 @@ import pytest
 
 from embsizer import netlist, tanh_check, varsource
 from embsizer import sizing as sizing_file
-from embsizer.tables import POINTS
 
 DESIGN = "design/integrator.toml"
 SIZING = "design/integrator.sizing.toml"
@@ -31,7 +30,7 @@ def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tanh")
     design = varsource.load_design(DESIGN)
     size = sizing_file.load_sizing(SIZING)
-    levels = sizing_file.tail_levels(sizing_file.first_stage_report(size, design, list(POINTS), "build/lut"))
+    levels = sizing_file.sized_tail_levels(size, design)
     cell = folder / "varsource.spice"
     netlist.write("varsource", SIZING, cell)
     print("tanh: transient of varsource at tt_27")

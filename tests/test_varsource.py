@@ -8,7 +8,6 @@ import pytest
 
 from embsizer import lookup, netlist, topology, varsource
 from embsizer import sizing as sizing_file
-from embsizer.tables import POINTS
 
 DESIGN = "design/integrator.toml"
 SIZING = "design/integrator.sizing.toml"
@@ -26,7 +25,7 @@ def size():
 
 @pytest.fixture(scope="module")
 def levels(design, size):
-    return sizing_file.tail_levels(sizing_file.first_stage_report(size, design, list(POINTS), "build/lut"))
+    return sizing_file.sized_tail_levels(size, design)
 
 
 @pytest.fixture(scope="module")
