@@ -143,6 +143,7 @@ def openloop(log, environ, options):
             print(f"openloop: {end} end, predicted {expected:.6g} V/V against {measured:.6g} V/V")
             print(f"gain_error_pct = {100 * abs(expected - measured) / measured:.6g}")
 
+    # Fail the run on a rejected end. signoff judges only the values printed, so the other end alone would pass the row
     if rejected:
         print(f"openloop: the {' and '.join(rejected)} end outputs are off vcmo, so this run fails", file=sys.stderr)
         return 1
@@ -196,6 +197,7 @@ def swing(log, environ, options):
     else:
         print("swing: no level passed, so there is no least gain")
 
+    # Fail the run on a rejected level, for the same reason as in openloop
     if rejected:
         print(f"swing: {len(rejected)} of {len(levels)} levels fail (level {', '.join(map(str, rejected))}), "
               "so this run fails", file=sys.stderr)
