@@ -1,0 +1,41 @@
+* {{ cell }}: {{ loop }} common-mode loop gain at {{ corner }}, {{ end }} tail
+.lib cornerMOShv.lib mos_{{ process }}
+.lib cornerRES.lib res_{{ passives }}
+.lib cornerCAP.lib cap_{{ passives }}
+.include {{ netlist }}
+.temp {{ temp }}
+
+* Instance and sources
+{{ bench }}
+
+* Close the measured break for DC and drive its gate side
+lbreak {{ sense }} {{ gate }} 1G
+cinject {{ gate }} inject 1
+vinject inject 0 dc 0 ac 1
+{%- if closed %}
+
+* Close the other breaks
+{%- for name, other_sense, other_gate in closed %}
+vclose_{{ name }} {{ other_sense }} {{ other_gate }} 0
+{%- endfor %}
+{%- endif %}
+
+* The loop gain is L = -v({{ sense }})/v({{ gate }}). {{ output }} holds one
+* frequency a line in the columns frequency, sense_re, sense_im, gate_re and
+* gate_im (real and imaginary parts of both nodes) under a header line of
+* those names.
+.control
+op
+print v({{ sense }}) v({{ gate }})
+ac dec 40 1k 10G
+let sense_re = real(v({{ sense }}))
+let sense_im = imag(v({{ sense }}))
+let gate_re = real(v({{ gate }}))
+let gate_im = imag(v({{ gate }}))
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata {{ output }} sense_re sense_im gate_re gate_im
+.endc
+
+.end
