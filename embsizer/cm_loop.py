@@ -29,7 +29,7 @@ CORNERS = {"tt": ("tt", 27, "typ"), "ss_hot": ("ss", 85, "wcs"), "ff_cold": ("ff
 # Break ports of each loop: the sensing node and the OTA gate
 LOOPS = {"first": ("cm_sense", "cm_gate"), "output": ("ocm_sense", "ocm_gate")}
 
-# Bias ends: phics open gives the high tail, phics closed the low tail
+# Bias ends, with phics open for the high tail and closed for the low tail
 ENDS = {"high": {"phics": 0.0, "phics_b": VDD}, "low": {"phics": VDD, "phics_b": 0.0}}
 
 
@@ -215,7 +215,7 @@ def check_instance(text, cell, ports, loops):
         raise CheckError(f"the instance of {cell} has {len(nodes)} nodes, and the cell has {len(ports)} ports")
     for port in (port for pair in loops.values() for port in pair):
         node = nodes[ports.index(port)]
-        if node != port:
+        if node.lower() != port.lower():
             raise CheckError(f"the instance of {cell} puts the break port {port} on node {node}; "
                              "the deck drives the break by the port's own name")
 
@@ -262,22 +262,27 @@ def simulate(task):
     return Result(task.loop, task.corner, task.end, margin)
 
 
-def run(netlist, cell, ports, bench, loops=None, ends=None, corners=None, folder=FOLDER, jobs=None,
-        deck=DECK, kit="ihp-sg13g2"):
-    """Measure every loop at every corner and bias end in a process pool; return the results in order.
+def run(netlist, cell, ports, bench, loops=None, selected=None, ends=None, corners=None, folder=FOLDER,
+        jobs=None, deck=DECK, kit="ihp-sg13g2"):
+    """Measure the selected loops at every corner and bias end in a process pool; return the results in order.
 
     bench is the text of a Jinja2 part with the instance line and the sources.
     It is rendered with cell, ports, corner, process, temp, passives, vdd and
-    the setting of the bias end (phics and phics_b). loops maps a loop's name
-    to its (sense, gate) break ports, ends maps an end's name to its setting.
+    the setting of the bias end (phics and phics_b). loops maps the name of
+    every break in the cell to its (sense, gate) ports, and selected names the
+    loops to measure. ends maps an end's name to its setting.
     """
     loops = dict(LOOPS if loops is None else loops)
+    selected = list(loops if selected is None else selected)
     ends = dict(ENDS if ends is None else ends)
     corners = list(CORNERS if corners is None else corners)
     unknown = [corner for corner in corners if corner not in CORNERS]
     if unknown:
         raise CheckError(f"unknown corners {', '.join(unknown)}; known corners: {', '.join(CORNERS)}")
-    if not (loops and ends and corners):
+    unknown = [loop for loop in selected if loop not in loops]
+    if unknown:
+        raise CheckError(f"unknown loops {', '.join(unknown)}; the cell's breaks are {', '.join(loops)}")
+    if not (selected and ends and corners):
         raise CheckError("no loop, bias end or corner to run")
 
     # Check the netlist and the bench part before any run
@@ -292,7 +297,7 @@ def run(netlist, cell, ports, bench, loops=None, ends=None, corners=None, folder
     # Run every loop, corner and end, one ngspice thread each
     tasks = [Task(str(netlist), cell, benches[corner, end], tuple(loops.items()), loop, corner, end, str(folder),
                   str(deck), kit)
-             for loop in loops for corner in corners for end in ends]
+             for loop in selected for corner in corners for end in ends]
     count = min(jobs or workers(), len(tasks))
     print(f"cm_loop: {len(tasks)} ac runs of {cell} on {count} workers into {folder}", flush=True)
     with multiprocessing.Pool(count) as pool:
@@ -332,7 +337,7 @@ def main(argv=None):
             raise CheckError(f"the bench part {bench} does not exist")
         ports = arguments.ports or subcircuit_ports(arguments.netlist, arguments.cell)
         results = run(arguments.netlist, arguments.cell, ports, bench.read_text(),
-                      loops={name: LOOPS[name] for name in arguments.loops},
+                      selected=arguments.loops,
                       ends={name: ENDS[name] for name in arguments.ends},
                       corners=arguments.corners, folder=arguments.folder, jobs=arguments.jobs)
     except CheckError as error:
