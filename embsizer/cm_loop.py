@@ -67,7 +67,7 @@ def measure(frequency, loop, limit=LIMIT):
     """Return the phase margin of the loop gain L(f), its unity frequency and the reason it fails, if any.
 
     The phase is unwrapped from the lowest frequency, as ngspice's cph does. A
-    loop gain that is not real and positive at the lowest frequency, that
+    loop gain whose real part is not positive at the lowest frequency, that
     crosses unity other than exactly once downward, or whose margin reads above
     180 degrees gives a NaN margin and a reason.
     """
