@@ -5,7 +5,7 @@ SIZING ?= design/integrator.sizing.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
-CELLS := inpair varsource
+CELLS := inpair varsource dynamp
 
 .PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
 

@@ -20,13 +20,17 @@ OWN_PARSERS = {
     "check tanh": ("embsizer.tanh_check", "hold the predicted tail current against a transient"),
     "check centroid": ("embsizer.checks.centroid", "check the common centroid of a matched pair or ratio group"),
     "check rings": ("embsizer.checks.guard_ring", "check the guard rings of matched groups"),
+    "check cm-loop": ("embsizer.cm_loop", "measure the phase margin of both common-mode loops"),
+    "predict amplifier": ("embsizer.amplifier", "predict the amplifier's open-loop gain at the three corners"),
 }
 
 
 def _netlist(arguments):
     from . import netlist
     output = Path(arguments.output or f"build/netlist/{arguments.cell}.spice")
-    netlist.write(arguments.cell, arguments.sizing, output)
+    if arguments.variant:
+        output = Path(arguments.output or f"build/netlist/{arguments.cell}_{arguments.variant}.spice")
+    netlist.write(arguments.cell, arguments.sizing, output, variant=arguments.variant)
     print(f"netlist: wrote {output}")
     return 0
 
@@ -62,6 +66,8 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("--sizing", default=SIZING)
         command.add_argument("-o", "--output")
+        if name == "netlist":
+            command.add_argument("--variant", help="a test variant of the cell's template (dynamp: cmbreak)")
         command.set_defaults(run=run)
 
     arguments = parser.parse_args(argv)

@@ -14,8 +14,8 @@ from . import spice
 from .tables import workers
 
 DECK = Path(__file__).resolve().parent.parent / "sim/cm_loop_ac.spice.j2"
-NETLIST = "build/netlist/dynamp_cm_break.spice"
-CELL = "dynamp_cm_break"
+NETLIST = "build/netlist/dynamp_cmbreak.spice"
+CELL = "dynamp_cmbreak"
 BENCH = "sim/dynamp_cm_bench.spice.j2"
 FOLDER = "build/check/cm_loop"
 OUTPUT = "loop.txt"

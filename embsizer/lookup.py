@@ -296,8 +296,20 @@ class Table:
         vds = self._inside("vds", vds, self.axes["vds"])
         vsb = self._inside("vsb", vsb, self.axes["vsb"])
         grid = self.axes["vgs"]
-        per_width = self._interpolate(("ids",), L, grid, vds, vsb)["ids"] / self.width
+        with np.errstate(over="ignore", invalid="ignore"):
+            per_width = self._interpolate(("ids",), L, grid, vds, vsb)["ids"] / self.width
         target = current / width
+
+        # Search only the top run of finite, rising currents. Far below threshold
+        # at high vsb the log-current blend of neighbouring grid lengths and vsb
+        # steps can overflow into huge values, which no sized device uses.
+        good = np.isfinite(per_width) & (per_width > 0)
+        good[:-1] &= np.diff(per_width) > 0
+        bad = np.flatnonzero(~good[:-1])
+        start = int(bad[-1]) + 1 if bad.size else 0
+        if start >= len(grid) - 1:
+            raise TableError(f"{self.path}: no finite current at L = {L:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+        grid, per_width = grid[start:], per_width[start:]
         if not per_width[0] < target < per_width[-1]:
             raise TableError(f"{self.path}: {current:g} A in {width:g} um needs {target:.4g} A/um, outside "
                              f"{per_width[0]:.4g} to {per_width[-1]:.4g} A/um at L = {L:g} um, "

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from . import equations, lookup, modulator, varsource
+from . import amplifier, equations, lookup, modulator, varsource
 from .tables import POINTS
 
 DESIGN = "design/integrator.toml"
@@ -165,6 +165,10 @@ def size(design_path=DESIGN, folder="build/lut"):
     sizing["tail_levels"] = tail_levels(report)
     sizing["varsource"], sizing["varsource_figures"], sizing["varsource_failures"] = varsource.size_source(
         design, sizing["tail_levels"], folder)
+    try:
+        sizing["amplifier"] = amplifier.load(design_path)
+    except amplifier.AmplifierError as error:
+        raise SizingError(str(error)) from None
     return sizing, report
 
 
@@ -278,6 +282,7 @@ def write_sizing(sizing, design_path, path=OUTPUT):
         f"clock_edge = {source['clock_edge']:.4g}  # s, rise and fall of phics and phics_b",
         "",
     ]
+    lines += amplifier.format_sections(sizing["amplifier"])
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -288,7 +293,12 @@ def load_sizing(path):
     """Read a sizing file and check its fields."""
     if not Path(path).is_file():
         raise SizingError(f"sizing file {path} does not exist; run `embsizer size`")
-    return design_file.read_fields(path, "sizing file", SIZING_FIELDS, SIZING_COUNTS, ("dummies",), SizingError)
+    data = design_file.read_fields(path, "sizing file", SIZING_FIELDS, SIZING_COUNTS, ("dummies",), SizingError)
+    try:
+        data["amplifier"] = amplifier.read_sections(data, path)
+    except amplifier.AmplifierError as error:
+        raise SizingError(str(error)) from None
+    return data
 
 
 def format_report(rows):
@@ -347,9 +357,17 @@ def main(argv=None):
     except (varsource.SourceError, lookup.TableError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1
+    # Evaluate the whole amplifier at both bias ends of every table point
+    try:
+        ops = amplifier.evaluate(sizing, sizing["amplifier"], design["conditions"], folder=arguments.folder)
+    except (amplifier.AmplifierError, lookup.TableError) as error:
+        print(f"size: error: {error}", file=sys.stderr)
+        return 1
     text = (format_report(rows) + "\n\n" + format_bounds(bounds, design) + "\n\n"
-            + format_source(sizing) + "\n\n" + varsource.format_predictions(predictions))
-    failures = check(rows, design["first_stage"]) + sizing["varsource_failures"] + varsource.check_return(predictions)
+            + format_source(sizing) + "\n\n" + varsource.format_predictions(predictions) + "\n\n"
+            + amplifier.format_report(ops, sizing["amplifier"], sizing))
+    failures = (check(rows, design["first_stage"]) + sizing["varsource_failures"] + varsource.check_return(predictions)
+                + amplifier.check(ops, sizing["amplifier"]))
     print(text)
     path = write_sizing(sizing, arguments.design, arguments.output)
     report = Path(arguments.report)

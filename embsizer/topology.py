@@ -29,12 +29,31 @@ class Capacitor:
 
 
 @dataclass
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    width: float   # um
+    length: float  # um
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list     # in the order of the cell's ports
+
+
+@dataclass
 class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     rows: list = field(default_factory=list)  # placement rows of device names, left to right
     capacitors: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
@@ -158,4 +177,113 @@ def varsource(sizing, rows=None):
     ]
     side = snap(size["cap_side"])
     cell.capacitors.append(Capacitor("C_CS", "cap_cmim", "iref", "vss", side, side))
+    return cell
+
+
+DYNAMP_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "iref", "phics", "phics_b",
+                "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss"]
+
+
+def dynamp(sizing, rows=None):
+    """Whole amplifier: input pair and current source as instances, loads, output stage and both loops.
+
+    The first-stage common-mode loop holds the buffered average of d1 and d2 at
+    the buffered gate level of the replica M5R, so the output devices keep the
+    replica's current at both tail levels. The output loop adds pull-down on
+    both outputs through MCM1 and MCM2.
+    """
+    from .amplifier import rppd_length
+    from .varsource import cmim_side
+
+    amplifier = sizing["amplifier"]
+    devices, units = amplifier["devices"], amplifier["units"]
+    cell = Cell("dynamp", list(DYNAMP_PORTS))
+    cell.instances += [
+        Instance("Xpair", "inpair", ["d1", "d2", "inp", "inn", "tail", "vss"]),
+        Instance("Xsource", "varsource", ["ivs", "phics", "phics_b", "tail", "vdd", "vss"]),
+    ]
+
+    def add(name, kind, drain, gate, source, size, bulk=None):
+        width, length, fingers = size
+        check_finger(width, fingers)
+        model = "sg13_hv_nmos" if kind == "n" else "sg13_hv_pmos"
+        bulk = bulk or ("vss" if kind == "n" else "vdd")
+        cell.devices.append(Device(name, model, drain, gate, source, bulk, snap(width), snap(length), fingers))
+
+    def unit(size, count):
+        width, length, fingers = size
+        return (width * count, length, fingers * count)
+
+    # Loads of the first stage
+    load = sizing["load"]
+    load_size = (load["width"], load["length"], int(load["fingers"]))
+    add("M3", "p", "d1", "lg", "vdd", load_size)
+    add("M4", "p", "d2", "lg", "vdd", load_size)
+
+    # Bias: the iref diode, its NMOS sinks, the PMOS diode and its sources
+    nb, pb = devices["NB"], devices["PB"]
+    add("MB", "n", "iref", "iref", "vss", unit(nb, units["iref"]))
+    add("MBP", "n", "pb", "iref", "vss", unit(nb, units["pmos_diode"]))
+    add("MPB", "p", "pb", "pb", "vdd", unit(pb, units["pmos_diode"]))
+    add("MPV", "p", "ivs", "pb", "vdd", unit(pb, units["source_feed"]))
+
+    # Replica of M5 and the three complementary followers
+    add("M5R", "p", "rg", "rg", "vdd", devices["M5R"])
+    add("MBR", "n", "rg", "iref", "vss", unit(nb, units["replica"]))
+    for tag, node in (("1", "d1"), ("2", "d2"), ("R", "rg")):
+        add(f"MF{tag}", "n", "vdd", node, f"a{tag.lower()}", devices["MF"])
+        add(f"MS{tag}", "n", f"a{tag.lower()}", "iref", "vss", unit(nb, units["follower_sink"]))
+        add(f"MG{tag}", "p", "vss", f"a{tag.lower()}", f"b{tag.lower()}", devices["MG"])
+        add(f"MQ{tag}", "p", f"b{tag.lower()}", "pb", "vdd", unit(pb, units["follower_source"]))
+
+    # Averaging pair and the first-stage common-mode amplifier on the load gates
+    width = snap(amplifier["resistor_width"] * 1e6)
+    average = rppd_length(amplifier["average_resistance"], width)
+    cell.resistors += [Resistor("RA1", "rppd", "b1", "cm", width, average),
+                       Resistor("RA2", "rppd", "b2", "cm", width, average)]
+    add("MC1", "n", "e1", "cm", "ct", devices["MC"])
+    add("MC2", "n", "lg", "br", "ct", devices["MC"])
+    add("MCT", "n", "ct", "iref", "vss", unit(nb, units["first_amplifier"]))
+    add("MCL1", "p", "e1", "e1", "vdd", devices["MCL"])
+    add("MCL2", "p", "lg", "e1", "vdd", devices["MCL"])
+    side = cmim_side(amplifier["cm_cap"])
+    cell.capacitors += [Capacitor("CM1", "cap_cmim", "lg", "d1", side, side),
+                        Capacitor("CM2", "cap_cmim", "lg", "d2", side, side)]
+
+    # Class-AB output stage
+    add("M5", "p", "outp", "d1", "vdd", devices["M5"])
+    add("M6", "p", "outn", "d2", "vdd", devices["M5"])
+    add("M7", "p", "m9", "d2", "vdd", devices["M7"])
+    add("M8", "p", "m11", "d1", "vdd", devices["M7"])
+    add("M9", "n", "m9", "m9", "vss", devices["M9"])
+    add("M10", "n", "outp", "m9", "vss", devices["M10"])
+    add("M11", "n", "m11", "m11", "vss", devices["M9"])
+    add("M12", "n", "outn", "m11", "vss", devices["M10"])
+
+    # Output common-mode loop
+    sense = rppd_length(amplifier["sense_resistance"], width)
+    cell.resistors += [Resistor("RS1", "rppd", "outp", "ocm", width, sense),
+                       Resistor("RS2", "rppd", "outn", "ocm", width, sense)]
+    add("MO1", "p", "oc", "vcmo", "ot", devices["MO"])
+    add("MO2", "p", "on", "ocm", "ot", devices["MO"])
+    add("MOT", "p", "ot", "pb", "vdd", unit(pb, units["output_amplifier"]))
+    add("MN1", "n", "on", "on", "vss", devices["MCD"])
+    add("MN2", "n", "oc", "on", "vss", devices["MCD"])
+    add("MCM1", "n", "outp", "oc", "vss", devices["MCM"])
+    add("MCM2", "n", "outn", "oc", "vss", devices["MCM"])
+    cell.capacitors += [Capacitor("CO1", "cap_cmim", "oc", "outp", side, side),
+                        Capacitor("CO2", "cap_cmim", "oc", "outn", side, side)]
+
+    # Miller networks: on during phi1, both plates held during phi2
+    miller = cmim_side(amplifier["cc"])
+    rc = rppd_length(amplifier["rc"], width)
+    for tag, first, output in (("1", "d1", "outp"), ("2", "d2", "outn")):
+        near, far, tap = f"ca{tag}", f"cb{tag}", f"cc{tag}"
+        add(f"MSA{tag}", "p", first, "phi1_b", near, devices["SW"])
+        cell.capacitors.append(Capacitor(f"CC{tag}", "cap_cmim", near, far, miller, miller))
+        cell.resistors.append(Resistor(f"RC{tag}", "rppd", far, tap, width, rc))
+        add(f"MSB{tag}", "n", output, "phi1", tap, devices["SW"])
+        add(f"MSC{tag}", "p", output, "phi1_b", tap, devices["SW"])
+        add(f"MHA{tag}", "p", near, "phi2_b", "rg", devices["HOLD"])
+        add(f"MHB{tag}", "n", far, "phi2", "vcmo", devices["HOLD"])
     return cell

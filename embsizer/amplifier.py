@@ -1,0 +1,523 @@
+# Amplifier operating point and gain
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import lookup, varsource
+from .layout.kit import KitError, kit_root
+from .tables import POINTS
+
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+NOMINAL = "tt_27"
+WEAK, STRONG = 0.1, 10.0
+OUTPUT_CM_LIMIT = 0.05  # V, the benches' bound on the outputs' DC level
+
+# The followers and the first-stage common-mode pair sit near 1.65 V above their
+# bulk, past the tables' last vsb of 1.6 V, so they are read at 1.6 V. Only the
+# current budget and the pair's gain use them.
+VSB_TOP = 1.6
+
+SCALARS = ("output_current", "output_tolerance", "sense_resistance", "average_resistance", "resistor_width",
+           "cc", "rc", "cm_cap", "bias_high_share")
+DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MCD", "MCM", "MO", "MF", "MG", "MC", "MCL", "NB", "PB", "SW", "HOLD")
+UNITS = ("iref", "follower_sink", "follower_source", "first_amplifier", "replica", "pmos_diode",
+         "output_amplifier", "source_feed")
+
+# Branches of the plan's current budget (uA: high tail, low tail)
+BUDGET = {
+    "tail": (140, 70),
+    "output stage": (40, 40),
+    "class-AB mirrors": (10, 5),
+    "followers": (8, 8),
+    "common-mode amplifiers": (10, 10),
+    "iref and bias": (10, 10),
+}
+
+
+class AmplifierError(ValueError):
+    pass
+
+
+# Design and sizing sections
+
+def read_sections(data, path):
+    """Check the amplifier's sections of a design or sizing file and return them in um and SI units."""
+    scalars, devices, units = data.get("amplifier"), data.get("amplifier_devices"), data.get("amplifier_units")
+    for name, section in (("amplifier", scalars), ("amplifier_devices", devices), ("amplifier_units", units)):
+        if not isinstance(section, dict):
+            raise AmplifierError(f"{path}: section [{name}] is missing")
+    result = {"devices": {}, "units": {}}
+    for name in SCALARS:
+        value = scalars.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise AmplifierError(f"{path}: amplifier.{name} must be a positive number, not {value!r}")
+        result[name] = float(value)
+    for name in DEVICES:
+        value = devices.get(name)
+        if (not isinstance(value, list) or len(value) != 3
+                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not part > 0 for part in value)
+                or value[2] != int(value[2])):
+            raise AmplifierError(f"{path}: amplifier_devices.{name} must be [width um, length um, fingers], "
+                                 f"not {value!r}")
+        width, length, fingers = float(value[0]), float(value[1]), int(value[2])
+        finger = width / fingers
+        if finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+            raise AmplifierError(f"{path}: amplifier_devices.{name} has fingers of {finger:g} um; a finger must be "
+                                 f"at least 0.3 um and a multiple of 10 nm")
+        result["devices"][name] = (width, length, fingers)
+    for name in UNITS:
+        value = units.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise AmplifierError(f"{path}: amplifier_units.{name} must be a whole number of at least 1, not {value!r}")
+        result["units"][name] = value
+    return result
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AmplifierError(f"{path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise AmplifierError(f"{path} is not valid TOML: {problem}") from None
+    return read_sections(data, path)
+
+
+def format_sections(amplifier):
+    """Return the sizing file's lines of the amplifier's sections."""
+    lines = ["[amplifier]"]
+    lines += [f"{name} = {amplifier[name]:.6g}" for name in SCALARS]
+    lines += ["", "[amplifier_devices]", "# width (um, all fingers), length (um), fingers"]
+    lines += [f"{name} = [{width:g}, {length:g}, {fingers}]"
+              for name, (width, length, fingers) in amplifier["devices"].items()]
+    lines += ["", "[amplifier_units]"]
+    lines += [f"{name} = {count}" for name, count in amplifier["units"].items()]
+    return lines + [""]
+
+
+# Passives
+
+def rppd_sheet(passives="typ", kit="ihp-sg13g2"):
+    """Return the rppd sheet resistance (Ohm per square) of a resistor corner from the kit."""
+    try:
+        path = kit_root(kit) / "libs.tech/ngspice/models/cornerRES.lib"
+    except KitError as error:
+        raise AmplifierError(str(error)) from None
+    if not path.is_file():
+        raise AmplifierError(f"the kit's resistor corners {path} are missing")
+    section = re.search(rf"^\.LIB\s+res_{passives}\s*$(.*?)^\.ENDL", path.read_text(), re.M | re.S | re.I)
+    if section is None:
+        raise AmplifierError(f"{path} has no section res_{passives}")
+    sheet = re.search(r"\.param\s+rsh_rppd\s*=\s*([\d.eE+-]+)", section.group(1))
+    if sheet is None:
+        raise AmplifierError(f"{path}: res_{passives} has no rsh_rppd")
+    return float(sheet.group(1))
+
+
+# The kit's rppd adds 6 nm to the width and a contact resistance of 35 Ohm um at each end
+RPPD_WIDEN = 0.006     # um
+RPPD_CONTACT = 35.0    # Ohm um
+RPPD_GRID = 0.01       # um
+
+
+def rppd_length(resistance, width):
+    """Return the body length (um) of an rppd of a typical resistance (Ohm) and width (um)."""
+    body = resistance - 2 * RPPD_CONTACT / width
+    if body <= 0:
+        raise AmplifierError(f"{resistance:g} Ohm is under the contact resistance of an rppd {width:g} um wide")
+    length = body * (width + RPPD_WIDEN) / rppd_sheet("typ")
+    return round(round(length / RPPD_GRID) * RPPD_GRID, 3)
+
+
+def rppd(length, width, passives="typ"):
+    """Return the resistance (Ohm) of an rppd of length and width in um at a resistor corner."""
+    return rppd_sheet(passives) * length / (width + RPPD_WIDEN) + 2 * RPPD_CONTACT / width
+
+
+# Operating point
+
+@dataclass
+class Bias:
+    """One device's bias and small-signal values, from the tables."""
+    name: str
+    kind: str
+    current: float
+    values: dict
+    limit: float
+
+    @property
+    def ic(self):
+        level = min(self.values["gm_id"] / self.limit, 1.0)
+        return (1 - level) / level ** 2
+
+    @property
+    def region(self):
+        if self.ic < WEAK:
+            return "weak"
+        return "strong" if self.ic > STRONG else "moderate"
+
+
+@dataclass
+class OperatingPoint:
+    point: str
+    end: str
+    passives: str
+    devices: dict = field(default_factory=dict)
+    branches: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+
+    def add(self, name, kind, table, values, length):
+        # Ignore the overflow of the far-subthreshold samples, which the limit never takes
+        with np.errstate(over="ignore", invalid="ignore"):
+            limit = table.gm_id_range(length, values["vds"], values["vsb"])[1]
+        self.devices[name] = Bias(name, kind, values["ids"], values, limit)
+        return self.devices[name]
+
+
+def settle(function, start, steps=12, tolerance=1e-7):
+    """Iterate a level to its fixed point."""
+    value = start
+    for _ in range(steps):
+        new = function(value)
+        if abs(new - value) < tolerance:
+            return new
+        value = new
+    return value
+
+
+def diode(table, length, width, current):
+    vgs = settle(lambda v: table.bias(current, width, length, v, 0.0)["vgs"], 0.8)
+    return table.bias(current, width, length, vgs, 0.0)
+
+
+def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut"):
+    """Return the operating point of every device of dynamp at one table point and bias end."""
+    n, p = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
+    passives = varsource.CORNERS.get(point, "typ")
+    vdd, vcmo, vcmi = conditions["vdd"], conditions["vcmo"], conditions["vcmi"]
+    devices, units = amplifier["devices"], amplifier["units"]
+    op = OperatingPoint(point, end, passives)
+    iref = sizing["varsource"]["iref"]
+
+    # Bias chain: the iref diode, the PMOS diode and the feed into the current source
+    nb_width, nb_length, _ = devices["NB"]
+    pb_width, pb_length, _ = devices["PB"]
+    reference = diode(n, nb_length, nb_width * units["iref"], iref)
+    op.add("MB", "n", n, reference, nb_length)
+
+    def sink(count, vds):
+        return n.at(nb_length, reference["vgs"], vds, 0.0, width=nb_width * count)
+
+    def pmos_diode_current(vsg):
+        return sink(units["pmos_diode"], vdd - vsg)["ids"]
+    vsg_pb = settle(lambda v: diode(p, pb_length, pb_width * units["pmos_diode"], pmos_diode_current(v))["vgs"], 0.8)
+    pdiode = diode(p, pb_length, pb_width * units["pmos_diode"], pmos_diode_current(vsg_pb))
+    op.add("MPB", "p", p, pdiode, pb_length)
+
+    def source(count, vsd):
+        return p.at(pb_length, vsg_pb, vsd, 0.0, width=pb_width * count)
+
+    # Variable current source fed from the PMOS mirror
+    size = sizing["varsource"]
+    switched = end == "low"
+
+    def gate_level(feed):
+        high, low = varsource.gate_levels(n, size, feed)
+        return low if switched else high
+    gate = settle(lambda v: gate_level(source(units["source_feed"], vdd - v)["ids"]), 0.8)
+    feed = source(units["source_feed"], vdd - gate)
+    op.add("MPV", "p", p, feed, pb_length)
+
+    # Replica and first-stage output level
+    r_width, r_length, _ = devices["M5R"]
+    replica_sink = lambda vsg: sink(units["replica"], vdd - vsg)["ids"]
+    vsg_r = settle(lambda v: diode(p, r_length, r_width, replica_sink(v))["vgs"], 0.8)
+    replica = diode(p, r_length, r_width, replica_sink(vsg_r))
+    op.add("M5R", "p", p, replica, r_length)
+
+    # Tail and input pair at the level that the tail settles to
+    pair_width, pair_length = sizing["inpair"]["width"], sizing["inpair"]["length"]
+    level_d = vdd - replica["vgs"]
+
+    def tail_level(level):
+        current = varsource.tail_current(n, size, gate, level) / 2
+        return vcmi - n.bias(current, pair_width, pair_length, level_d - level, level)["vgs"]
+    level = settle(lambda v: tail_level(max(v, 0.05)), 0.45)
+    tail = varsource.tail_current(n, size, gate, level)
+    pair = n.bias(tail / 2, pair_width, pair_length, level_d - level, level)
+    op.add("M1", "n", n, pair, pair_length)
+
+    # Loads, then the first-stage common-mode amplifier that must drive them
+    load_width, load_length = sizing["load"]["width"], sizing["load"]["length"]
+    load = p.bias(tail / 2, load_width, load_length, vdd - level_d, 0.0)
+    op.add("M3", "p", p, load, load_length)
+    c_width, c_length, _ = devices["MC"]
+    cl_width, cl_length, _ = devices["MCL"]
+    amplifier_tail = sink(units["first_amplifier"], level_d - 1.0)["ids"]
+    mirror = diode(p, cl_length, cl_width, amplifier_tail / 2)
+    op.add("MCL", "p", p, mirror, cl_length)
+    common_source = settle(lambda v: level_d - n.bias(amplifier_tail / 2, c_width, c_length,
+                                                    vdd - mirror["vgs"] - v, min(v, VSB_TOP))["vgs"], 1.5)
+    pair_c = n.bias(amplifier_tail / 2, c_width, c_length, vdd - mirror["vgs"] - common_source,
+                    min(common_source, VSB_TOP))
+    op.add("MC", "n", n, pair_c, c_length)
+    output_side = p.at(cl_length, mirror["vgs"], load["vgs"], 0.0, width=cl_width)
+    gain_c = pair_c["gm"] / (pair_c["gds"] + output_side["gds"])
+
+    # The loads' gate sits off the amplifier's balanced level, which offsets the first-stage outputs
+    offset = (mirror["vgs"] - load["vgs"]) / gain_c
+    level_d += offset
+    op.levels.update(d=level_d, tail=level, gate=gate, offset=offset)
+
+    # Output stage
+    w5, l5, _ = devices["M5"]
+    vsg5 = vdd - level_d
+    out = p.at(l5, vsg5, vdd - vcmo, 0.0, width=w5)
+    op.add("M5", "p", p, out, l5)
+    w7, l7, _ = devices["M7"]
+    w9, l9, _ = devices["M9"]
+
+    def mirror_level(vgs9):
+        current = p.at(l7, vsg5, vdd - vgs9, 0.0, width=w7)["ids"]
+        return diode(n, l9, w9, current)["vgs"]
+    vgs9 = settle(mirror_level, 0.7)
+    op.add("M7", "p", p, p.at(l7, vsg5, vdd - vgs9, 0.0, width=w7), l7)
+    op.add("M9", "n", n, n.at(l9, vgs9, vgs9, 0.0, width=w9), l9)
+    w10, l10, _ = devices["M10"]
+    pull = n.at(l10, vgs9, vcmo, 0.0, width=w10)
+    op.add("M10", "n", n, pull, l10)
+
+    # Output common-mode pull-down takes the rest of the output current
+    rest = out["ids"] - pull["ids"]
+    if not rest > 0:
+        raise AmplifierError(f"{point}, {end} bias: M10 alone sinks {pull['ids'] * 1e6:.2f} uA, more than the "
+                             f"{out['ids'] * 1e6:.2f} uA of M5, so the output common mode cannot be held")
+    wcm, lcm, _ = devices["MCM"]
+    wcd, lcd, _ = devices["MCD"]
+    common = n.bias(rest, wcm, lcm, vcmo, 0.0)
+    op.add("MCM", "n", n, common, lcm)
+    sense_diode = n.at(lcd, common["vgs"], common["vgs"], 0.0, width=wcd)
+    op.add("MCD", "n", n, sense_diode, lcd)
+    wo, lo, _ = devices["MO"]
+    ota_tail = source(units["output_amplifier"], vdd - vcmo - 0.9)["ids"]
+    ota = p.bias(ota_tail / 2, wo, lo, vcmo + 0.9 - common["vgs"], vdd - vcmo - 0.9)
+    op.add("MO", "p", p, ota, lo)
+    op.levels["output_cm"] = 2 * (sense_diode["ids"] - ota_tail / 2) / ota["gm"]
+
+    # Followers
+    wf, lf, _ = devices["MF"]
+    wg, lg_, _ = devices["MG"]
+    follower_n = sink(units["follower_sink"], 1.4)
+    shifted = settle(lambda v: level_d - n.bias(follower_n["ids"], wf, lf, vdd - v, min(v, VSB_TOP))["vgs"], 1.4)
+    op.add("MF", "n", n, n.bias(follower_n["ids"], wf, lf, vdd - shifted, min(shifted, VSB_TOP)), lf)
+    follower_p = source(units["follower_source"], vdd - level_d)
+    buffered = settle(lambda v: shifted + p.bias(follower_p["ids"], wg, lg_, v, vdd - v)["vgs"], level_d)
+    op.add("MG", "p", p, p.bias(follower_p["ids"], wg, lg_, buffered, vdd - buffered), lg_)
+    op.levels.update(shifted=shifted, buffered=buffered)
+
+    # Branch currents against the plan's budget
+    op.branches = {
+        "tail": tail,
+        "output stage": 2 * out["ids"],
+        "class-AB mirrors": 2 * op.devices["M7"].current,
+        "followers": 3 * (follower_n["ids"] + follower_p["ids"]),
+        "common-mode amplifiers": amplifier_tail + ota_tail,
+        "iref and bias": iref + replica["ids"] + pdiode["ids"] + feed["ids"],
+    }
+    return op
+
+
+# Gain
+
+class Network:
+    """A small nodal network solved at one complex frequency."""
+
+    def __init__(self, nodes):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        size = len(nodes)
+        self.conductance = np.zeros((size, size))
+        self.capacitance = np.zeros((size, size))
+
+    def _stamp(self, matrix, a, b, value):
+        for first, sign_first in ((a, 1), (b, -1)):
+            for second, sign_second in ((a, 1), (b, -1)):
+                if first in self.index and second in self.index:
+                    matrix[self.index[first], self.index[second]] += sign_first * sign_second * value
+
+    def resistor(self, a, b, conductance):
+        self._stamp(self.conductance, a, b, conductance)
+
+    def capacitor(self, a, b, capacitance):
+        self._stamp(self.capacitance, a, b, capacitance)
+
+    def transconductance(self, drain, source, gate, reference, gm):
+        """Stamp a current gm (v(gate) - v(reference)) that leaves drain and enters source."""
+        for node, sign in ((drain, 1), (source, -1)):
+            for control, control_sign in ((gate, 1), (reference, -1)):
+                if node in self.index and control in self.index:
+                    self.conductance[self.index[node], self.index[control]] += sign * control_sign * gm
+
+    def mos(self, drain, gate, source, bias):
+        values = bias.values
+        self.transconductance(drain, source, gate, source, values["gm"])
+        self.resistor(drain, source, values["gds"])
+        self.capacitor(gate, drain, values["cgd"])
+        self.capacitor(gate, source, max(values["cgg"] - values["cgd"], 0.0))
+
+    def solve(self, frequency, driven):
+        """Return the node voltages with the driven nodes held at given voltages."""
+        matrix = self.conductance + 2j * math.pi * frequency * self.capacitance
+        known = [self.index[name] for name in driven]
+        free = [number for number in range(len(self.index)) if number not in known]
+        forced = np.array([driven[name] for name in driven], dtype=complex)
+        right = -matrix[np.ix_(free, known)] @ forced
+        voltages = np.zeros(len(self.index), dtype=complex)
+        voltages[known] = forced
+        voltages[free] = np.linalg.solve(matrix[np.ix_(free, free)], right)
+        return {name: voltages[number] for name, number in self.index.items()}
+
+
+def half_circuit(op, amplifier, sizing):
+    """Build the differential half of dynamp around one input.
+
+    In the differential mode the tail, the load gates and both common-mode
+    nodes are at AC ground, and M7's gate is the other half's first-stage
+    output, which moves opposite to this half's.
+    """
+    devices = op.devices
+    network = Network(["in", "d", "out", "m"])
+    network.mos("d", "in", None, devices["M1"])
+    network.mos("d", None, None, devices["M3"])
+    network.mos("out", "d", None, devices["M5"])
+    network.mos("out", "m", None, devices["M10"])
+    network.mos("out", None, None, devices["MCM"])
+    network.mos("m", "m", None, devices["M9"])
+    network.resistor("m", None, devices["M7"].values["gds"])
+    network.transconductance("m", None, None, "d", devices["M7"].values["gm"])
+    network.capacitor("m", None, devices["M7"].values["cgd"])
+    width = amplifier["resistor_width"] * 1e6
+    sense = rppd(rppd_length(amplifier["sense_resistance"], width), width, op.passives)
+    network.resistor("out", None, 1 / sense)
+    return network
+
+
+def gain(op, amplifier, sizing, frequency=10.0):
+    """Return the differential gain (V/V) of dynamp at a frequency far below its poles."""
+    voltages = half_circuit(op, amplifier, sizing).solve(frequency, {"in": 1.0})
+    return abs(voltages["out"])
+
+
+# Evaluation at every table point
+
+def evaluate(sizing, amplifier, conditions, points=None, folder="build/lut"):
+    """Return the operating points of dynamp at both bias ends of every table point."""
+    points = list(POINTS) if points is None else points
+    return {(point, end): operating_point(sizing, amplifier, conditions, point, end, folder)
+            for point in points for end in ("high", "low")}
+
+
+def check(ops, amplifier):
+    """Return the failures of the output stage's current and of the M3 and M5 regions."""
+    failures = []
+    for point in sorted({point for point, _ in ops}):
+        high, low = ops[point, "high"], ops[point, "low"]
+        spread = abs(high.devices["M5"].current - low.devices["M5"].current) / low.devices["M5"].current
+        if not spread <= amplifier["output_tolerance"]:
+            failures.append(f"M5 at {point} carries {high.devices['M5'].current * 1e6:.2f} uA at the high bias and "
+                            f"{low.devices['M5'].current * 1e6:.2f} uA at the low bias, {100 * spread:.1f} % apart, "
+                            f"beyond {100 * amplifier['output_tolerance']:g} %")
+        for op in (high, low):
+            load, out = op.devices["M3"], op.devices["M5"]
+            if load.region != out.region:
+                failures.append(f"at {point}, {op.end} bias, M3 is in {load.region} inversion (IC {load.ic:.2f}) "
+                                f"and M5 in {out.region} inversion (IC {out.ic:.2f})")
+    return failures
+
+
+def average_current(ops_point, share):
+    """Return the supply current averaged over the period, with the tail high for a share of it."""
+    high, low = ops_point
+    return share * sum(high.branches.values()) + (1 - share) * sum(low.branches.values())
+
+
+def format_report(ops, amplifier, sizing):
+    lines = [f"{'point':8s} {'bias':4s} {'tail uA':>7s} {'M5 uA':>6s} {'M5 IC':>6s} {'region':8s} {'M3 IC':>6s} "
+             f"{'region':8s} {'d V':>6s} {'out CM mV':>9s} {'gain dB':>7s}"]
+    for (point, end), op in ops.items():
+        load, out = op.devices["M3"], op.devices["M5"]
+        lines.append(f"{point:8s} {end:4s} {op.branches['tail'] * 1e6:7.1f} {out.current * 1e6:6.2f} {out.ic:6.2f} "
+                     f"{out.region:8s} {load.ic:6.2f} {load.region:8s} {op.levels['d']:6.3f} "
+                     f"{1e3 * op.levels['output_cm']:+9.1f} {20 * math.log10(gain(op, amplifier, sizing)):7.1f}")
+    lines += ["", "out CM is the estimated offset of the output common mode from vcmo, from the tables.", ""]
+
+    # Branch currents at tt against the plan's budget
+    high, low = ops[NOMINAL, "high"], ops[NOMINAL, "low"]
+    share = amplifier["bias_high_share"]
+    lines.append(f"branch currents at {NOMINAL} (uA)")
+    lines.append(f"{'branch':24s} {'high':>7s} {'low':>7s} {'average':>8s} {'plan high':>10s} {'plan low':>9s}")
+    for name, (plan_high, plan_low) in BUDGET.items():
+        mean = share * high.branches[name] + (1 - share) * low.branches[name]
+        lines.append(f"{name:24s} {high.branches[name] * 1e6:7.1f} {low.branches[name] * 1e6:7.1f} {mean * 1e6:8.1f} "
+                     f"{plan_high:10d} {plan_low:9d}")
+    total_high, total_low = sum(high.branches.values()), sum(low.branches.values())
+    lines.append(f"{'total':24s} {total_high * 1e6:7.1f} {total_low * 1e6:7.1f} "
+                 f"{average_current((high, low), share) * 1e6:8.1f}")
+    lines.append(f"The average takes the tail high for {100 * share:g} % of the period. It leaves out the switches' "
+                 f"charge, which the settle bench measures.")
+    return "\n".join(lines)
+
+
+# Predictions at the specification's corners
+
+SPEC_POINTS = {"tt_27": "tt", "ss_85": "ss_hot", "ff_m40": "ff_cold"}
+
+
+def predict_gain(sizing, amplifier, conditions, folder="build/lut", store="build/predict"):
+    """Write the predicted open-loop gain at both bias ends of each specification corner."""
+    from . import predictions
+    written = []
+    for point in SPEC_POINTS:
+        process, temp = POINTS[point]
+        passives = varsource.CORNERS[point]
+        values = {}
+        for end in ("high", "low"):
+            op = operating_point(sizing, amplifier, conditions, point, end, folder)
+            values[f"gain_{end}"] = gain(op, amplifier, sizing)
+        key = predictions.Conditions(process, temp, conditions["vdd"], passives, passives)
+        written.append((point, values, predictions.write("schematic", key, "openloop", values, folder=store)))
+    return written
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from . import sizing as sizing_file
+    from .design import DesignError
+    from .predictions import PredictionError
+
+    parser = argparse.ArgumentParser(prog="embsizer predict amplifier",
+                                     description="Predict the open-loop gain of dynamp at the three corners.")
+    parser.add_argument("--design", default="design/integrator.toml")
+    parser.add_argument("--sizing", default="design/integrator.sizing.toml")
+    parser.add_argument("--folder", default="build/lut")
+    parser.add_argument("--store", default="build/predict")
+    arguments = parser.parse_args(argv)
+    print(f"predict: open-loop gain of dynamp from {arguments.sizing} and the tables")
+    try:
+        conditions = varsource.load_design(arguments.design)["conditions"]
+        sizing = sizing_file.load_sizing(arguments.sizing)
+        written = predict_gain(sizing, sizing["amplifier"], conditions, arguments.folder, arguments.store)
+    except (AmplifierError, DesignError, PredictionError, sizing_file.SizingError, lookup.TableError) as error:
+        print(f"predict: error: {error}", file=sys.stderr)
+        return 1
+    for point, values, path in written:
+        print(f"predict: {point} gain {20 * math.log10(values['gain_high']):.2f} dB high, "
+              f"{20 * math.log10(values['gain_low']):.2f} dB low; wrote {path}")
+    return 0
