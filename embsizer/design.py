@@ -1,5 +1,6 @@
 # Design file reader
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -16,8 +17,8 @@ FIELDS = {
     },
     "first_stage": {
         "tail_low": "A", "tail_high": "A", "r_switch": "Ohm", "gm_r_min": "", "pair_length": "m",
-        "pair_units": "", "pair_fingers": "", "pair_dummies": "", "load_length": "m", "load_gm_ratio": "",
-        "load_fingers": "",
+        "pair_units": "", "pair_fingers": "", "pair_dummies": "", "load_length": "m", "load_fingers": "",
+        "load_ic_max": "", "summing_node_limit": "F", "summing_node_wiring": "F",
     },
     "modulator": {"osr": "", "a1": "", "a2": "", "reference": "V", "dead_zone": "V"},
 }
@@ -42,7 +43,7 @@ def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError
             if field not in data[section]:
                 raise error(f"{path}: field {name} is missing")
             value = data[section][field]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise error(f"{path}: field {name} must be a number, not {value!r}")
             if value <= 0 and not (field in may_be_zero and value == 0):
                 raise error(f"{path}: field {name} must be positive, not {value!r}")
@@ -53,4 +54,4 @@ def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError
 
 def load(path):
     """Read a design file and check that every field is present and numeric."""
-    return read_fields(path, "design file", FIELDS, COUNTS, ("pair_dummies",))
+    return read_fields(path, "design file", FIELDS, COUNTS, ("pair_dummies", "summing_node_wiring"))
