@@ -16,7 +16,6 @@ NAMES = ["vsb", "id", "gm", "gds", "cgg", "vth", "gm_difference"]
 # Agreement of the .op with the tables and with its own finite difference
 TABLE_TOLERANCE = 0.02
 DIFFERENCE_TOLERANCE = 0.02
-SUBTHRESHOLD = sizing_file.SUBTHRESHOLD
 
 
 def operating_point(design_path, sizing_path, folder="build/op/inpair", process="tt", temp=27):
@@ -35,6 +34,7 @@ def operating_point(design_path, sizing_path, folder="build/op/inpair", process=
     if missing:
         raise spice.SpiceError(f"the .op run in {folder} printed no {', '.join(missing)}")
     values["gm_id"] = values["gm"] / values["id"]
+    values["vgs"] = conditions["vcmi"] - values["vsb"]
     values["gm_gds"] = values["gm"] / values["gds"]
     values["r_switch"] = design["first_stage"]["r_switch"]
     values["gm_r_min"] = design["first_stage"]["gm_r_min"]
@@ -50,9 +50,9 @@ def operating_point(design_path, sizing_path, folder="build/op/inpair", process=
 def check(values):
     """Return the failures of the pair's operating point."""
     failures = []
-    gm_id = values["gm"] / values["id"]
-    if gm_id < SUBTHRESHOLD:
-        failures.append(f"gm/ID = {gm_id:.2f} S/A is under {SUBTHRESHOLD:g}, so M1 is not in subthreshold")
+    if not values["vgs"] < values["vth"]:
+        failures.append(f"VGS = {values['vgs']:.4f} V is not below vth = {values['vth']:.4f} V, "
+                        f"so M1 is not in subthreshold")
     gm_r = values["gm"] * values["r_switch"]
     if gm_r < values["gm_r_min"]:
         failures.append(f"gm1 R = {gm_r:.3f} is under {values['gm_r_min']:g}")
@@ -76,7 +76,7 @@ def main(argv=None):
     values = operating_point(arguments.design, arguments.sizing, arguments.folder)
     for name, unit, scale in [("id", "uA", 1e6), ("gm", "mS", 1e3), ("gm_table", "mS", 1e3),
                               ("gm_difference", "mS", 1e3), ("gds", "uS", 1e6), ("gds_table", "uS", 1e6),
-                              ("gm_id", "S/A", 1), ("gm_gds", "", 1), ("vsb", "V", 1), ("vth", "V", 1),
+                              ("gm_id", "S/A", 1), ("gm_gds", "", 1), ("vsb", "V", 1), ("vgs", "V", 1), ("vth", "V", 1),
                               ("cgg", "fF", 1e15)]:
         print(f"  {name:14s} {values[name] * scale:9.4g} {unit}")
     failures = check(values)

@@ -9,7 +9,7 @@ from embsizer import design, pair_op, spice
 DESIGN = "design/integrator.toml"
 SIZING = "design/integrator.sizing.toml"
 GOOD = {"id": 35e-6, "gm": 0.886e-3, "gm_difference": 0.886e-3, "gm_table": 0.886e-3, "gds": 12.3e-6,
-        "gds_table": 12.3e-6, "r_switch": 2000.0, "gm_r_min": 1.5}
+        "gds_table": 12.3e-6, "r_switch": 2000.0, "gm_r_min": 1.5, "vgs": 0.676, "vth": 0.694}
 
 
 def test_pair_operating_point(tmp_path):
@@ -31,7 +31,8 @@ def test_weak_inversion_bound(tmp_path):
 
 
 @pytest.mark.parametrize("change, word", [
-    ({"gm": 0.7695e-3, "gm_difference": 0.7695e-3, "gm_table": 0.7695e-3}, "gm/ID"),  # 21.99 S/A
+    ({"vgs": 0.6941}, "not below vth"),
+    ({"vgs": 0.694}, "not below vth"),
     ({"gm": 0.7495e-3, "gm_difference": 0.7495e-3, "gm_table": 0.7495e-3, "id": 30e-6}, "gm1 R"),  # 1.499
     ({"gm_difference": 0.886e-3 * 1.021}, "finite difference"),
     ({"gm_difference": 0.886e-3 * 0.979}, "finite difference"),
@@ -46,6 +47,7 @@ def test_check_just_past_each_limit(change, word):
 
 def test_check_just_inside_limits():
     assert pair_op.check(dict(GOOD, gm_difference=0.886e-3 * 1.019, gm_table=0.886e-3 * 0.981)) == []
+    assert pair_op.check(dict(GOOD, vgs=0.6939)) == []
     assert pair_op.check(dict(GOOD, gm=0.7701e-3, gm_difference=0.7701e-3, gm_table=0.7701e-3)) == []
 
 
