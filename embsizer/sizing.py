@@ -1,8 +1,11 @@
 # First-stage sizing
 
 import argparse
+import math
 import sys
 from pathlib import Path
+
+from scipy.optimize import brentq
 
 from . import design as design_file
 from . import equations, lookup, modulator, varsource
@@ -18,7 +21,10 @@ LOAD_VSG_START = 1.0  # V, first guess of the load's VSG
 
 # Regions by inversion coefficient: weak below 0.1, strong above 10
 WEAK, STRONG = 0.1, 10.0
-SUBTHRESHOLD = 22.0  # S/A, the least gm/ID that the design calls subthreshold
+
+# Settings of the cost table
+DEEPER_STEPS = (0.05, 0.1)      # V further below vth than the sized pair
+LOAD_COEFFICIENTS = (1.0, 3.0)  # inversion coefficients beside the sized load's
 
 
 # Fields of the sizing file; lengths and widths in um
@@ -46,13 +52,20 @@ def inversion(gm_id, limit):
     return (1 - level) / level ** 2
 
 
+def gm_id_at(coefficient, limit):
+    """Return the gm/ID of an inversion coefficient, the inverse of inversion()."""
+    return limit * (math.sqrt(1 + 4 * coefficient) - 1) / (2 * coefficient)
+
+
 def region(coefficient):
     """Name the inversion region from the inversion coefficient."""
     if coefficient < WEAK:
         return "weak"
     if coefficient > STRONG:
         return "strong"
-    return "moderate"
+    if WEAK <= coefficient <= STRONG:
+        return "moderate"
+    return "undefined"
 
 
 def round_width(width, fingers):
@@ -75,13 +88,29 @@ def pair_bias(table, stage, conditions, current, width, load_vsg):
     return table.bias(current, width, stage["pair_length"] * 1e6, vds, vsb)
 
 
-def load_bias(table, stage, current, width):
-    """Bias M3 at a current with its drain at its gate, as the first-stage common-mode loop holds it."""
-    vsd = LOAD_VSG_START
+def load_bias(table, stage, current, width, vsd=None):
+    """Bias M3 at a current with its drain at a given VSD, or at its own VSG when none is given."""
+    length = stage["load_length"] * 1e6
+    if vsd is not None:
+        return table.bias(current, width, length, vsd, 0.0)
+    level = LOAD_VSG_START
     for _ in range(6):
-        point = table.bias(current, width, stage["load_length"] * 1e6, vsd, 0.0)
-        vsd = point["vgs"]
+        point = table.bias(current, width, length, level, 0.0)
+        level = point["vgs"]
     return point
+
+
+def load_width(table, stage, current, coefficient, vsd=None):
+    """Return the M3 width that puts the load at an inversion coefficient at one table point."""
+    length = stage["load_length"] * 1e6
+    level = LOAD_VSG_START if vsd is None else vsd
+    for _ in range(8):
+        limit = table.gm_id_range(length, level, 0.0)[1]
+        result = table.size(gm_id_at(coefficient, limit), current, length, level, 0.0)
+        if vsd is not None:
+            break
+        level = result["vgs"]
+    return result["width"]
 
 
 def widest(requests):
@@ -111,20 +140,20 @@ def size_pair(stage, conditions, current, load_vsg, folder):
     return point, round_width(width, int(stage["pair_units"] * stage["pair_fingers"]))
 
 
-def size_load(stage, conditions, current, pair_width, load_vsg, folder):
-    """Return the M3 width, rounded to fingers, that gives gm3/gm1 at the nominal point."""
-    pair = pair_bias(lookup.find(NOMINAL, NMOS, folder), stage, conditions, current, pair_width, load_vsg)
-    pmos = lookup.find(NOMINAL, PMOS, folder)
-    target = stage["load_gm_ratio"] * pair["gm"] / current
-    width = 10.0
-    for _ in range(4):
-        vsg = load_bias(pmos, stage, current, width)["vgs"]
-        try:
-            result = pmos.size(target, current, stage["load_length"] * 1e6, vsg, 0.0)
-        except lookup.TableError as error:
-            raise SizingError(f"gm3/gm1 = {stage['load_gm_ratio']} is out of reach: {error}") from None
-        width = result["width"]
-    return round_width(width, int(stage["load_fingers"]))
+def size_load(stage, points, folder):
+    """Return the point that needs the widest M3 for its greatest inversion coefficient, and that width."""
+    coefficient = stage["load_ic_max"]
+    requests = []
+    for point in points:
+        table = lookup.find(point, PMOS, folder)
+        for tail in (stage["tail_high"], stage["tail_low"]):
+            try:
+                requests.append((point, load_width(table, stage, tail / 2, coefficient)))
+            except lookup.TableError as error:
+                raise SizingError(f"M3 at an inversion coefficient of {coefficient:g} is out of reach at {point} "
+                                  f"with {tail / 2 * 1e6:.1f} uA: {error}") from None
+    point, width = widest(requests)
+    return point, round_width(width, int(stage["load_fingers"]))
 
 
 def tail_levels(rows):
@@ -146,20 +175,17 @@ def size(design_path=DESIGN, folder="build/lut"):
         raise SizingError(f"{design_path}: first_stage.tail_high must exceed first_stage.tail_low")
     points = list(POINTS)
 
-    # Size M1, then M3, then both again with the drain level that M3 really sets
-    load_vsg = {point: LOAD_VSG_START for point in points}
-    for _ in range(2):
-        sizing_point, pair_width = size_pair(stage, conditions, low, load_vsg, folder)
-        load_width = size_load(stage, conditions, low, pair_width, load_vsg[NOMINAL], folder)
-        load_vsg = {point: load_bias(lookup.find(point, PMOS, folder), stage, low, load_width)["vgs"]
-                    for point in points}
+    # Size M3 for its region, then M1 with the drain level that M3 sets
+    load_point, load_size = size_load(stage, points, folder)
+    load_vsg = {point: load_bias(lookup.find(point, PMOS, folder), stage, low, load_size)["vgs"] for point in points}
+    sizing_point, pair_width = size_pair(stage, conditions, low, load_vsg, folder)
 
     sizing = {
         "inpair": {"length": stage["pair_length"] * 1e6, "width": pair_width, "units": int(stage["pair_units"]),
                    "fingers": int(stage["pair_fingers"]), "dummies": int(stage["pair_dummies"])},
-        "load": {"length": stage["load_length"] * 1e6, "width": load_width, "fingers": int(stage["load_fingers"])},
+        "load": {"length": stage["load_length"] * 1e6, "width": load_size, "fingers": int(stage["load_fingers"])},
         "bias": {"tail_low": stage["tail_low"], "tail_high": stage["tail_high"]},
-        "sized_at": sizing_point,
+        "sized_at": sizing_point, "load_sized_at": load_point,
     }
     report = first_stage_report(sizing, design, points, folder)
     sizing["tail_levels"] = tail_levels(report)
@@ -185,9 +211,10 @@ def first_stage_report(sizing, design, points, folder):
             for device, values, limit in (("M1", pair, pair_limit), ("M3", load, load_limit)):
                 rows.append({
                     "point": point, "end": end, "device": device, "current": current, "vgs": values["vgs"],
-                    "vds": values["vds"], "vsb": values["vsb"], "gm_id": values["gm_id"],
-                    "ic": inversion(values["gm_id"], limit), "gm_gds": values["gm_gds"], "ft": values["ft"],
-                    "gm": values["gm"], "gamma": gamma_pair if device == "M1" else gamma_load,
+                    "vth": abs(values["vth"]), "vds": values["vds"], "vsb": values["vsb"],
+                    "gm_id": values["gm_id"], "ic": inversion(values["gm_id"], limit), "gm_gds": values["gm_gds"],
+                    "ft": values["ft"], "gm": values["gm"], "cgg": values["cgg"],
+                    "gamma": gamma_pair if device == "M1" else gamma_load,
                 })
             for row in rows[-2:]:
                 row["region"] = region(row["ic"])
@@ -220,17 +247,91 @@ def format_bounds(bounds, design):
 
 def check(rows, stage):
     """Return the failures of the first-stage placement."""
+    limit, wiring = stage["summing_node_limit"], stage["summing_node_wiring"]
     failures = []
     for row in rows:
         where = f"{row['device']} at {row['point']}, {row['end']} bias"
         if row["device"] == "M1":
-            if row["end"] == "low" and row["gm_r"] < stage["gm_r_min"] * (1 - 1e-9):
+            if row["end"] == "low" and not row["gm_r"] >= stage["gm_r_min"] * (1 - 1e-9):
                 failures.append(f"{where}: gm1 R = {row['gm_r']:.3f} is under {stage['gm_r_min']}")
-            if row["point"] == NOMINAL and row["end"] == "low" and row["gm_id"] < SUBTHRESHOLD:
-                failures.append(f"{where}: gm/ID = {row['gm_id']:.2f} is under {SUBTHRESHOLD:g}, not subthreshold")
-        if row["device"] == "M3" and row["point"] == NOMINAL and row["end"] == "low" and row["region"] != "moderate":
-            failures.append(f"{where}: the load is in {row['region']} inversion, not moderate")
+            if row["end"] == "low" and not row["vgs"] < row["vth"]:
+                failures.append(f"{where}: VGS = {row['vgs']:.4f} V is not below vth = {row['vth']:.4f} V, "
+                                f"so the pair is not in subthreshold")
+            total = row["cgg"] + wiring
+            if not total <= limit * (1 + 1e-9):
+                failures.append(f"{where}: cgg of {row['cgg'] * 1e12:.4f} pF plus {wiring * 1e15:g} fF of wiring "
+                                f"is {total * 1e12:.4f} pF, over {limit * 1e12:g} pF")
+        if row["device"] == "M3" and row["region"] != "moderate":
+            failures.append(f"{where}: IC = {row['ic']:.3f}, so the load is in {row['region']} inversion, "
+                            f"not moderate")
     return failures
+
+
+def worst_summing_node(rows):
+    """Return the M1 row with the greatest gate capacitance."""
+    pair = [row for row in rows if row["device"] == "M1"]
+    if not pair:
+        raise SizingError("the report holds no M1 row")
+    for row in pair:
+        if not math.isfinite(row["cgg"]):
+            raise SizingError(f"M1 at {row['point']}, {row['end']} bias: cgg is {row['cgg']!r}, not a number")
+    return max(pair, key=lambda row: row["cgg"])
+
+
+def pair_costs(sizing, design, folder):
+    """Return M1 at its sizing point as sized and with VGS further below vth, at the end-of-phase bias."""
+    conditions, stage = design["conditions"], design["first_stage"]
+    point, width = sizing["sized_at"], sizing["inpair"]["width"]
+    nmos, pmos = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
+    current = stage["tail_low"] / 2
+    vsg = load_bias(pmos, stage, current, sizing["load"]["width"])["vgs"]
+
+    def bias(value):
+        return pair_bias(nmos, stage, conditions, current, value, vsg)
+
+    def margin(value):
+        values = bias(value)
+        return values["vgs"] - values["vth"]
+
+    # Widen M1 until VGS sits each step further below vth
+    sized = margin(width)
+    widths = [width]
+    for step in DEEPER_STEPS:
+        try:
+            log_width = brentq(lambda value: margin(math.exp(value)) - (sized - step),
+                               math.log(width), math.log(100 * width), xtol=1e-6)
+        except (ValueError, lookup.TableError) as error:
+            raise SizingError(f"M1 at {point} cannot go {step * 1e3:g} mV further below vth: {error}") from None
+        widths.append(math.exp(log_width))
+
+    rows = []
+    for value in widths:
+        values = bias(value)
+        rows.append({"width": value, "margin": values["vgs"] - values["vth"], "gm_id": values["gm_id"],
+                     "ic": inversion(values["gm_id"], nmos.gm_id_range(sizing["inpair"]["length"], values["vds"],
+                                                                        values["vsb"])[1]),
+                     "cgg": values["cgg"], "gm_r": values["gm"] * stage["r_switch"]})
+    return point, rows
+
+
+def load_costs(sizing, design, folder):
+    """Return M3 at its sizing point and the high bias, as sized and at lower inversion coefficients."""
+    stage = design["first_stage"]
+    point = sizing["load_sized_at"]
+    pmos = lookup.find(point, PMOS, folder)
+    current = stage["tail_high"] / 2
+    length = stage["load_length"] * 1e6
+    try:
+        widths = [load_width(pmos, stage, current, coefficient) for coefficient in LOAD_COEFFICIENTS]
+    except lookup.TableError as error:
+        raise SizingError(f"M3 at {point} is out of reach for the cost table: {error}") from None
+    rows = []
+    for value in widths + [sizing["load"]["width"]]:
+        values = load_bias(pmos, stage, current, value)
+        limit = pmos.gm_id_range(length, values["vds"], 0.0)[1]
+        rows.append({"width": value, "ic": inversion(values["gm_id"], limit), "gm_id": values["gm_id"],
+                     "cgg": values["cgg"]})
+    return point, rows
 
 
 def write_sizing(sizing, design_path, path=OUTPUT):
@@ -239,7 +340,8 @@ def write_sizing(sizing, design_path, path=OUTPUT):
         "# Integrator sizing",
         "# Generated by `embsizer size` from the design file and the gm/ID tables. Do not edit it:",
         "# change the design file and run `make size`, then copy build/sizing/integrator.sizing.toml here.",
-        f"# Design file: {Path(design_path).as_posix()}. M1 is sized at {sizing['sized_at']}, M3 at {NOMINAL}.",
+        f"# Design file: {Path(design_path).as_posix()}. M1 is sized at {sizing['sized_at']}, "
+        f"M3 at {sizing['load_sized_at']}.",
         "",
         "[inpair]",
         f"length = {sizing['inpair']['length']:.4g}      # um",
@@ -292,18 +394,51 @@ def load_sizing(path):
 
 
 def format_report(rows):
-    header = (f"{'point':8s} {'bias':4s} {'dev':3s} {'ID uA':>6s} {'VGS':>6s} {'VDS':>6s} {'VSB':>5s} "
-              f"{'gm/ID':>6s} {'IC':>6s} {'region':8s} {'gm/gds':>7s} {'fT GHz':>7s} {'gamma':>6s} {'extra':s}")
-    lines = [header]
+    rule = (f"Regions: M1 is in subthreshold when VGS is below the table's vth at its bias. By its inversion "
+            f"coefficient (IC) a device is in weak inversion under {WEAK:g}, moderate from {WEAK:g} to {STRONG:g} "
+            f"and strong above {STRONG:g}. VGS, VDS and vth of M3 are magnitudes.")
+    header = (f"{'point':8s} {'bias':4s} {'dev':3s} {'ID uA':>6s} {'VGS':>6s} {'vth':>6s} {'VGS-vth':>7s} "
+              f"{'VDS':>6s} {'VSB':>5s} {'gm/ID':>6s} {'IC':>6s} {'region':8s} {'gm/gds':>7s} {'fT GHz':>7s} "
+              f"{'gamma':>6s} {'extra':s}")
+    lines = [rule, "", header]
     for row in rows:
         extra = ""
         if "gm_r" in row:
-            extra = f"gm1 R = {row['gm_r']:.2f}, gamma_amp = {row['gamma_amp']:.3f}"
+            below = "subthreshold" if row["vgs"] < row["vth"] else "above vth"
+            extra = f"{below}, gm1 R = {row['gm_r']:.2f}, gamma_amp = {row['gamma_amp']:.3f}"
         if "gm_ratio" in row:
             extra = f"gm3/gm1 = {row['gm_ratio']:.3f}"
         lines.append(f"{row['point']:8s} {row['end']:4s} {row['device']:3s} {row['current'] * 1e6:6.1f} "
-                     f"{row['vgs']:6.3f} {row['vds']:6.3f} {row['vsb']:5.3f} {row['gm_id']:6.2f} {row['ic']:6.2f} "
+                     f"{row['vgs']:6.3f} {row['vth']:6.3f} {(row['vgs'] - row['vth']) * 1e3:+5.0f}mV "
+                     f"{row['vds']:6.3f} {row['vsb']:5.3f} {row['gm_id']:6.2f} {row['ic']:6.2f} "
                      f"{row['region']:8s} {row['gm_gds']:7.1f} {row['ft'] / 1e9:7.3f} {row['gamma']:6.3f} {extra}")
+    return "\n".join(lines)
+
+
+def format_summing(rows, stage):
+    limit, wiring = stage["summing_node_limit"], stage["summing_node_wiring"]
+    lines = [f"summing node per side: M1 cgg plus {wiring * 1e15:g} fF of wiring, limit {limit * 1e12:g} pF",
+             f"{'point':8s} {'high pF':>8s} {'low pF':>8s}"]
+    pair = {(row["point"], row["end"]): row["cgg"] + wiring for row in rows if row["device"] == "M1"}
+    for point in dict.fromkeys(row["point"] for row in rows):
+        lines.append(f"{point:8s} {pair[point, 'high'] * 1e12:8.4f} {pair[point, 'low'] * 1e12:8.4f}")
+    worst = worst_summing_node(rows)
+    lines.append(f"greatest: {(worst['cgg'] + wiring) * 1e12:.4f} pF at {worst['point']}, {worst['end']} bias")
+    return "\n".join(lines)
+
+
+def format_costs(pair, load, design):
+    stage = design["first_stage"]
+    (pair_point, pair_rows), (load_point, load_rows) = pair, load
+    lines = [f"cost of a deeper pair: M1 at {pair_point}, {stage['tail_low'] / 2 * 1e6:g} uA, first row as sized",
+             f"{'VGS-vth mV':>10s} {'gm/ID':>6s} {'IC':>6s} {'W um':>8s} {'cgg pF':>7s} {'gm1 R':>6s}"]
+    for row in pair_rows:
+        lines.append(f"{row['margin'] * 1e3:10.0f} {row['gm_id']:6.2f} {row['ic']:6.3f} {row['width']:8.1f} "
+                     f"{row['cgg'] * 1e12:7.3f} {row['gm_r']:6.2f}")
+    lines += ["", f"cost of a lower load IC: M3 at {load_point}, {stage['tail_high'] / 2 * 1e6:g} uA, last row as sized",
+              f"{'IC':>6s} {'gm/ID':>6s} {'W um':>8s} {'cgg pF':>7s}"]
+    for row in load_rows:
+        lines.append(f"{row['ic']:6.2f} {row['gm_id']:6.2f} {row['width']:8.2f} {row['cgg'] * 1e12:7.3f}")
     return "\n".join(lines)
 
 
@@ -344,18 +479,22 @@ def main(argv=None):
     try:
         predictions = varsource.predict_points(list(varsource.CORNERS), design, sizing["varsource"],
                                                sizing["tail_levels"], arguments.folder)
-    except (varsource.SourceError, lookup.TableError) as error:
+        costs = (pair_costs(sizing, design, arguments.folder), load_costs(sizing, design, arguments.folder))
+        summing = format_summing(rows, design["first_stage"])
+    except (SizingError, varsource.SourceError, lookup.TableError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1
-    text = (format_report(rows) + "\n\n" + format_bounds(bounds, design) + "\n\n"
-            + format_source(sizing) + "\n\n" + varsource.format_predictions(predictions))
+    text = (format_report(rows) + "\n\n" + summing + "\n\n" + format_costs(*costs, design) + "\n\n"
+            + format_bounds(bounds, design) + "\n\n" + format_source(sizing) + "\n\n"
+            + varsource.format_predictions(predictions))
     failures = check(rows, design["first_stage"]) + sizing["varsource_failures"] + varsource.check_return(predictions)
     print(text)
     path = write_sizing(sizing, arguments.design, arguments.output)
     report = Path(arguments.report)
     report.write_text(text + "\n" + "".join(f"FAIL {failure}\n" for failure in failures))
     print(f"size: M1, M2 {sizing['inpair']['width']:.2f} um / {sizing['inpair']['length']:g} um "
-          f"(sized at {sizing['sized_at']}), M3, M4 {sizing['load']['width']:.2f} um / {sizing['load']['length']:g} um, "
+          f"(sized at {sizing['sized_at']}), M3, M4 {sizing['load']['width']:.2f} um / {sizing['load']['length']:g} um "
+          f"(sized at {sizing['load_sized_at']}), "
           f"M13 {sizing['varsource']['tail_units']} units of {sizing['varsource']['width']:.2f} um / "
           f"{sizing['varsource']['length']:g} um")
     print(f"size: wrote {path} and {report}")

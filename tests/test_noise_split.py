@@ -2,16 +2,24 @@
 
 import pytest
 
-from embsizer import noise_split
+from embsizer import noise_split, sizing, varsource
+
+DESIGN = "design/integrator.toml"
+SIZING = "design/integrator.sizing.toml"
 
 
 def test_split_matches_equation_two(tmp_path):
     print("noise split: first stage at tt, .noise against equation (2)")
-    values = noise_split.simulate("design/integrator.toml", "design/integrator.sizing.toml", tmp_path / "run")
+    values = noise_split.simulate(DESIGN, SIZING, tmp_path / "run")
     result = noise_split.split(values)
     print(f"noise split: .noise {result['measured']:.3f}, equation (2) {result['predicted']:.3f}")
     assert noise_split.check(result) == []
-    assert result["gm_ratio"] == pytest.approx(0.3, rel=0.05)
+
+    # Hold gm3/gm1 of the run to the sizing report's figure at tt
+    rows = sizing.first_stage_report(sizing.load_sizing(SIZING), varsource.load_design(DESIGN), ["tt_27"], "build/lut")
+    expected = next(row["gm_ratio"] for row in rows if row["device"] == "M3" and row["end"] == "low")
+    print(f"noise split: gm3/gm1 {result['gm_ratio']:.3f} in the run, {expected:.3f} in the sizing report")
+    assert result["gm_ratio"] == pytest.approx(expected, rel=0.05)
 
 
 @pytest.mark.parametrize("predicted, passes", [(1.25, True), (1.2501, False), (0.75, True), (0.7499, False)])
@@ -40,4 +48,4 @@ def test_missing_noise_lines_fail(tmp_path, monkeypatch):
     broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith("print")))
     monkeypatch.setattr(noise_split, "DECK", broken)
     with pytest.raises(noise_split.SplitError, match="printed no onoise_n"):
-        noise_split.simulate("design/integrator.toml", "design/integrator.sizing.toml", tmp_path / "run")
+        noise_split.simulate(DESIGN, SIZING, tmp_path / "run")
