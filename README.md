@@ -30,15 +30,95 @@ Each table holds ids, gm, gds, gmb, vth and the total capacitances cgg, cgs, cgd
 
 The first stage is the NMOS pair M1, M2 with the PMOS loads M3, M4, after section II.B of the reference paper. `embsizer size` places it from design/integrator.toml and the tables, and writes build/sizing/integrator.sizing.toml and a report (build/sizing/first_stage.txt). The committed copy, design/integrator.sizing.toml, is what the netlists and layouts read, and sign-off holds it equal to the rebuilt file. To adopt a new sizing, you run `make size` and copy the file.
 
-The pair is sized for gm1 R of at least 1.5 at the end-of-phase bias (35 uA per side, R = 2 kOhm) at every table point, as the noise budget asks, with its sources at vcmi = 1.2 V less VGS. The widest need is at ss_85, which sets M1 and M2 to 247.20 um by 0.6 um. At tt the pair then runs at gm/ID = 25.3 (subthreshold by the design's bound of 22 S/A, inversion coefficient 0.27) with gm/gds = 69. M3 and M4 are sized for gm3/gm1 = 0.3 at tt, which puts them in moderate inversion (gm/ID = 7.6) at 40.38 um by 1 um, and gives gamma_amp = 0.92 from equation (2) with gamma from the tables. Note that M3 is in strong inversion at the high bias (inversion coefficient 15.7 at tt), which the amplifier's sizing must still mend. The report lists the region, gm/ID, gm/gds and fT of both devices at both bias ends (140 uA and 70 uA of tail) and every table point, and `make size` fails when gm1 R, the subthreshold bound or the load's region is missed.
+### Regions
 
-Note that the pair's gate capacitance is about 0.33 pF per side at this size (single .op, `make inpair-op`), well above the 0.2 pF of summing-node capacitance that the plan's phase-margin estimate assumes. The loop model of a later step has to carry it.
+Every device is given its region by one rule. The input pair is in subthreshold when its VGS is below the table's vth at the device's own bias. The inversion coefficient (IC) is found from gm/ID and the table's weak-inversion limit, the greatest gm/ID of the curve at the same length, VDS and VSB, as IC = (1 - g)/g^2 with g = (gm/ID)/limit. A device is in weak inversion for an IC under 0.1, in moderate inversion from 0.1 to 10 and in strong inversion above 10. The report prints VGS, vth, their difference, IC and the region of every device at both bias ends (140 uA and 70 uA of tail) at every table point, with the IC of the pair beside its subthreshold verdict. For M3 the voltages are magnitudes, because the PMOS table holds vth as a negative number.
+
+`make size` fails, with a FAIL line that names the point, the bias end and the device, when any of these rules is missed:
+
+| device | bias | rule |
+|---|---|---|
+| M1 | end of phase (35 uA per side) | gm1 R of at least 1.5 with R = 2 kOhm |
+| M1 | end of phase | VGS below vth |
+| M1 | both ends | cgg plus the wiring allowance within 0.25 pF per side |
+| M3 | both ends (35 uA and 70 uA per side) | IC from 0.1 to 10 |
+
+Each rule applies at all seven table points. The limit and the wiring allowance are the design file's summing_node_limit and summing_node_wiring. The allowance is 30 fF, which stands until the layout gives the real figure.
+
+### Sizing
+
+M3 and M4 are sized first, because their region does not depend on the pair. Their width is the least that keeps the greatest IC over the table points and both bias ends at load_ic_max = 9, which is set at ss_m40 at the high bias. The margin below 10 is kept for the drain level that the output stage will set later. In this sizing the load's drain sits at its own VSG, and `load_bias` takes another VSD as a parameter, so that the module which builds the replica loop can pass the quiescent gate level of M5. M1 and M2 are then sized for gm1 R with the drain level that M3 sets, and the widest need is at ss_85.
+
+| device | W / L | fingers | sized at | by |
+|---|---|---|---|---|
+| M1, M2 | 180.64 um / 0.45 um | 4 units of 4 fingers | ss_85, 35 uA | gm1 R = 1.50 |
+| M3, M4 | 53.22 um / 0.5 um | 6 | ss_m40, 70 uA | IC = 9.00 |
+
+The short length keeps gm/gds of the load above 140 at every point and both ends, and gives less gate capacitance and a higher fT than the 1 um of the earlier sizing. At tt and the end-of-phase bias the pair runs at gm/ID = 25.2 (IC 0.23) with gm/gds = 43, and the load at gm/ID = 11.3 (IC 2.9). Moderate inversion at the high bias forces the load's gm/ID up at the low bias, so gm3/gm1 comes out at 0.447 at tt rather than the 0.3 of the earlier sizing. With gamma from the tables, equation (2) then gives gamma_amp = 1.007 at tt.
+
+| point | M1 VGS - vth, end of phase | M1 IC, end of phase | M3 IC, high bias | M3 IC, end of phase |
+|---|---|---|---|---|
+| tt_27 | -17 mV | 0.23 | 5.79 | 2.90 |
+| ss_85 | -31 mV | 0.19 | 4.60 | 2.28 |
+| ss_m40 | -2 mV | 0.32 | 9.00 | 4.55 |
+| ff_m40 | -2 mV | 0.30 | 8.38 | 4.25 |
+| ff_85 | -31 mV | 0.18 | 4.28 | 2.13 |
+| sf_27 | -17 mV | 0.23 | 5.69 | 2.86 |
+| fs_27 | -17 mV | 0.22 | 5.90 | 2.96 |
+
+Note that the pair is only 2 mV below vth at -40 C. At the high bias it is above vth at every point (2 to 22 mV), which the rule allows.
+
+### Summing node
+
+The report gives M1's cgg plus the wiring allowance at both bias ends and every point.
+
+| point | high bias | end of phase |
+|---|---|---|
+| tt_27 | 0.2482 pF | 0.2273 pF |
+| ss_85 | 0.2376 pF | 0.2182 pF |
+| ss_m40 | 0.2548 pF | 0.2340 pF |
+| ff_m40 | 0.2649 pF | 0.2423 pF |
+| ff_85 | 0.2459 pF | 0.2251 pF |
+| sf_27 | 0.2456 pF | 0.2251 pF |
+| fs_27 | 0.2509 pF | 0.2296 pF |
+
+`make size` therefore fails at the high bias at ss_m40, ff_m40 and fs_27. The pair is already at the least width that gm1 R allows, and its cgg at ff_m40 and the high bias (0.2349 pF) leaves only 15 fF for wiring. The limit is not eased here. tests/test_sizing.py keeps the summing-node check as a strict expected failure until the wiring figure from the layout or a change of the plan settles it.
+
+### Cost of going deeper
+
+The report closes the first stage with the cost of placing the pair further below vth, at its sizing point, and of placing the load at a lower IC, at its own.
+
+| M1 at ss_85, 35 uA | width | cgg per side | gm/ID | gm1 R |
+|---|---|---|---|---|
+| as sized, 31 mV below vth | 180.6 um | 0.188 pF | 21.43 | 1.50 |
+| 81 mV below vth | 581.9 um | 0.534 pF | 23.84 | 1.67 |
+| 131 mV below vth | 2041 um | 1.743 pF | 24.90 | 1.74 |
+
+| M3 at ss_m40, 70 uA | width | cgg | gm/ID |
+|---|---|---|---|
+| as sized, IC 9 | 53.22 um | 0.092 pF | 9.47 |
+| IC 3 | 162.5 um | 0.262 pF | 14.57 |
+| IC 1 | 491.0 um | 0.710 pF | 20.73 |
+
+With the tail fixed, a deeper pair gains little gm1 R for a large rise of the summing-node capacitance, because gm/ID is close to its weak-inversion limit already.
+
+### Noise and gain
+
+Note that gamma_amp at the end of the phase exceeds 1.0 at every point except the two at -40 C. At ss_85 it is 1.036 with gm1 R of 1.50, and by equation (1) the amplifier's share of the noise is then 2 gamma_amp/(1 + gm1 R) = 0.83 kT/C1, above the 0.8 kT/C1 that the noise budget leaves. ff_85 gives the same 0.83 kT/C1. tests/test_sizing.py keeps gamma_amp within 0.8 to 1.0 at tt as a strict expected failure. Note also that gm/gds of the pair falls from 69 to 43 at L = 0.45 um, which the gain of the amplifier must allow for.
 
 The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 and C1/C2 = 16. Equation (6) asks for 47.0 dB for the idle pattern of a second-order single-bit loop (a1 = a2 = 0.5, p = 0.5 V at the model's 1 V reference) and a dead zone of 10 uV. The block's own full scale is not set yet, so the second figure is the model's.
 
+The figures of this section are those that `make size` printed at commit b6c6559.
+
+### Models and checks
+
 The equations (1) to (6) of the reference paper are coded once in sympy (embsizer/equations.py) and turned into numpy functions. The noise model (embsizer/noise_model.py) integrates the noise transfer of a small-signal network from 1 kHz to 10 GHz. Its first use is the single-stage amplifier for which equation (1) was derived, which it reproduces within 0.1 %.
 
-`embsizer noise-split` runs the first stage alone in a .noise analysis at tt and compares the load-to-pair noise power ratio at 10 MHz with the one that equation (2) implies (gm3/gm1 weighted by the two devices' own gamma). The run gives 0.415 against 0.415, and the limit is 25 %.
+`embsizer noise-split` runs the first stage alone in a .noise analysis at tt and compares the load-to-pair noise power ratio at 10 MHz with the one that equation (2) implies (gm3/gm1 weighted by the two devices' own gamma). `make check-noise-split` gives 0.611 from .noise against 0.593 from equation (2), with gm3/gm1 = 0.447 in the run, and the limit is 25 %.
+
+`make inpair-op` holds M1 at tt and the end-of-phase bias against the tables with a single .op. It gives gm = 0.881 mS (0.879 mS from the tables) and VGS = 0.682 V against a vth of 0.699 V, so the pair is in subthreshold there too, with cgg = 191 fF.
+
+### The input pair cell
 
 The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlist comes from templates/inpair.spice.j2 and its layout from embsizer/layout/inpair.py with the PDK's own PCells (nmosHV, ptap1), both from the committed sizing file. Every other row of the specification is open and listed in signoff/pending.
 
@@ -49,7 +129,7 @@ The first cell is the input pair `inpair` (M1, M2 and their dummies). Its netlis
 | tail | common source, fed by the tail current source |
 | vss | ground, substrate and guard ring |
 
-M1 and M2 are split into four unit devices each (66.60 um by 0.6 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
+M1 and M2 are split into four unit devices each (45.16 um by 0.45 um, four fingers) in two rows, ordered D A B B A D over D B A A B D, so that both devices share one centroid and every row ends in a dummy tied to vss. A closed ptap ring tied to vss surrounds the group. The routing is in Metal1 and Metal2, and the ports are labelled on Metal1 in the top cell.
 
 ## The variable current source
 
@@ -66,7 +146,7 @@ The tail of the first stage comes from the variable current source `varsource`, 
 
 phics rises 20 ns after the amplifying phase starts, when the slewing part of the step is over, and falls 20 ns before the next amplifying phase, so that the tail is high for the last 20 ns of the sampling phase and the first 20 ns of the amplifying phase. phics_b leads the rising edge and lags the falling edge by 1 ns, and both clocks have 0.5 ns edges. These times are in design/integrator.toml.
 
-`embsizer size` sizes the cell at tt from the tables. Every mirror device is made of equal units (1.84 um by 1 um, one finger), whose width puts M14 at gm/ID = 8 with iref = 10 uA shared by its two units. M13 is then given the even number of units that brings the high tail nearest 140 uA with its drain at the pair's tail level at the high bias (0.461 V at tt). That number is 30, so M13:M14:M15 = 15:1:1 rather than the plan's 14:1:1, because M13 sits about 0.38 V lower in VDS than the diode and 14:1:1 leaves the tail 4 % low. The tail comes out at 144.1 uA with phics open and 72.2 uA with it closed, 2.9 % and 3.1 % over the first stage's targets, and `make size` fails beyond 5 %. C_CS is a cap_cmim of 5.72 um square (50 fF). The switches are 0.3 um by 0.45 um, the smallest the PCells draw, to keep their charge off the common gate.
+`embsizer size` sizes the cell at tt from the tables. Every mirror device is made of equal units (1.84 um by 1 um, one finger), whose width puts M14 at gm/ID = 8 with iref = 10 uA shared by its two units. M13 is then given the even number of units that brings the high tail nearest 140 uA with its drain at the pair's tail level at the high bias (0.498 V at tt). That number is 30, so M13:M14:M15 = 15:1:1 rather than the plan's 14:1:1, because M13 sits about 0.35 V lower in VDS than the diode and 14:1:1 leaves the tail 3.5 % low. The tail comes out at 144.8 uA with phics open and 72.6 uA with it closed, 3.4 % and 3.7 % over the first stage's targets, and `make size` fails beyond 5 %. C_CS is a cap_cmim of 5.72 um square (50 fF). The switches are 0.3 um by 0.45 um, the smallest the PCells draw, to keep their charge off the common gate.
 
 ### Predicting the tail
 
@@ -80,11 +160,11 @@ The prediction also fits the closed forms to both edges: the overdrive as V_f ta
 
 | point | passives | tail level | high | low | start of phi2 | return to 1 % | fall tau | rise tau |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | typical | 0.461 V | 144.07 uA | 72.18 uA | 143.86 uA | 14.1 ns | 4.55 ns | 6.27 ns |
-| ss_85 | wcs | 0.448 V | 143.91 uA | 72.23 uA | 143.48 uA | 15.8 ns | 5.10 ns | 7.08 ns |
-| ff_m40 | bcs | 0.478 V | 144.18 uA | 72.13 uA | 144.09 uA | 12.6 ns | 4.10 ns | 5.58 ns |
+| tt_27 | typical | 0.498 V | 144.75 uA | 72.56 uA | 144.55 uA | 14.1 ns | 4.54 ns | 6.25 ns |
+| ss_85 | wcs | 0.469 V | 144.32 uA | 72.44 uA | 143.90 uA | 15.8 ns | 5.10 ns | 7.08 ns |
+| ff_m40 | bcs | 0.530 V | 145.17 uA | 72.71 uA | 145.08 uA | 12.6 ns | 4.09 ns | 5.57 ns |
 
-The time constants are those of the square-law forms, which fit better at these three points, within 0.6 % of the high current in rms. By hand, C_G/((k14 + k15) V_f) = 2 C_G/(gm14 + gm15) with C_G = 243 fF at tt gives 4.61 ns for the fall, against the fitted 4.55 ns. Note that the plan's first cut (iref of 5 uA, a ratio of 28 and M13 at the pair's gm/ID with L = 0.45 um) starts the amplifying phase at only 83 % to 89 % of its high value, and tests/test_varsource.py holds that it misses.
+The time constants are those of the square-law forms, which fit better at these three points, within 0.6 % of the high current in rms. By hand, C_G/((k14 + k15) V_f) = 2 C_G/(gm14 + gm15) with C_G = 243 fF at tt gives 4.61 ns for the fall, against the fitted 4.54 ns. Note that the plan's first cut (iref of 5 uA, a ratio of 28 and M13 at the pair's gm/ID with L = 0.45 um) starts the amplifying phase at only 83 % to 89 % of its high value, and tests/test_varsource.py holds that it misses.
 
 ### Holding the prediction against a transient
 
@@ -92,11 +172,11 @@ The time constants are those of the square-law forms, which fit better at these 
 
 | point | largest difference |
 |---|---|
-| tt_27 | 3.10 % |
-| ss_85 | 2.45 % |
-| ff_m40 | 4.11 % |
+| tt_27 | 2.97 % |
+| ss_85 | 2.38 % |
+| ff_m40 | 3.90 % |
 
-The figures of both tables are those that `make test` printed in the CI run of commit 2c9181f.
+The figures of both tables are those that `make predict` and `make check-tanh` printed at commit b6c6559.
 
 ### Drawing
 
