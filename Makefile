@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp
 
-.PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -39,9 +39,11 @@ size: $(LUT)
 check-noise-split: venv
 	$(EMBSIZER) noise-split --design $(DESIGN)
 
-# Predict the tail current at every table point, then hold it against a transient at three corners
+# Predict the tail current at every table point and the open-loop gain at three corners;
+# hold the tail current against a transient at three corners
 predict: $(LUT)
 	$(EMBSIZER) predict varsource --design $(DESIGN) --sizing $(SIZING)
+	$(EMBSIZER) predict amplifier --design $(DESIGN) --sizing $(SIZING)
 
 check-tanh: $(LUT) netlist
 	$(EMBSIZER) check tanh --design $(DESIGN) --sizing $(SIZING)
@@ -60,7 +62,15 @@ check-centroid: layout
 	$(EMBSIZER) check centroid build/gds/inpair.gds --cell inpair --nets g1 g2 --dummy vss
 	$(EMBSIZER) check centroid build/gds/varsource.gds --cell varsource --device M13 iref tail --device M14 iref iref --device M15 g15 iref --dummy vss
 
-checks: size netlist check-rings check-centroid check-noise-split predict check-tanh
+# Open each common-mode loop of dynamp in its test variant and measure its margin
+CM_NETLIST := build/netlist/dynamp_cmbreak_cells.spice
+
+check-cm-loop: netlist
+	$(EMBSIZER) netlist dynamp --variant cmbreak --sizing $(SIZING)
+	cat build/netlist/dynamp_cmbreak.spice build/netlist/inpair.spice build/netlist/varsource.spice > $(CM_NETLIST)
+	$(EMBSIZER) check cm-loop --netlist $(CM_NETLIST)
+
+checks: size netlist check-rings check-centroid check-noise-split predict check-tanh check-cm-loop
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)
@@ -68,7 +78,7 @@ inpair-op: venv
 unit: $(LUT)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
-signoff: size netlist layout
+signoff: size netlist layout predict
 	signoff run signoff/integrator.toml
 
 test: checks unit signoff

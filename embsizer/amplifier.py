@@ -23,7 +23,7 @@ OUTPUT_CM_LIMIT = 0.05  # V, the benches' bound on the outputs' DC level
 VSB_TOP = 1.6
 
 SCALARS = ("output_current", "output_tolerance", "sense_resistance", "average_resistance", "resistor_width",
-           "cc", "rc", "cm_cap", "bias_high_share")
+           "cc", "rc", "cm_cap", "cm_output_cap", "bias_high_share")
 DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MCD", "MCM", "MO", "MF", "MG", "MC", "MCL", "NB", "PB", "SW", "HOLD")
 UNITS = ("iref", "follower_sink", "follower_source", "first_amplifier", "replica", "pmos_diode",
          "output_amplifier", "source_feed")
@@ -302,13 +302,17 @@ def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut
     wcd, lcd, _ = devices["MCD"]
     common = n.bias(rest, wcm, lcm, vcmo, 0.0)
     op.add("MCM", "n", n, common, lcm)
-    sense_diode = n.at(lcd, common["vgs"], common["vgs"], 0.0, width=wcd)
-    op.add("MCD", "n", n, sense_diode, lcd)
     wo, lo, _ = devices["MO"]
     ota_tail = source(units["output_amplifier"], vdd - vcmo - 0.9)["ids"]
-    ota = p.bias(ota_tail / 2, wo, lo, vcmo + 0.9 - common["vgs"], vdd - vcmo - 0.9)
+    mirror_n = diode(n, lcd, wcd, ota_tail / 2)
+    op.add("MN1", "n", n, mirror_n, lcd)
+    ota = p.bias(ota_tail / 2, wo, lo, vcmo + 0.9 - mirror_n["vgs"], vdd - vcmo - 0.9)
     op.add("MO", "p", p, ota, lo)
-    op.levels["output_cm"] = 2 * (sense_diode["ids"] - ota_tail / 2) / ota["gm"]
+
+    # The amplifier's output must sit at the pull-down's gate level, off its balanced level
+    output_side = n.at(lcd, mirror_n["vgs"], common["vgs"], 0.0, width=wcd)
+    gain_o = ota["gm"] / (ota["gds"] + output_side["gds"])
+    op.levels["output_cm"] = (common["vgs"] - mirror_n["vgs"]) / gain_o
 
     # Followers
     wf, lf, _ = devices["MF"]

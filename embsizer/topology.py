@@ -271,8 +271,9 @@ def dynamp(sizing, rows=None):
     add("MN2", "n", "oc", "on", "vss", devices["MCD"])
     add("MCM1", "n", "outp", "oc", "vss", devices["MCM"])
     add("MCM2", "n", "outn", "oc", "vss", devices["MCM"])
-    cell.capacitors += [Capacitor("CO1", "cap_cmim", "oc", "outp", side, side),
-                        Capacitor("CO2", "cap_cmim", "oc", "outn", side, side)]
+    output_side = cmim_side(amplifier["cm_output_cap"])
+    cell.capacitors += [Capacitor("CO1", "cap_cmim", "oc", "outp", output_side, output_side),
+                        Capacitor("CO2", "cap_cmim", "oc", "outn", output_side, output_side)]
 
     # Miller networks: on during phi1, both plates held during phi2
     miller = cmim_side(amplifier["cc"])

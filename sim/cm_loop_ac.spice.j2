@@ -14,9 +14,10 @@ cinject {{ gate }} inject 1
 vinject inject 0 dc 0 ac 1
 {%- if closed %}
 
-* Close the other breaks
+* Close the other breaks with 1 mOhm; a 0 V source there made the ac matrix
+* singular at the gate of the first-stage pair in some runs
 {%- for name, other_sense, other_gate in closed %}
-vclose_{{ name }} {{ other_sense }} {{ other_gate }} 0
+rclose_{{ name }} {{ other_sense }} {{ other_gate }} 1m
 {%- endfor %}
 {%- endif %}
 
