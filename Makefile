@@ -6,6 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp
+DRAWN := inpair varsource
 
 .PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean
 
@@ -52,7 +53,7 @@ netlist: venv
 	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --sizing $(SIZING) || exit 1; done
 
 layout: venv
-	@for cell in $(CELLS); do $(EMBSIZER) layout $$cell --sizing $(SIZING) || exit 1; done
+	@for cell in $(DRAWN); do $(EMBSIZER) layout $$cell --sizing $(SIZING) || exit 1; done
 
 check-rings: layout
 	$(EMBSIZER) check rings build/gds/inpair.gds --cell inpair
