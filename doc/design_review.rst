@@ -38,7 +38,8 @@ steps are named by their content:
      - the variable current source and its tanh prediction (built)
    * - bench step
      - the whole amplifier and integrator from templates, with the
-       testbenches, sized at tt on the schematic
+       testbenches, sized at tt on the schematic (the amplifier with its
+       openloop and swing benches is built)
    * - corner step
      - sizing over corners, the static twin, the comp_unswitched and
        m15_oversized faults
@@ -137,10 +138,16 @@ Serious findings
      - Complementary follower pairs with near-zero shift, a replica bias
        as the fallback, and a sizing check from the tables that M3 and
        M5 share a region at both bias ends.
-     - Partly built. The sizing report lists the region of M1 and M3 at
-       both bias ends and every table point (tests/test_sizing.py). M5,
-       the followers and the region check of M3 against M5 come with the
-       bench step, as do the dc_gain and swing rows at the low bias.
+     - Built on the schematic. Each first-stage output and the replica's
+       gate go through an NMOS and a PMOS follower, and the replica takes
+       the followers' shift into its own branch, so the loop compares
+       equal shifts. `make size` reports the regions of M3 and M5 at both
+       bias ends and every table point and fails when they differ
+       (embsizer/amplifier.py, tests/test_amplifier.py); both are
+       moderate everywhere. The openloop bench gives dc_gain at the low
+       bias and the swing bench runs at the low bias, both met on the
+       schematic at tt, ss_hot and ff_cold and over 30 mismatch samples.
+       After extraction they wait for the layout of dynamp.
    * - S7
      - The trnoise check compared the held output, a random walk because
        C2 is never reset, with .noise, and its statistical error was
@@ -359,11 +366,14 @@ eased.
        first-stage common-mode loop regulates to the gate level of a
        replica of M5 fed by a fixed fraction of iref, 40 uA for both sides
        all period.
-     - Not built. The openloop bench prints the output stage's quiescent
-       current at both bias ends and `make size` fails when the two differ
-       by more than 10 %, with the amplifier step. The pm_amplify rows at
-       both bias ends and the loop model at six points come with the loop
-       bench.
+     - Partly built. The first-stage common-mode loop holds d1 and d2 at
+       the buffered gate level of M5R, a quarter of M5 fed with 5 uA. The
+       openloop bench prints the quiescent current of M5 and M6 at both
+       bias ends (21.11 and 20.96 uA at tt, 0.7 % apart, in the sign-off
+       run of commit 7550e51), and `make size` fails when the two differ
+       by more than 10 % at any table point (0.5 % at most from the
+       tables). The pm_amplify rows at both bias ends and the loop model
+       at six points come with the loop bench.
    * - V2
      - Cc stayed on the output during phi2, so linear settling grew from
        63.6 to 77.1 ns at tt and from 57.2 to 76.8 ns at ff at -40 C.
@@ -383,9 +393,11 @@ eased.
      - The loop model stamps the tables' cgd between the summing node and
        the first-stage output in both phases and takes Cs = cgg - cgd plus
        wiring.
-     - Not built. The gain prediction with cgd stamped comes with the
-       amplifier, the loop model, the pm_prediction row and the test that
-       the lumped form misses come with the loop bench.
+     - Partly built. The nodal model of the amplifier stamps the pair's
+       cgd between the summing node and the first-stage output
+       (embsizer/amplifier.py), and its gain prediction is met on the
+       schematic within 10.8 %. The loop model, the pm_prediction row and
+       the test that the lumped form misses come with the loop bench.
    * - V4
      - The tail could not return in time. With iref of 5 uA (a ratio of
        28) and M13 at the pair's gm/ID, the tail starts the amplifying

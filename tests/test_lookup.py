@@ -501,3 +501,12 @@ def test_main_fails_with_error(tmp_path, capsys, point, gm_id, message):
     print(error)
     assert status == 1
     assert error.startswith("embsizer lookup: error:") and message in error
+
+
+def test_bias_skips_overflowing_far_subthreshold_samples():
+    # The log-current blend at ss_m40 overflows far below threshold at vsb 1.5 V
+    table = lookup.find("ss_m40", "sg13_hv_nmos")
+    point = table.bias(1.9e-6, 2.0, 1.0, 0.8178, 1.5)
+    print(f"lookup: 1.9 uA in 2 um at ss_m40, vsb 1.5 V, needs vgs {point['vgs']:.4f} V")
+    assert 0.5 < point["vgs"] < 1.5
+    assert point["ids"] == pytest.approx(1.9e-6, rel=1e-6)
