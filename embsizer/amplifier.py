@@ -405,10 +405,14 @@ def half_circuit(op, amplifier, sizing):
     network.resistor("m", None, devices["M7"].values["gds"])
     network.transconductance("m", None, None, "d", devices["M7"].values["gm"])
     network.capacitor("m", None, devices["M7"].values["cgd"])
-    width = amplifier["resistor_width"] * 1e6
-    sense = rppd(rppd_length(amplifier["sense_resistance"], width), width, op.passives)
-    network.resistor("out", None, 1 / sense)
+    network.resistor("out", None, 1 / sense_resistor(amplifier, op.passives))
     return network
+
+
+def sense_resistor(amplifier, passives):
+    """Return each output's sense resistance (Ohm) at a resistor corner."""
+    width = amplifier["resistor_width"] * 1e6
+    return rppd(rppd_length(amplifier["sense_resistance"], width), width, passives)
 
 
 def gain(op, amplifier, sizing, frequency=10.0):
@@ -459,6 +463,25 @@ def format_report(ops, amplifier, sizing):
                      f"{out.region:8s} {load.ic:6.2f} {load.region:8s} {op.levels['d']:6.3f} "
                      f"{1e3 * op.levels['output_cm']:+9.1f} {20 * math.log10(gain(op, amplifier, sizing)):7.1f}")
     lines += ["", "out CM is the estimated offset of the output common mode from vcmo, from the tables.", ""]
+
+    # Factors of the gain at tt and the end of the phase, for a hand check
+    op = ops[NOMINAL, "low"]
+    values = {name: op.devices[name].values for name in ("M1", "M3", "M5", "M7", "M9", "M10", "MCM")}
+    sense = sense_resistor(amplifier, op.passives)
+    first = values["M1"]["gm"] / (values["M1"]["gds"] + values["M3"]["gds"])
+    drive = values["M5"]["gm"] + values["M10"]["gm"] * values["M7"]["gm"] / (
+        values["M9"]["gm"] + values["M9"]["gds"] + values["M7"]["gds"])
+    load = values["M5"]["gds"] + values["M10"]["gds"] + values["MCM"]["gds"] + 1 / sense
+    lines.append(f"gain factors at {NOMINAL}, low bias (uS): "
+                 + ", ".join(f"{kind}{name[1:]} {values[name][kind] * 1e6:.3f}"
+                             for name, kind in (("M1", "gm"), ("M1", "gds"), ("M3", "gds"), ("M5", "gm"),
+                                                ("M5", "gds"), ("M7", "gm"), ("M7", "gds"), ("M9", "gm"),
+                                                ("M9", "gds"), ("M10", "gm"), ("M10", "gds"), ("MCM", "gds")))
+                 + f", Rs {sense / 1e3:.2f} kOhm")
+    lines.append(f"first stage gm1/(gds1 + gds3) = {first:.2f}, output stage (gm5 + gm10 gm7/(gm9 + gds9 + gds7))/"
+                 f"(gds5 + gds10 + gdsMCM + 1/Rs) = {drive / load:.2f}, product {first * drive / load:.1f} V/V, "
+                 f"nodal model {gain(op, amplifier, sizing):.1f} V/V")
+    lines.append("")
 
     # Branch currents at tt against the plan's budget
     high, low = ops[NOMINAL, "high"], ops[NOMINAL, "low"]
