@@ -431,7 +431,10 @@ def check(ops, amplifier):
     failures = []
     for point in sorted({point for point, _ in ops}):
         high, low = ops[point, "high"], ops[point, "low"]
-        spread = abs(high.devices["M5"].current - low.devices["M5"].current) / low.devices["M5"].current
+
+        # Take the spread over the smaller current, so that either end may carry the larger one
+        currents = (high.devices["M5"].current, low.devices["M5"].current)
+        spread = abs(currents[0] - currents[1]) / min(currents)
         if not spread <= amplifier["output_tolerance"]:
             failures.append(f"M5 at {point} carries {high.devices['M5'].current * 1e6:.2f} uA at the high bias and "
                             f"{low.devices['M5'].current * 1e6:.2f} uA at the low bias, {100 * spread:.1f} % apart, "
