@@ -54,13 +54,14 @@ def read_sections(data, path):
     result = {"devices": {}, "units": {}}
     for name in SCALARS:
         value = scalars.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise AmplifierError(f"{path}: amplifier.{name} must be a positive number, not {value!r}")
         result[name] = float(value)
     for name in DEVICES:
         value = devices.get(name)
         if (not isinstance(value, list) or len(value) != 3
-                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not part > 0 for part in value)
+                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < math.inf
+                       for part in value)
                 or value[2] != int(value[2])):
             raise AmplifierError(f"{path}: amplifier_devices.{name} must be [width um, length um, fingers], "
                                  f"not {value!r}")
