@@ -121,8 +121,9 @@ def rppd_sheet(passives="typ", kit="ihp-sg13g2"):
     return float(sheet.group(1))
 
 
-# The kit's rppd adds 6 nm to the width and a contact resistance of 35 Ohm um at each end
-RPPD_WIDEN = 0.006     # um
+# The kit's rppd widens the drawn width by 6 nm in its subcircuit and by another 6 nm as the
+# model's xw, and adds a contact resistance of 35 Ohm um at each end
+RPPD_WIDEN = 0.012     # um
 RPPD_CONTACT = 35.0    # Ohm um
 RPPD_GRID = 0.01       # um
 
