@@ -54,13 +54,14 @@ def read_sections(data, path):
     result = {"devices": {}, "units": {}}
     for name in SCALARS:
         value = scalars.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise AmplifierError(f"{path}: amplifier.{name} must be a positive number, not {value!r}")
         result[name] = float(value)
     for name in DEVICES:
         value = devices.get(name)
         if (not isinstance(value, list) or len(value) != 3
-                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not part > 0 for part in value)
+                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < math.inf
+                       for part in value)
                 or value[2] != int(value[2])):
             raise AmplifierError(f"{path}: amplifier_devices.{name} must be [width um, length um, fingers], "
                                  f"not {value!r}")
@@ -120,8 +121,9 @@ def rppd_sheet(passives="typ", kit="ihp-sg13g2"):
     return float(sheet.group(1))
 
 
-# The kit's rppd adds 6 nm to the width and a contact resistance of 35 Ohm um at each end
-RPPD_WIDEN = 0.006     # um
+# The kit's rppd widens the drawn width by 6 nm in its subcircuit and by another 6 nm as the
+# model's xw, and adds a contact resistance of 35 Ohm um at each end
+RPPD_WIDEN = 0.012     # um
 RPPD_CONTACT = 35.0    # Ohm um
 RPPD_GRID = 0.01       # um
 
@@ -435,7 +437,10 @@ def check(ops, amplifier):
     failures = []
     for point in sorted({point for point, _ in ops}):
         high, low = ops[point, "high"], ops[point, "low"]
-        spread = abs(high.devices["M5"].current - low.devices["M5"].current) / low.devices["M5"].current
+
+        # Take the spread over the smaller current, so that either end may carry the larger one
+        currents = (high.devices["M5"].current, low.devices["M5"].current)
+        spread = abs(currents[0] - currents[1]) / min(currents)
         if not spread <= amplifier["output_tolerance"]:
             failures.append(f"M5 at {point} carries {high.devices['M5'].current * 1e6:.2f} uA at the high bias and "
                             f"{low.devices['M5'].current * 1e6:.2f} uA at the low bias, {100 * spread:.1f} % apart, "
