@@ -423,3 +423,18 @@ def test_predict_gain_writes_three_corners(nominal, tmp_path):
     for end in ENDS:
         assert tt[f"gain_{end}"] == pytest.approx(amplifier.gain(nominal.ops[end], nominal.amplifier, nominal.sizing),
                                                   rel=1e-12)
+
+
+def test_gain_from_the_report_factors(nominal):
+    # Read the factors as the sizing report prints them, as a designer would
+    ops = {(NOMINAL, end): op for end, op in nominal.ops.items()}
+    text = amplifier.format_report(ops, nominal.amplifier, nominal.sizing)
+    line = next(line for line in text.splitlines() if line.startswith("gain factors"))
+    factors = {name: float(value) * 1e-6 for name, value in re.findall(r"(gm\d+|gds\w+) ([\d.]+)", line)}
+    sense = float(re.search(r"Rs ([\d.]+) kOhm", line).group(1)) * 1e3
+    model = float(re.search(r"nodal model ([\d.]+) V/V", text).group(1))
+    hand = (factors["gm1"] / (factors["gds1"] + factors["gds3"])
+            * (factors["gm5"] + factors["gm10"] * factors["gm7"] / (factors["gm9"] + factors["gds9"] + factors["gds7"]))
+            / (factors["gds5"] + factors["gds10"] + factors["gdsCM"] + 1 / sense))
+    print(f"amplifier: {hand:.1f} V/V from the printed factors, {model:.1f} V/V printed by the nodal model")
+    assert hand == pytest.approx(model, rel=0.005)
