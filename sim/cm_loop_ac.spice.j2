@@ -5,6 +5,10 @@
 .include {{ netlist }}
 .temp {{ temp }}
 
+* Take pivots more for their size than by default: with the default, the ac
+* matrix of some dynamp runs came out singular at an amplifier's inner gate node
+.option pivrel=1e-2
+
 * Instance and sources
 {{ bench }}
 
