@@ -370,7 +370,7 @@ eased.
        the buffered gate level of M5R, a quarter of M5 fed with 5 uA. The
        openloop bench prints the quiescent current of M5 and M6 at both
        bias ends (21.11 and 20.96 uA at tt, 0.7 % apart, in the sign-off
-       run of commit 7550e51), and `make size` fails when the two differ
+       run of commit 8704dfb), and `make size` fails when the two differ
        by more than 10 % at any table point (0.5 % at most from the
        tables). The pm_amplify rows at both bias ends and the loop model
        at six points come with the loop bench.
@@ -396,7 +396,7 @@ eased.
      - Partly built. The nodal model of the amplifier stamps the pair's
        cgd between the summing node and the first-stage output
        (embsizer/amplifier.py), and its gain prediction is met on the
-       schematic within 10.8 %. The loop model, the pm_prediction row and
+       schematic within 10.2 %. The loop model, the pm_prediction row and
        the test that the lumped form misses come with the loop bench.
    * - V4
      - The tail could not return in time. With iref of 5 uA (a ratio of

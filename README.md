@@ -47,7 +47,7 @@ Each rule applies at all seven table points. The limit and the wiring allowance 
 
 ### Sizing
 
-M3 and M4 are sized first, because their region does not depend on the pair. Their width is the least that keeps the greatest IC over the table points and both bias ends at load_ic_max = 9, which is set at ss_m40 at the high bias. The margin below 10 is kept for the drain level that the output stage will set later. In this sizing the load's drain sits at its own VSG, and `load_bias` takes another VSD as a parameter, so that the module which builds the replica loop can pass the quiescent gate level of M5. M1 and M2 are then sized for gm1 R with the drain level that M3 sets, and the widest need is at ss_85.
+M3 and M4 are sized first, because their region does not depend on the pair. Their width is the least that keeps the greatest IC over the table points and both bias ends at load_ic_max = 9, which is set at ss_m40 at the high bias. The margin below 10 is kept for the drain level that the output stage sets. In the first-stage sizing the load's drain sits at its own VSG. The amplifier's evaluation (see the amplifier below) puts it at the replica's gate level instead, where M3's IC reaches 9.56 at ss_m40 and the high bias. M1 and M2 are then sized for gm1 R with the drain level that M3 sets, and the widest need is at ss_85.
 
 | device | W / L | fingers | sized at | by |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ Note that gamma_amp at the end of the phase exceeds 1.0 at every point except th
 
 The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 and C1/C2 = 16. Equation (6) asks for 47.0 dB for the idle pattern of a second-order single-bit loop (a1 = a2 = 0.5, p = 0.5 V at the model's 1 V reference) and a dead zone of 10 uV. The block's own full scale is not set yet, so the second figure is the model's.
 
-The figures of this section are those that `make size` printed at commit b6c6559.
+The figures of this section are those that `make size` printed at commit 571fe46.
 
 ### Models and checks
 
@@ -225,7 +225,7 @@ The devices outside the first stage and the current source are sized by hand in 
 | iref and bias | 31.0 uA | 31.0 uA | 31.0 uA | 10 uA |
 | total | 252.8 uA | 176.9 uA | 192.1 uA | about 160 uA |
 
-The average takes the tail high for 20 % of the period and leaves out the switches' charge. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replica (5 uA). The average stays 58 uA under the 250 uA of the specification. These figures are those that `make size` printed at commit 7550e51.
+The average takes the tail high for 20 % of the period and leaves out the switches' charge. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replica (5 uA). The average stays 58 uA under the 250 uA of the specification. These figures are those that `make size` printed at commit 571fe46.
 
 ### Gain prediction
 
@@ -244,11 +244,11 @@ A run whose outputs stray more than 50 mV from vcmo (openloop) or from their tar
 
 | corner | gain, high / low tail | outp at the low tail | output current, high / low | gain error, high / low | least swing gain |
 |---|---|---|---|---|---|
-| tt | 58.62 / 58.66 dB | 1.6501 V | 21.11 / 20.96 uA | 6.4 / 6.7 % | 55.96 dB |
-| ss_hot | 58.62 / 58.66 dB | 1.6512 V | 21.11 / 20.96 uA | 4.3 / 4.5 % | 55.83 dB |
-| ff_cold | 58.50 / 58.54 dB | 1.6488 V | 21.12 / 20.97 uA | 10.6 / 10.8 % | 55.76 dB |
+| tt | 58.67 / 58.71 dB | 1.6501 V | 21.11 / 20.96 uA | 5.8 / 6.1 % | 56.03 dB |
+| ss_hot | 58.67 / 58.71 dB | 1.6512 V | 21.11 / 20.96 uA | 3.7 / 3.9 % | 55.90 dB |
+| ff_cold | 58.55 / 58.59 dB | 1.6488 V | 21.12 / 20.97 uA | 10.0 / 10.2 % | 55.84 dB |
 
-Over the 30 mismatch samples at tt the gain lies between 58.06 and 59.08 dB and the least swing gain is 54.93 dB. The figures are those of the `signoff run` of commit 7550e51, on the schematic. The predicted gains of the same commit are 59.16 and 59.22 dB at tt, 58.98 and 59.04 dB at ss_hot and 59.38 and 59.43 dB at ff_cold.
+Over the 30 mismatch samples at tt the gain lies between 58.11 and 59.13 dB and the least swing gain is 55.02 dB. The figures are those of the `signoff run` of commit 8704dfb, on the schematic. The predicted gains of the same commit are 59.16 and 59.22 dB at tt, 58.98 and 59.04 dB at ss_hot and 59.38 and 59.43 dB at ff_cold.
 
 ### Common-mode loops
 
@@ -256,10 +256,10 @@ Over the 30 mismatch samples at tt the gain lies between 58.06 and 59.08 dB and 
 
 | loop | tt, high / low | ss_hot, high / low | ff_cold, high / low | unity crossing |
 |---|---|---|---|---|
-| first stage | 55.1 / 52.6 deg | 58.5 / 56.2 deg | 51.3 / 48.7 deg | 16 to 26 MHz |
-| output | 69.7 / 69.7 deg | 71.5 / 71.5 deg | 67.6 / 67.5 deg | 3.4 to 5.5 MHz |
+| first stage | 55.0 / 52.6 deg | 58.5 / 56.2 deg | 51.3 / 48.6 deg | 16 to 26 MHz |
+| output | 69.7 / 69.6 deg | 71.4 / 71.4 deg | 67.5 / 67.5 deg | 3.4 to 5.5 MHz |
 
-These margins are those that `make check-cm-loop` printed at commit 7550e51. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
+These margins are those that `make check-cm-loop` printed at commit 571fe46. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
 
 ## Integrator pins
 
