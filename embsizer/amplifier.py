@@ -14,12 +14,11 @@ from .tables import POINTS
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 NOMINAL = "tt_27"
-WEAK, STRONG = 0.1, 10.0
-OUTPUT_CM_LIMIT = 0.05  # V, the benches' bound on the outputs' DC level
 
 # The followers and the first-stage common-mode pair sit near 1.65 V above their
 # bulk, past the tables' last vsb of 1.6 V, so they are read at 1.6 V. Only the
-# current budget and the pair's gain use them.
+# current budget and the common-mode pair's gain, which sets the loop's offset,
+# use them.
 VSB_TOP = 1.6
 
 SCALARS = ("output_current", "output_tolerance", "sense_resistance", "average_resistance", "resistor_width",
@@ -155,14 +154,13 @@ class Bias:
 
     @property
     def ic(self):
-        level = min(self.values["gm_id"] / self.limit, 1.0)
-        return (1 - level) / level ** 2
+        from .sizing import inversion
+        return inversion(self.values["gm_id"], self.limit)
 
     @property
     def region(self):
-        if self.ic < WEAK:
-            return "weak"
-        return "strong" if self.ic > STRONG else "moderate"
+        from .sizing import region
+        return region(self.ic)
 
 
 @dataclass
@@ -182,15 +180,16 @@ class OperatingPoint:
         return self.devices[name]
 
 
-def settle(function, start, steps=12, tolerance=1e-7):
-    """Iterate a level to its fixed point."""
+def settle(function, start, steps=40, tolerance=1e-7):
+    """Iterate a level (V) to its fixed point, and fail when it does not settle."""
     value = start
     for _ in range(steps):
         new = function(value)
         if abs(new - value) < tolerance:
             return new
         value = new
-    return value
+    raise AmplifierError(f"a bias level did not settle within {tolerance:g} V in {steps} steps "
+                         f"(last {value:.6f} V), so the operating point is undecided")
 
 
 def diode(table, length, width, current):

@@ -438,3 +438,12 @@ def test_gain_from_the_report_factors(nominal):
             / (factors["gds5"] + factors["gds10"] + factors["gdsCM"] + 1 / sense))
     print(f"amplifier: {hand:.1f} V/V from the printed factors, {model:.1f} V/V printed by the nodal model")
     assert hand == pytest.approx(model, rel=0.005)
+
+
+def test_settle_fails_when_a_level_does_not_settle():
+    print("amplifier: a level that settles, and one that runs away")
+    assert amplifier.settle(lambda v: 0.5 * v + 0.4, 0.0) == pytest.approx(0.8, abs=1e-6)
+    with pytest.raises(amplifier.AmplifierError, match="did not settle"):
+        amplifier.settle(lambda v: v + 0.01, 0.0)
+    with pytest.raises(amplifier.AmplifierError, match="did not settle"):
+        amplifier.settle(lambda v: -v + 1.0, 0.2)
