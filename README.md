@@ -261,6 +261,8 @@ Over the 30 mismatch samples at tt the gain lies between 58.11 and 59.13 dB and 
 
 These margins are those that `make check-cm-loop` printed at commit 571fe46. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
 
+The first-stage loop holds d1 and d2 only in the static state. A transient of dynamp alone at tt, run once outside CI with the Miller networks connected, the tail switched as the design file sets phics and the outputs fed back to the inputs by ideal sources, shows the loop lagging each tail step. When the tail falls the common mode of d1 and d2 rises by about 0.11 V and M5's current falls to about 5 uA, and when the tail rises again the common mode falls by about 0.1 V and M5's current rises to about 49 uA. Both settle back to 2.55 V and 21 uA within about 40 ns. The settle bench will show what this costs. The probe's deck is not part of the project, so these figures are not checked by CI.
+
 ## Integrator pins
 
 The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.

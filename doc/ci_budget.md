@@ -8,8 +8,9 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | a719cba | as above, plus the tables of all seven points (34 s), 236 unit tests (8 s) and the charts' tests | 88 s | 528 MB |
 | a381125 | as above, plus the first-stage sizing, 447 unit tests (12 s), the [[rebuilt]] sizing file and the gm_swap_split fault (both faults 11 s) | 115 s | 528 MB |
 | 2c9181f | as above, plus the variable current source: its sizing with the tail prediction at three corners, `make predict` at seven table points, `make check-tanh` (three 4-period transients), the varsource layout with the guard-ring and centroid checks, 543 unit tests (52 s) and drc, lvs and pex on both cells | 195 s | 568 MB |
+| cc241e3 | as above, plus the amplifier: its evaluation at seven table points, `make predict` with the gain at three corners, `make check-cm-loop` (12 ac runs), 833 unit tests (72 s), and the openloop and swing benches in `signoff run` at three corners and 30 mismatch samples each (spec 264 s, faults 32 s) | 521 s | not read |
 
-The time was read with `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
+The time was read with `/usr/bin/time` around `taskset -c 0,1 bash .ci/run` (with `-v` for the peak memory, which the run of cc241e3 did not take). The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
 ## Tables
 
@@ -27,4 +28,4 @@ ngspice takes its thread count from its own variable num_threads, not from OMP_N
 
 ## Plan
 
-The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The benches, the corners and the mismatch runs are not built yet, so the entry above measures only the skeleton.
+The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The openloop and swing benches are the first to run at the corners and the mismatch samples. In the run of cc241e3 their 66 runs took 264 s on two cores, about 8 core-seconds a run, most of it in the swing bench's eleven operating points and ac runs. The settle, noise and loop benches are not built yet.
