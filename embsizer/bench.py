@@ -120,7 +120,7 @@ def openloop(log, environ, options):
     for end in ENDS:
         print(f"{end}_iout_ua = {ends[end]['current']:.6g}")
     high, low = ends["high"]["current"], ends["low"]["current"]
-    print(f"iout_spread_pct = {100 * abs(high - low) / low:.6g}")
+    print(f"iout_spread_pct = {100 * abs(high - low) / min(high, low):.6g}")
 
     # Compare the gain with its prediction at a corner run
     if seed is not None:

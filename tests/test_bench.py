@@ -287,7 +287,7 @@ def test_openloop_both_ends_off(capsys, tmp_path):
     assert "is 200.0 mV below vcmo" in out and "is 300.0 mV above vcmo" in out
 
 
-@pytest.mark.parametrize("high, low, spread", [((40.0, 44.0), (20.0, 22.0), 100.0), ((20.0, 22.0), (40.0, 44.0), 50.0)])
+@pytest.mark.parametrize("high, low, spread", [((40.0, 44.0), (20.0, 22.0), 100.0), ((20.0, 22.0), (40.0, 44.0), 100.0)])
 def test_current_spread_in_both_orders(capsys, tmp_path, high, low, spread):
     values = dict(OPENLOOP, high_i5_ua=high[0], high_i6_ua=high[1], low_i5_ua=low[0], low_i6_ua=low[1])
     code, out, _ = run(capsys, tmp_path, "openloop", values, seed="1")
