@@ -2,13 +2,12 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from . import lookup, varsource
+from .design import read_toml
 from .layout.kit import KitError, kit_root
 from .tables import POINTS
 
@@ -23,7 +22,7 @@ VSB_TOP = 1.6
 
 SCALARS = ("output_current", "output_tolerance", "sense_resistance", "average_resistance", "resistor_width",
            "cc", "rc", "cm_cap", "cm_output_cap", "bias_high_share")
-DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MCD", "MCM", "MO", "MF", "MG", "MC", "MCL", "NB", "PB", "SW", "HOLD")
+DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MN", "MCM", "MO", "MF", "MG", "MC", "MCL", "NB", "PB", "SW", "HOLD")
 UNITS = ("iref", "follower_sink", "follower_source", "first_amplifier", "replica", "pmos_diode",
          "output_amplifier", "source_feed")
 
@@ -79,14 +78,7 @@ def read_sections(data, path):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise AmplifierError(f"{path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise AmplifierError(f"{path} is not valid TOML: {problem}") from None
-    return read_sections(data, path)
+    return read_sections(read_toml(path, "design file", AmplifierError), path)
 
 
 def format_sections(amplifier):
@@ -300,7 +292,7 @@ def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut
         raise AmplifierError(f"{point}, {end} bias: M10 alone sinks {pull['ids'] * 1e6:.2f} uA, more than the "
                              f"{out['ids'] * 1e6:.2f} uA of M5, so the output common mode cannot be held")
     wcm, lcm, _ = devices["MCM"]
-    wcd, lcd, _ = devices["MCD"]
+    wcd, lcd, _ = devices["MN"]
     common = n.bias(rest, wcm, lcm, vcmo, 0.0)
     op.add("MCM", "n", n, common, lcm)
     wo, lo, _ = devices["MO"]

@@ -25,15 +25,21 @@ FIELDS = {
 COUNTS = {"pair_units", "pair_fingers", "pair_dummies", "load_fingers"}
 
 
-def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError):
-    """Read a TOML file whose fields must all be present, numeric and positive."""
+def read_toml(path, kind, error=DesignError):
+    """Read a TOML file, or raise error naming it when it is missing or garbled."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{kind} {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{kind} {path} is not valid TOML: {problem}") from problem
+
+
+def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError):
+    """Read a TOML file whose fields must all be present, numeric and positive."""
+    path = Path(path)
+    data = read_toml(path, kind, error)
 
     for section, names in fields.items():
         if not isinstance(data.get(section), dict):
