@@ -380,7 +380,7 @@ class Network:
         return {name: voltages[number] for name, number in self.index.items()}
 
 
-def half_circuit(op, amplifier, sizing):
+def half_circuit(op, amplifier):
     """Build the differential half of dynamp around one input.
 
     In the differential mode the tail, the load gates and both common-mode
@@ -408,9 +408,9 @@ def sense_resistor(amplifier, passives):
     return rppd(rppd_length(amplifier["sense_resistance"], width), width, passives)
 
 
-def gain(op, amplifier, sizing, frequency=10.0):
+def gain(op, amplifier, frequency=10.0):
     """Return the differential gain (V/V) of dynamp at a frequency far below its poles."""
-    voltages = half_circuit(op, amplifier, sizing).solve(frequency, {"in": 1.0})
+    voltages = half_circuit(op, amplifier).solve(frequency, {"in": 1.0})
     return abs(voltages["out"])
 
 
@@ -450,14 +450,14 @@ def average_current(ops_point, share):
     return share * sum(high.branches.values()) + (1 - share) * sum(low.branches.values())
 
 
-def format_report(ops, amplifier, sizing):
+def format_report(ops, amplifier):
     lines = [f"{'point':8s} {'bias':4s} {'tail uA':>7s} {'M5 uA':>6s} {'M5 IC':>6s} {'region':8s} {'M3 IC':>6s} "
              f"{'region':8s} {'d V':>6s} {'out CM mV':>9s} {'gain dB':>7s}"]
     for (point, end), op in ops.items():
         load, out = op.devices["M3"], op.devices["M5"]
         lines.append(f"{point:8s} {end:4s} {op.branches['tail'] * 1e6:7.1f} {out.current * 1e6:6.2f} {out.ic:6.2f} "
                      f"{out.region:8s} {load.ic:6.2f} {load.region:8s} {op.levels['d']:6.3f} "
-                     f"{1e3 * op.levels['output_cm']:+9.1f} {20 * math.log10(gain(op, amplifier, sizing)):7.1f}")
+                     f"{1e3 * op.levels['output_cm']:+9.1f} {20 * math.log10(gain(op, amplifier)):7.1f}")
     lines += ["", "out CM is the estimated offset of the output common mode from vcmo, from the tables.", ""]
 
     # Factors of the gain at tt and the end of the phase, for a hand check
@@ -476,7 +476,7 @@ def format_report(ops, amplifier, sizing):
                  + f", Rs {sense / 1e3:.2f} kOhm")
     lines.append(f"first stage gm1/(gds1 + gds3) = {first:.2f}, output stage (gm5 + gm10 gm7/(gm9 + gds9 + gds7))/"
                  f"(gds5 + gds10 + gdsMCM + 1/Rs) = {drive / load:.2f}, product {first * drive / load:.1f} V/V, "
-                 f"nodal model {gain(op, amplifier, sizing):.1f} V/V")
+                 f"nodal model {gain(op, amplifier):.1f} V/V")
     lines.append("")
 
     # Branch currents at tt against the plan's budget
@@ -511,7 +511,7 @@ def predict_gain(sizing, amplifier, conditions, folder="build/lut", store="build
         values = {}
         for end in ("high", "low"):
             op = operating_point(sizing, amplifier, conditions, point, end, folder)
-            values[f"gain_{end}"] = gain(op, amplifier, sizing)
+            values[f"gain_{end}"] = gain(op, amplifier)
         key = predictions.Conditions(process, temp, conditions["vdd"], passives, passives)
         written.append((point, values, predictions.write("schematic", key, "openloop", values, folder=store)))
     return written

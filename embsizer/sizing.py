@@ -516,7 +516,7 @@ def main(argv=None):
     text = (format_report(rows) + "\n\n" + summing + "\n\n" + format_costs(*costs, design) + "\n\n"
             + format_bounds(bounds, design) + "\n\n" + format_source(sizing) + "\n\n"
             + varsource.format_predictions(predictions) + "\n\n"
-            + amplifier.format_report(ops, sizing["amplifier"], sizing))
+            + amplifier.format_report(ops, sizing["amplifier"]))
     failures = (check(rows, design["first_stage"]) + sizing["varsource_failures"] + varsource.check_return(predictions)
                 + amplifier.check(ops, sizing["amplifier"]))
     print(text)

@@ -228,7 +228,7 @@ def test_gain_matches_hand_calculation(nominal):
     second = ((gm["M5"] + gm["M10"] * gm["M7"] / (gm["M9"] + gds["M9"] + gds["M7"]))
               / (gds["M5"] + gds["M10"] + gds["MCM"] + 1 / sense))
     hand = first * second
-    model = amplifier.gain(op, nominal.amplifier, nominal.sizing)
+    model = amplifier.gain(op, nominal.amplifier)
     print(f"amplifier: gain at {NOMINAL}, low bias: {model:.2f} V/V from the network, {hand:.2f} V/V by hand "
           f"({first:.2f} times {second:.2f}), sense resistor {sense / 1e3:.2f} kOhm")
     assert model == pytest.approx(hand, rel=0.01)
@@ -268,7 +268,7 @@ def test_operating_point_matches_the_report(nominal, end):
         "M3 IC": op.devices["M3"].ic,
         "d": op.levels["d"],
         "out CM": op.levels["output_cm"] * 1e3,
-        "gain": 20 * math.log10(amplifier.gain(op, nominal.amplifier, nominal.sizing)),
+        "gain": 20 * math.log10(amplifier.gain(op, nominal.amplifier)),
     }
     for name, value in figures.items():
         print(f"amplifier: {NOMINAL}, {end} bias: {name} {value:.4f}, report {REPORT[end][name]}")
@@ -421,14 +421,14 @@ def test_predict_gain_writes_three_corners(nominal, tmp_path):
     # Check the nominal corner against the operating points above
     tt = next(values for point, values, _ in written if point == NOMINAL)
     for end in ENDS:
-        assert tt[f"gain_{end}"] == pytest.approx(amplifier.gain(nominal.ops[end], nominal.amplifier, nominal.sizing),
+        assert tt[f"gain_{end}"] == pytest.approx(amplifier.gain(nominal.ops[end], nominal.amplifier),
                                                   rel=1e-12)
 
 
 def test_gain_from_the_report_factors(nominal):
     # Read the factors as the sizing report prints them, as a designer would
     ops = {(NOMINAL, end): op for end, op in nominal.ops.items()}
-    text = amplifier.format_report(ops, nominal.amplifier, nominal.sizing)
+    text = amplifier.format_report(ops, nominal.amplifier)
     line = next(line for line in text.splitlines() if line.startswith("gain factors"))
     factors = {name: float(value) * 1e-6 for name, value in re.findall(r"(gm\d+|gds\w+) ([\d.]+)", line)}
     sense = float(re.search(r"Rs ([\d.]+) kOhm", line).group(1)) * 1e3
