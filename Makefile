@@ -8,7 +8,7 @@ EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp
 DRAWN := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -39,6 +39,10 @@ size: $(LUT)
 
 check-noise-split: venv
 	$(EMBSIZER) noise-split --design $(DESIGN)
+
+# Hold the first integrator's swing, largest move and SQNR in the modulator model
+check-modulator: venv
+	$(EMBSIZER) check modulator --design $(DESIGN)
 
 # Predict the tail current at every table point and the open-loop gain at three corners;
 # hold the tail current against a transient at three corners
@@ -71,7 +75,7 @@ check-cm-loop: netlist
 	cat build/netlist/dynamp_cmbreak.spice build/netlist/inpair.spice build/netlist/varsource.spice > $(CM_NETLIST)
 	$(EMBSIZER) check cm-loop --netlist $(CM_NETLIST)
 
-checks: size netlist check-rings check-centroid check-noise-split predict check-tanh check-cm-loop
+checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)

@@ -13,16 +13,19 @@ class DesignError(ValueError):
 FIELDS = {
     "conditions": {
         "vdd": "V", "clock_period": "s", "amplify_time": "s", "c1": "F",
-        "c2": "F", "cload": "F", "vcmo": "V", "vcmi": "V", "common_mode_tolerance": "V",
+        "c2": "F", "cload": "F", "vcmo": "V", "vcmi": "V", "vcm_input": "V", "common_mode_tolerance": "V",
     },
     "first_stage": {
         "tail_low": "A", "tail_high": "A", "r_switch": "Ohm", "gm_r_min": "", "pair_length": "m",
         "pair_units": "", "pair_fingers": "", "pair_dummies": "", "load_length": "m", "load_fingers": "",
         "load_ic_max": "", "summing_node_limit": "F", "summing_node_wiring": "F",
     },
-    "modulator": {"osr": "", "a1": "", "a2": "", "reference": "V", "dead_zone": "V"},
+    "modulator": {
+        "order": "", "bits": "", "full_scale": "V", "osr": "", "samples": "", "seed": "", "dead_zone": "V",
+        "swing_low": "V", "swing_high": "V", "settle_step": "V", "sqnr_margin": "dB",
+    },
 }
-COUNTS = {"pair_units", "pair_fingers", "pair_dummies", "load_fingers"}
+COUNTS = {"pair_units", "pair_fingers", "pair_dummies", "load_fingers", "order", "bits", "samples", "seed"}
 
 
 def read_toml(path, kind, error=DesignError):
@@ -60,4 +63,4 @@ def read_fields(path, kind, fields, counts=(), may_be_zero=(), error=DesignError
 
 def load(path):
     """Read a design file and check that every field is present and numeric."""
-    return read_fields(path, "design file", FIELDS, COUNTS, ("pair_dummies", "summing_node_wiring"))
+    return read_fields(path, "design file", FIELDS, COUNTS, ("pair_dummies", "summing_node_wiring", "seed"))

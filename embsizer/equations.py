@@ -9,6 +9,7 @@ k, T, C1, C2 = sympy.symbols("k T C1 C2", positive=True)
 gm, R, gm1, gm3, gamma = sympy.symbols("gm R gm1 gm3 gamma", positive=True)
 gamma_a = sympy.Symbol("gamma_amp", positive=True)
 Vp, SNR, OSR, p, delta = sympy.symbols("Vp SNR OSR p delta", positive=True)
+vn2 = sympy.Symbol("vn2", positive=True)
 
 # State equations (1) to (6) of "A Rail-to-Rail Low-Power Dynamic CMOS Amplifier for
 # Switched-Capacitor Filters in High-Performance ADC", section II.F for (1) to (3)
@@ -20,12 +21,16 @@ NOISE_LIMIT = (Vp**2 / 2) / 10 ** (SNR / 10)
 GAIN_BOUND_OSR = OSR * C1 / (sympy.pi * C2) - 1
 GAIN_BOUND_DEAD_ZONE = sympy.sqrt(p / delta)
 
+# Solve (4) for the SNR that a given noise power leaves, with the logarithm split so that it cannot overflow
+SNR_FROM_NOISE = sympy.expand_log(sympy.solve(sympy.Eq(vn2, NOISE_LIMIT), SNR)[0], force=True)
+
 # Build the numpy forms from the expressions, so a change to one reaches every caller
 BOLTZMANN = {k: constants.k}
 _integrator_noise = sympy.lambdify((T, C1, gamma_a, gm, R), INTEGRATOR_NOISE.subs(BOLTZMANN), "numpy")
 _gamma_amp = sympy.lambdify((gamma, gm1, gm3), GAMMA_AMP, "numpy")
 _reduced_noise = sympy.lambdify((T, C1), REDUCED_NOISE.subs(BOLTZMANN), "numpy")
 _noise_limit = sympy.lambdify((Vp, SNR), NOISE_LIMIT, "numpy")
+_snr_from_noise = sympy.lambdify((Vp, vn2), SNR_FROM_NOISE, "numpy")
 _gain_bound_osr = sympy.lambdify((OSR, C1, C2), GAIN_BOUND_OSR, "numpy")
 _gain_bound_dead_zone = sympy.lambdify((p, delta), GAIN_BOUND_DEAD_ZONE, "numpy")
 
@@ -77,6 +82,11 @@ def noise_limit(peak, snr_db):
     if not np.all(result > 0):
         raise ValueError("noise_limit underflows to zero for these arguments")
     return finite("noise_limit", result)
+
+
+def snr_from_noise(peak, noise_power):
+    """SNR in dB that a sine of the given peak keeps over a noise power in V^2, equation (4) solved for SNR."""
+    return finite("snr_from_noise", _snr_from_noise(positive("peak", peak), positive("noise_power", noise_power)))
 
 
 def gain_bound_osr(osr, c1, c2):

@@ -230,23 +230,25 @@ def first_stage_report(sizing, design, points, folder):
 
 def gain_bounds(design):
     """Return the open-loop gain that equations (5) and (6) ask for, with the idle pattern behind (6)."""
-    conditions, loop = design["conditions"], design["modulator"]
-    pattern = modulator.idle_pattern(a1=loop["a1"], a2=loop["a2"], reference=loop["reference"])
+    conditions, section = design["conditions"], design["modulator"]
+    loop = modulator.read_loop(design)
+    p = modulator.idle_pattern(loop)["p"]
     osr_bound = float(equations.gain_bound_osr(loop["osr"], conditions["c1"], conditions["c2"]))
-    dead_zone_bound = float(modulator.dead_zone_gain(pattern["p"], loop["dead_zone"]))
-    return {"p": pattern["p"], "osr_bound": osr_bound, "dead_zone_bound": dead_zone_bound,
+    dead_zone_bound = modulator.dead_zone_gain(p, section["dead_zone"])
+    return {"p": p, "osr_bound": osr_bound, "dead_zone_bound": dead_zone_bound,
             "required": float(equations.required_gain(loop["osr"], conditions["c1"], conditions["c2"],
-                                                      pattern["p"], loop["dead_zone"]))}
+                                                      p, section["dead_zone"]))}
 
 
 def format_bounds(bounds, design):
     loop, conditions = design["modulator"], design["conditions"]
+    setter = "(5)" if bounds["osr_bound"] >= bounds["dead_zone_bound"] else "(6)"
     return (f"gain bound (5): {equations.db(bounds['osr_bound']):.1f} dB at OSR {loop['osr']:g} and "
             f"C1/C2 = {conditions['c1'] / conditions['c2']:g}\n"
             f"gain bound (6): {equations.db(bounds['dead_zone_bound']):.1f} dB for an idle pattern p = "
-            f"{bounds['p']:.3g} V (a1 = {loop['a1']:g}, a2 = {loop['a2']:g}, reference {loop['reference']:g} V) "
-            f"and a dead zone of {loop['dead_zone'] * 1e6:g} uV\n"
-            f"open-loop gain needed: {equations.db(bounds['required']):.1f} dB")
+            f"{bounds['p'] * 1e3:.1f} mV per side at the first integrator (order {loop['order']:g} loop, "
+            f"{loop['bits']:g} bits, input grounded, seed {loop['seed']:g}) and a dead zone of {loop['dead_zone'] * 1e6:g} uV\n"
+            f"open-loop gain needed: {equations.db(bounds['required']):.1f} dB, set by {setter}")
 
 
 def check(rows, stage):

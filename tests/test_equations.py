@@ -41,6 +41,14 @@ def test_noise_limit_by_hand():
     assert value == pytest.approx(5e-7, rel=1e-12)
 
 
+def test_snr_from_noise_by_hand():
+    # 10 log10(0.5 / 5e-7) = 60 dB, the inverse of (4) above
+    value = eq.snr_from_noise(1.0, 5e-7)
+    print(f"equations: (4) solved for SNR at 1 V peak and 5e-7 V^2 is {value:.9f} dB")
+    assert value == pytest.approx(60.0, abs=1e-9)
+    assert eq.noise_limit(0.7, eq.snr_from_noise(0.7, 3.2e-10)) == pytest.approx(3.2e-10, rel=1e-12)
+
+
 def test_gain_bound_osr_by_hand():
     # 20 * 8 / (pi * 1) - 1 = 50.929582 - 1 = 49.929582
     value = eq.gain_bound_osr(20, 8.0, 1.0)
@@ -173,6 +181,7 @@ CALLS = {
     "gamma_amp": (eq.gamma_amp, {"gamma": 0.7, "gm1": 0.65e-3, "gm3": 0.2e-3}),
     "reduced_noise": (eq.reduced_noise, {"temp_kelvin": 300.0, "c1": 1e-12}),
     "noise_limit": (eq.noise_limit, {"peak": 0.7, "snr_db": 93.0}),
+    "snr_from_noise": (eq.snr_from_noise, {"peak": 1.0, "noise_power": 3.2e-10}),
     "gain_bound_osr": (eq.gain_bound_osr, {"osr": 20, "c1": 16.0, "c2": 1.0}),
     "gain_bound_dead_zone": (eq.gain_bound_dead_zone, {"p": 0.5, "delta": 10e-6}),
     "required_gain": (eq.required_gain, {"osr": 20, "c1": 16.0, "c2": 1.0, "p": 0.5, "delta": 10e-6}),
