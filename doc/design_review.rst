@@ -297,10 +297,10 @@ prints every figure quoted here and a verdict line per case.
      - Holds for the plan. The full scale goes into the design file and
        equation (4) is checked at that scale.
      - The behavioural runs of case 1, held to C1/C2 by
-       tests/test_review_cases.py. Equation (4) is coded and held to the
-       paper's numbers (tests/test_equations.py), but the full scale is
-       not set yet, so its check at that scale is listed in
-       signoff/pending.
+       tests/test_review_cases.py. The full scale (1 V differential peak)
+       is in the design file, and `embsizer check modulator` holds the
+       first integrator's swing and largest move and the SQNR against
+       equation (4) at that scale at every build.
    * - R2
      - The load is permanent in the benches but switched in use. The
        next stage samples in phi1, so cload is absent in phi2 and the

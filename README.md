@@ -106,9 +106,9 @@ With the tail fixed, a deeper pair gains little gm1 R for a large rise of the su
 
 Note that gamma_amp at the end of the phase exceeds 1.0 at every point except the two at -40 C. At ss_85 it is 1.036 with gm1 R of 1.50, and by equation (1) the amplifier's share of the noise is then 2 gamma_amp/(1 + gm1 R) = 0.83 kT/C1, above the 0.8 kT/C1 that the noise budget leaves. ff_85 gives the same 0.83 kT/C1. tests/test_sizing.py keeps gamma_amp within 0.8 to 1.0 at tt as a strict expected failure. Note also that gm/gds of the pair falls from 69 to 43 at L = 0.45 um, which the gain of the amplifier must allow for.
 
-The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 and C1/C2 = 16. Equation (6) asks for 47.0 dB for the idle pattern of a second-order single-bit loop (a1 = a2 = 0.5, p = 0.5 V at the model's 1 V reference) and a dead zone of 10 uV. The block's own full scale is not set yet, so the second figure is the model's.
+The report also gives the gain bounds. Equation (5) asks for 40.1 dB at OSR 20 and C1/C2 = 16. Equation (6) asks for 44.0 dB for the idle pattern of the modulator (p = 254.0 mV per side, see the modulator below) and a dead zone of 10 uV, so the open-loop gain needed is 44.0 dB, set by (6).
 
-The figures of this section are those that `make size` printed at commit 571fe46.
+The figures of this section are those that `make size` printed at commit 571fe46, and the gain bounds those that it printed at commit 4b10ea4.
 
 ### Models and checks
 
@@ -274,7 +274,40 @@ The integrator is not built yet. Its inputs must keep this rule, because the sum
 | vcmi | summing-node common mode | 1.2 V |
 | vcmo | output common mode | 1.65 V |
 
-With C1/C2 = 16, the outputs stay inside 0.4 V to 2.9 V only while the input less the reference stays under about 78 mV per side in each amplifying phase. The input and reference full scale are not set yet.
+The input and reference full scale is 1 V differential peak (0.5 V per side) about a common mode of 1.65 V (vcm_input in the design file). With C1/C2 = 16, the outputs stay inside 0.4 V to 2.9 V only while the input less the reference stays under about 78 mV per side in each amplifying phase, which the modulator below ensures.
+
+## Modulator and full scale
+
+The integrator is the first of three in a feedforward loop whose noise transfer function is (1 - z^-1)^3. The integrators feed the quantizer with gains 3, 3 and 1, and the input is fed forward to the quantizer too, so the first integrator carries only shaped quantization error. The quantizer and DAC have 6 bits (64 levels), the full scale is 1 V differential peak and the OSR is 20. You set the loop in the [modulator] section of design/integrator.toml and the common modes in [conditions].
+
+C1/C2 is the first integrator's coefficient, so each output moves by 16 times the input less the DAC output (per side) in every amplifying phase. The later integrators take the first one's output divided by 16, which keeps the noise transfer function whatever C1/C2 is. The model in embsizer/modulator.py runs 32768 samples with seed 1 and a sine at -1 dBFS in bin 271 (41.35 kHz, the prime bin nearest a third of the band), and takes the SQNR in band through a periodic Hann window.
+
+`embsizer check modulator` (`make check-modulator`, part of `make`) runs the model and fails when a rule below is broken. A diverging loop, a figure that is not a number, an overloaded quantizer and a missing or garbled design or specification also fail it. Its last line is PASS or FAIL.
+
+| rule | limit | design field |
+|---|---|---|
+| each output, vcmo plus or minus the first integrator's largest excursion | 0.4 V to 2.9 V, the specification's output_swing range | swing_low, swing_high |
+| largest move of an output in one amplifying phase | 1 V, the step of the specification's settling row | settle_step |
+| SQNR in band above the SNR of equation (4) | 10 dB | sqnr_margin |
+
+The SNR of equation (4) is taken at the full scale with the maximum of the specification's noise row (80 uV rms), which the check reads from the specification, and an in-band share of 1/OSR.
+
+| figure | value |
+|---|---|
+| first integrator per side | +0.4897 V to -0.4948 V about vcmo |
+| outputs | 1.1552 V to 2.1448 V |
+| largest move in one phase | 0.9482 V per side |
+| quantizer input | at most 0.4971 V per side against 0.5079 V, no overload |
+| SQNR in band | 106.21 dB |
+| in-band noise and SNR of equation (4) | 17.89 uV, 91.94 dB (88.94 dB with the paper's 3 dB margin) |
+| SQNR above that SNR | 14.27 dB |
+| idle pattern p, input grounded | 253.968 mV per side |
+
+These figures are those that `make check-modulator` printed at commit 4b10ea4. The textbook SQNR of this loop is 106.57 dB at -1 dBFS, and tests/test_modulator.py holds the model within 1 dB of it.
+
+Note that the largest move is close to its limit. The model's own bound is 16 times four quantizer steps, 1.0159 V per side. A run of the model outside CI with seeds 0 to 11 gave moves of 0.9368 V to 0.9903 V and SQNRs of 106.17 dB to 107.45 dB, without overload.
+
+Equation (6) takes p from the same model with the input grounded. p is half the peak-to-peak swing of the first integrator's output per side over the last three quarters of the run. The grounded loop falls into patterns of period 4, in which the DAC steps through plus or minus half a step and one and a half steps and the first integrator moves in multiples of 8 steps. For seed 1 p is 16 steps. In the same run with seeds 0 to 11, seed 1 gave the smallest p, and nine of the twelve seeds gave 24 steps (380.952 mV), for which bound (6) is 45.81 dB instead of 44.05 dB. Both lie under the 50 dB of the dc_gain row.
 
 ## Setting up
 
@@ -283,7 +316,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # own checks, unit tests and the whole sign-off
 
-`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the tail and gain predictions, the tail's transient check and the common-mode loop check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail and gain predictions, the tail's transient check and the common-mode loop check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
@@ -294,6 +327,7 @@ The project's own checks are:
 | check | command | rule |
 |---|---|---|
 | noise split | `embsizer noise-split` | the first stage's load-to-pair noise ratio from .noise lies within 25 % of the one that equation (2) implies |
+| modulator | `embsizer check modulator` | in the modulator model, the outputs stay within 0.4 V to 2.9 V, move by at most the 1 V step in one phase and give an SQNR at least 10 dB above the SNR of equation (4), without overload |
 | tail return | `embsizer size`, `embsizer predict varsource` | the predicted tail is back within 1 % of its high value before the amplifying phase at tt_27, ss_85 and ff_m40 |
 | tail transient | `embsizer check tanh` | the predicted tail current lies within 5 % of the high current of a transient of varsource over its last period, at the same three points |
 | common-mode loops | `embsizer check cm-loop` | both common-mode loops of dynamp have at least 45 degrees of margin at tt, ss_hot and ff_cold and both bias ends |
