@@ -5,7 +5,7 @@ SIZING ?= design/integrator.sizing.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
-CELLS := inpair varsource dynamp
+CELLS := inpair varsource dynamp integrator
 DRAWN := inpair varsource
 
 .PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean

@@ -325,7 +325,7 @@ def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut
         "class-AB mirrors": 2 * op.devices["M7"].current,
         "followers": 3 * (follower_n["ids"] + follower_p["ids"]),
         "common-mode amplifiers": amplifier_tail + ota_tail,
-        "iref and bias": iref + replica["ids"] + pdiode["ids"] + feed["ids"],
+        "iref and bias": iref + 2 * replica["ids"] + pdiode["ids"] + feed["ids"],
     }
     return op
 

@@ -10,11 +10,15 @@ from pathlib import Path
 from . import predictions
 from .spice import figures
 
-CELL = "dynamp"
 ENDS = ("high", "low")
 SIDES = ("outp", "outn")
 VCMO_TOLERANCE = 0.050     # V, each output at an openloop end, and the output common mode at a swing level
 TARGET_TOLERANCE = 0.050   # V, outp against the level that a swing step asks for
+STEP = 1.0                 # V, each output's move in the settle bench
+STEP_TOLERANCE = 0.10      # share of STEP by which a run's move may differ before the run is rejected
+BAND = 1e-3                # V, the settling band about each output's settled value
+WAVEFORMS = "settle.txt"   # columns written by the settle deck
+COLUMNS = ("time", "v(outp)", "v(outn)", "supply_current")
 LEVEL = re.compile(r"^\s*level_(\d+)_(?:target|outp|outn|gain_vv)\s*=", re.MULTILINE)
 
 
@@ -205,7 +209,138 @@ def swing(log, environ, options):
     return 0
 
 
-BENCHES = {"openloop": openloop, "swing": swing}
+# Settle bench
+
+def read_waveforms(path):
+    """Read the settle deck's waveforms as a dict of arrays, with time rising."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist, so the settle waveforms cannot be read")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0].split()
+    if tuple(header) != COLUMNS:
+        raise BenchError(f"{path} has the columns {' '.join(header)}, not {' '.join(COLUMNS)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(COLUMNS):
+        raise BenchError(f"{path} holds {data.shape[0] if data.ndim == 2 else 0} rows of {len(COLUMNS)} numbers, "
+                         "too few for a transient")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise in every row")
+    return {"time": data[:, 0], "outp": data[:, 1], "outn": data[:, 2], "supply": data[:, 3]}
+
+
+def settling_time(time, wave, start, end, band=BAND):
+    """Return the time after start at which wave last leaves the band about its value at end.
+
+    The crossing is interpolated between the samples about it. A wave that
+    never leaves the band settles at once and gives zero.
+    """
+    import numpy as np
+
+    final = float(np.interp(end, time, wave))
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    errors = np.abs(np.concatenate(([np.interp(start, time, wave)], wave[inside], [final])) - final)
+    outside = np.nonzero(errors > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise BenchError(f"the wave is outside the band at the end of the window, {end:g} s")
+    before, after = errors[last], errors[last + 1]
+    share = (before - band) / (before - after)
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def average(time, wave, start, end):
+    """Return the mean of wave over start to end by the trapezoid rule on the run's own samples."""
+    import numpy as np
+
+    if not time[0] <= start < end <= time[-1]:
+        raise BenchError(f"the window {start:g} s to {end:g} s is not inside the run, {time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(times, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
+
+
+def settle(log, environ, options):
+    import numpy as np
+
+    seed = seed_of(environ)
+    period_start, period = log.value("time_period_start"), log.value("time_period")
+    start, end, held = log.value("time_amplify"), log.value("time_amplify_end"), log.value("time_sample_end")
+    if not (0 <= period_start < period_start + period <= start < end < held):
+        raise BenchError(f"{log.path}: the times {period_start:g}, {period:g}, {start:g}, {end:g} and {held:g} s "
+                         "are out of order")
+    waves = read_waveforms(Path(log.path).parent / WAVEFORMS)
+    time = waves["time"]
+    if time[-1] < held:
+        raise BenchError(f"the run stops at {time[-1]:g} s, before the end of the sampling phase at {held:g} s")
+
+    # Reject a run whose step is not the bench's
+    rejected = []
+    for side, sign in (("outp", 1), ("outn", -1)):
+        moved = sign * (np.interp(end, time, waves[side]) - np.interp(start, time, waves[side]))
+        print(f"settle: {side} moves {moved:+.4f} V in the stepped amplifying phase")
+        if abs(moved - STEP) > STEP_TOLERANCE * STEP:
+            rejected.append(f"{side} moves {moved:+.4f} V, not {STEP:g} V within {100 * STEP_TOLERANCE:g} %")
+
+    # Print the settling time, the hold and the kick of each output
+    times = {}
+    for side in SIDES:
+        wave = waves[side]
+        final = float(np.interp(end, time, wave))
+        times[side] = settling_time(time, wave, start, end)
+        after = (time > end) & (time < held)
+        hold = float(np.interp(held, time, wave)) - final
+        kick = float(np.max(np.abs(wave[after] - final))) if after.any() else abs(hold)
+        print(f"settle: {side} settles to {final:.5f} V, within {1e3 * BAND:g} mV after {1e9 * times[side]:.2f} ns; "
+              f"the sampling phase after it leaves it {1e3 * hold:+.3f} mV off, with a kick of {1e3 * kick:.2f} mV")
+        print(f"settle_ns = {1e9 * times[side]:.6g}")
+        print(f"hold_mv = {1e3 * abs(hold):.6g}")
+        print(f"kick_mv = {1e3 * kick:.6g}")
+
+    # Average the supply over one normal period, iref included
+    supply = average(time, waves["supply"], period_start, period_start + period)
+    print(f"settle: supply averaged over {1e9 * period_start:g} ns to {1e9 * (period_start + period):g} ns")
+    print(f"supply_ua = {1e6 * supply:.6g}")
+
+    # Compare the slower output with the prediction at a corner run
+    if seed is not None:
+        print(f"settle: mismatch sample {seed}, so no settling prediction is compared")
+    elif not rejected:
+        conditions = predictions.conditions_from_environment(environ)
+        netlist = _variable(environ, "SIGNOFF_NETLIST")
+        schematic = options.schematic or f"build/netlist/{options.cell}.spice"
+        view = predictions.view_of_run(netlist, options.cell, schematic)
+        predicted = predictions.read(view, conditions, "settle", options.predictions)
+        expected, measured = predicted["settle_ns"], 1e9 * max(times.values())
+        if expected <= 0:
+            raise BenchError(f"{predicted.path}: settle.settle_ns = {expected:g}, but a time must be positive")
+        if measured <= 0:
+            raise BenchError("neither output left the band, so the run has no settling time to compare")
+        print(f"settle: {conditions.describe()}, {view}, predicted {expected:.4g} ns against {measured:.4g} ns "
+              f"from {predicted.path}")
+        print(f"settle_error_pct = {100 * abs(expected - measured) / measured:.6g}")
+
+    if rejected:
+        print(f"settle: {' and '.join(rejected)}, so this run fails", file=sys.stderr)
+        return 1
+    return 0
+
+
+BENCHES = {"openloop": openloop, "swing": swing, "settle": settle}
+CELLS = {"openloop": "dynamp", "swing": "dynamp", "settle": "integrator"}
 
 
 def main(argv=None, environ=None):
@@ -214,7 +349,7 @@ def main(argv=None, environ=None):
         prog="python -m embsizer.bench",
         description="Judge one signoff run of an amplifier bench from its run.log and print its figures.")
     parser.add_argument("bench", help=" or ".join(BENCHES))
-    parser.add_argument("--cell", default=CELL, help="the amplifier's subcircuit (default %(default)s)")
+    parser.add_argument("--cell", help="the cell's subcircuit (default dynamp, or integrator for settle)")
     parser.add_argument("--schematic", help="the project's schematic netlist of the cell (default build/netlist/CELL.spice)")
     parser.add_argument("--predictions", default=predictions.FOLDER, help="the prediction store (default %(default)s)")
     options = parser.parse_args(argv)
@@ -222,6 +357,7 @@ def main(argv=None, environ=None):
     try:
         if options.bench not in BENCHES:
             raise BenchError(f"unknown bench {options.bench!r}; known benches: {', '.join(BENCHES)}")
+        options.cell = options.cell or CELLS[options.bench]
         log = Log(Path(_variable(environ, "SIGNOFF_DIR")) / "run.log")
         print(f"{options.bench}: read {len(log.values)} figures from {log.path}")
         return BENCHES[options.bench](log, environ, options)

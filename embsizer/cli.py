@@ -68,7 +68,7 @@ def main(argv=None):
         command.add_argument("--sizing", default=SIZING)
         command.add_argument("-o", "--output")
         if name == "netlist":
-            command.add_argument("--variant", help="a test variant of the cell's template (dynamp: cmbreak)")
+            command.add_argument("--variant", help="a test variant of the cell's template (dynamp: cmbreak; integrator: ccon)")
         command.set_defaults(run=run)
 
     arguments = parser.parse_args(argv)

@@ -8,8 +8,9 @@ from . import sizing as sizing_file
 from . import topology
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = {"inpair": topology.inpair, "varsource": topology.varsource, "dynamp": topology.dynamp}
-VARIANTS = {"dynamp": ("cmbreak",)}
+CELLS = {"inpair": topology.inpair, "varsource": topology.varsource, "dynamp": topology.dynamp,
+         "integrator": topology.integrator}
+VARIANTS = {"dynamp": ("cmbreak",), "integrator": ("ccon",)}
 
 
 def render(cell_name, sizing_path, rows=None, variant=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import design as design_file
-from . import amplifier, equations, lookup, modulator, varsource
+from . import amplifier, equations, integrator, lookup, modulator, varsource
 from .tables import POINTS
 
 DESIGN = "design/integrator.toml"
@@ -193,7 +193,8 @@ def size(design_path=DESIGN, folder="build/lut"):
         design, sizing["tail_levels"], folder)
     try:
         sizing["amplifier"] = amplifier.load(design_path)
-    except amplifier.AmplifierError as error:
+        sizing["integrator"] = integrator.load(design_path, design["conditions"])
+    except (amplifier.AmplifierError, integrator.IntegratorError) as error:
         raise SizingError(str(error)) from None
     return sizing, report
 
@@ -396,6 +397,7 @@ def write_sizing(sizing, design_path, path=OUTPUT):
         "",
     ]
     lines += amplifier.format_sections(sizing["amplifier"])
+    lines += integrator.format_sections(sizing["integrator"])
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -409,7 +411,8 @@ def load_sizing(path):
     data = design_file.read_fields(path, "sizing file", SIZING_FIELDS, SIZING_COUNTS, ("dummies",), SizingError)
     try:
         data["amplifier"] = amplifier.read_sections(data, path)
-    except amplifier.AmplifierError as error:
+        data["integrator"] = integrator.read_sections(data, path)
+    except (amplifier.AmplifierError, integrator.IntegratorError) as error:
         raise SizingError(str(error)) from None
     return data
 

@@ -230,6 +230,12 @@ def dynamp(sizing, rows=None):
     # Replica of M5 and the three complementary followers
     add("M5R", "p", "rg", "rg", "vdd", devices["M5R"])
     add("MBR", "n", "rg", "iref", "vss", unit(nb, units["replica"]))
+
+    # A second replica holds the Miller plates in phi2. The plates carry the
+    # output common mode's charge when they switch, which on rg itself moved
+    # the first-stage loop's target and the output current for 100 ns
+    add("M5H", "p", "hg", "hg", "vdd", devices["M5R"])
+    add("MBH", "n", "hg", "iref", "vss", unit(nb, units["replica"]))
     for tag, node in (("1", "d1"), ("2", "d2"), ("R", "rg")):
         add(f"MF{tag}", "n", "vdd", node, f"a{tag.lower()}", devices["MF"])
         add(f"MS{tag}", "n", f"a{tag.lower()}", "iref", "vss", unit(nb, units["follower_sink"]))
@@ -285,6 +291,60 @@ def dynamp(sizing, rows=None):
         cell.resistors.append(Resistor(f"RC{tag}", "rppd", far, tap, width, rc))
         add(f"MSB{tag}", "n", output, "phi1", tap, devices["SW"])
         add(f"MSC{tag}", "p", output, "phi1_b", tap, devices["SW"])
-        add(f"MHA{tag}", "p", near, "phi2_b", "rg", devices["HOLD"])
+        add(f"MHA{tag}", "p", near, "phi2_b", "hg", devices["HOLD"])
         add(f"MHB{tag}", "n", far, "phi2", "vcmo", devices["HOLD"])
+    return cell
+
+
+INTEGRATOR_PORTS = ["inp", "inn", "refp", "refn", "outp", "outn", "fbp", "fbn", "sump", "sumn",
+                    "phi1", "phi1_b", "phi2", "phi2_b", "phics", "phics_b", "iref", "vcmi", "vcmo", "vdd", "vss"]
+
+
+def integrator(sizing, rows=None):
+    """Switched-capacitor integrator: C1, C2, the switches of both phases and dynamp.
+
+    In phi1 each C1 samples its input against vcmi. In phi2 its bottom plate
+    goes through a transmission gate and an rppd to the reference, and its top
+    plate to the summing node, so its charge moves into C2. The summing node of
+    each half drives the amplifier input whose output that half's C2 feeds back
+    from, fbp and fbn being C2's output plates.
+    """
+    from .amplifier import rppd_length
+    from .varsource import cmim_side
+
+    size = sizing["integrator"]
+    devices = size["devices"]
+    cell = Cell("integrator", list(INTEGRATOR_PORTS))
+    cell.instances.append(Instance("Xamp", "dynamp", ["sumn", "sump", "outp", "outn", "vcmo", "iref", "phics",
+                                                      "phics_b", "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss"]))
+
+    def add(name, kind, drain, gate, source, device):
+        width, length, fingers = device
+        check_finger(width, fingers)
+        model, bulk = ("sg13_hv_nmos", "vss") if kind == "n" else ("sg13_hv_pmos", "vdd")
+        cell.devices.append(Device(name, model, drain, gate, source, bulk, snap(width), snap(length), fingers))
+
+    side = cmim_side(size["unit_capacitance"])
+    width = snap(size["resistor_width"] * 1e6)
+    series = rppd_length(size["series_resistance"], width)
+    for tag in ("p", "n"):
+        upper = tag.upper()
+        top, bottom, reference = f"t{tag}", f"b{tag}", f"r{tag}"
+
+        # Sampling: input onto the bottom plate, top plate to vcmi
+        add(f"MIN{upper}", "n", f"in{tag}", "phi1", bottom, devices["SN"])
+        add(f"MIP{upper}", "p", f"in{tag}", "phi1_b", bottom, devices["SP"])
+        add(f"MTA{upper}", "n", top, "phi1", "vcmi", devices["ST"])
+
+        # Amplifying: reference through the gate and the rppd, top plate to the summing node
+        add(f"MRN{upper}", "n", f"ref{tag}", "phi2", reference, devices["SN"])
+        add(f"MRP{upper}", "p", f"ref{tag}", "phi2_b", reference, devices["SP"])
+        cell.resistors.append(Resistor(f"RS{upper}", "rppd", reference, bottom, width, series))
+        add(f"MTB{upper}", "n", top, "phi2", f"sum{tag}", devices["ST"])
+
+        # Capacitor units, bottom plates on the driven nodes
+        cell.capacitors += [Capacitor(f"C1{upper}_{index}", "cap_cmim", top, bottom, side, side)
+                            for index in range(1, size["c1_units"] + 1)]
+        cell.capacitors += [Capacitor(f"C2{upper}_{index}", "cap_cmim", f"sum{tag}", f"fb{tag}", side, side)
+                            for index in range(1, size["c2_units"] + 1)]
     return cell

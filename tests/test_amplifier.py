@@ -35,7 +35,7 @@ REPORT_BRANCHES = {   # uA, high and low
     "class-AB mirrors": (11.5, 11.4),
     "followers": (7.8, 7.8),
     "common-mode amplifiers": (6.5, 6.5),
-    "iref and bias": (31.0, 31.0),
+    "iref and bias": (36.3, 36.3),
 }
 
 RPPD_DECK = jinja2.Template("""\

@@ -525,9 +525,9 @@ def test_non_positive_prediction_fails(capsys, tmp_path):
 
 
 def test_unknown_bench_fails(capsys, tmp_path):
-    code, _, err = run(capsys, tmp_path, "settle", OPENLOOP)
+    code, _, err = run(capsys, tmp_path, "nobench", OPENLOOP)
     assert code == 1
-    assert "unknown bench 'settle'" in err
+    assert "unknown bench 'nobench'" in err
 
 
 def test_missing_signoff_dir_fails(capsys):
