@@ -263,6 +263,50 @@ These margins are those that `make check-cm-loop` printed at commit 571fe46. The
 
 The first-stage loop holds d1 and d2 only in the static state. A transient of dynamp alone at tt, run once outside CI with the Miller networks connected, the tail switched as the design file sets phics and the outputs fed back to the inputs by ideal sources, shows the loop lagging each tail step. When the tail falls the common mode of d1 and d2 rises by about 0.11 V and M5's current falls to about 5 uA, and when the tail rises again the common mode falls by about 0.1 V and M5's current rises to about 49 uA. Both settle back to 2.55 V and 21 uA within about 40 ns. The settle bench will show what this costs. The probe's deck is not part of the project, so these figures are not checked by CI.
 
+## The integrator
+
+The integrator cell contains C1 and C2 of both halves, the switches of both phases and dynamp. C1 is 32 and C2 is 2 cap_cmim units of 0.125 pF, repeated as instances in the netlist, as they will be in the capacitor array. In phi1 a transmission gate (SN and SP) puts the input on the bottom plate of C1 while an NMOS (ST) holds the top plate at vcmi. In phi2 a second transmission gate and an rppd of 1.5 kOhm take the bottom plate to the reference, and a second NMOS joins the top plate to the summing node. The summing node of each half drives the amplifier input whose output that half's C2 feeds back from, so each half integrates without inversion: outp moves by C1/C2 times inp less refp in every amplifying phase. fbp and fbn are the output plates of C2, which the parent joins to outp and outn. The sizes are in sections [integrator] and [integrator_devices] of the design file, and `make size` copies them into the sizing file.
+
+The template has a test variant, integrator_ccon, in which the amplifier's Miller switches are held on and its plate holds off in both phases, so Cc stays on the outputs during phi2. It serves only the review run of finding V2.
+
+The Miller plates are held during phi2 by a replica of M5 of their own (M5H, fed like M5R). When the plates were held at M5R's gate, the output common mode's charge that they carry moved the first-stage loop's target at every phase change, and the outputs crept by about 9 mV for 100 ns after the step.
+
+### Settle bench
+
+benches/settle.spice runs the clocks for two periods with the input equal to the reference and the outputs starting at vcmo less and plus 0.5 V. In the second amplifying phase the input moves by 62.5 mV per side, C1 samples it in the third period, and that period's amplifying phase is stretched to 1 us so that its end gives the settled value of each output. A normal sampling phase follows for the hold. Each period begins with phi1, and phi1 is high at the start so that C1 has a DC path. The summing nodes have none, so the deck starts them with .ic at vcmi plus the reference common mode less the input common mode. The 1 pF load stays connected, as the locked rows have it, and a .param setting connects it in phi1 only. The post script reads the waveforms that the deck writes and prints, for each output:
+
+| figure | meaning |
+|---|---|
+| settle_ns | time from the start of the stretched amplifying phase until the output stays within 1 mV of its value at the end of that phase |
+| hold_mv | the output at the end of the following sampling phase less its settled value, as a magnitude |
+| kick_mv | the greatest distance from the settled value during that sampling phase |
+| supply_ua | the vdd current, iref included, averaged over the second period |
+| settle_error_pct | the settling model's time against the slower output, at a corner run |
+
+A run in which an output does not move by 1 V within 10 % prints its figures and exits with an error, so that the run gives no value.
+
+### Common-mode recovery
+
+The differential part of the step settles in time at every corner, but the single-ended outputs do not, because the output common mode is thrown off by the slewing of the class-AB stage and by the tail's steps, and the two common-mode loops take over 100 ns to bring it back within 1 mV. The figures below come from transients of the settle bench run once outside CI at commit d0a31f5, on its netlists with the change of each row made by hand, so CI does not check them. The differential figure is that of (outp - outn)/2.
+
+| run | settle_ns, worse output | differential settle_ns | hold_mv, worse output | supply_ua |
+|---|---|---|---|---|
+| as built, tt | 145.6 | 54.2 | 44.4 | 197.3 |
+| as built, ss_hot | 170.9 | 70.6 | 45.1 | 196.1 |
+| as built, ff_cold | 120.6 | 44.0 | 41.7 | 199.1 |
+| phics opened 60 ns before phi2, tt | 142.1 | 52.8 | 19.8 | 212.5 |
+| M10 and M12 at 0.6 of M5's current, tt | 210.7 | 55.0 | 19.9 | 197.1 |
+| the same with three times the output loop's tail, tt | 222.9 | 53.9 | 21.8 | 202.3 |
+| C_CS of 1 pF, phics opened 60 ns before phi2, tt | 151.2 | 55.6 | 6.5 | 208.6 |
+| output loop's tail tripled, phics at 60 ns, tt | 158.6 | 51.9 | 23.9 | 217.6 |
+| output loop's Miller caps at 50 fF, phics at 60 ns, tt | 193.4 | 50.9 | 26.7 | 212.5 |
+| both of the last two, tt | 259.9 | 60.5 | 29.6 | 217.5 |
+| first-stage loop's caps at 100 fF, phics at 60 ns, tt | 155.9 | 71.1 | 13.0 | 211.8 |
+| output loop's Miller caps at 200 fF, phics at 60 ns, tt | 190.0 | 55.0 | 12.3 | 212.6 |
+| both caps raised (100 fF and 200 fF), phics at 60 ns, tt | 101.9 | 69.4 | 5.4 | 211.9 |
+
+Two more changes failed outright. With M10 and M12 at 0.8 of M5's current, the output loop ran out of range and the outputs moved 0.86 and 1.13 V. A load split into a part on the loop's gate and five sixths on a diode fed by a copy of the tail (a feedforward of the tail) left the first-stage loop swinging slowly by about 0.1 V. No change brought the outputs within 1 mV in 80 ns, so settling stays open in signoff/pending. A faster output loop rings with the first-stage loop, and a slower one leaves a longer tail. The likely ways out are a switched-capacitor common-mode feedback on the outputs, which the plan does not have, or a first-stage load that follows the tail with a loop of its own, and either needs a design review.
+
 ## Integrator pins
 
 The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
