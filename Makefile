@@ -44,11 +44,12 @@ check-noise-split: venv
 check-modulator: venv
 	$(EMBSIZER) check modulator --design $(DESIGN)
 
-# Predict the tail current at every table point and the open-loop gain at three corners;
-# hold the tail current against a transient at three corners
+# Predict the tail current at every table point, and the open-loop gain and the settling
+# time at three corners; hold the tail current against a transient at three corners
 predict: $(LUT)
 	$(EMBSIZER) predict varsource --design $(DESIGN) --sizing $(SIZING)
 	$(EMBSIZER) predict amplifier --design $(DESIGN) --sizing $(SIZING)
+	$(EMBSIZER) predict settle --design $(DESIGN) --sizing $(SIZING)
 
 check-tanh: $(LUT) netlist
 	$(EMBSIZER) check tanh --design $(DESIGN) --sizing $(SIZING)

@@ -23,6 +23,7 @@ OWN_PARSERS = {
     "check cm-loop": ("embsizer.cm_loop", "measure the phase margin of both common-mode loops"),
     "check modulator": ("embsizer.modulator", "check the first integrator's swing, moves and SQNR in the modulator"),
     "predict amplifier": ("embsizer.amplifier", "predict the amplifier's open-loop gain at the three corners"),
+    "predict settle": ("embsizer.settling", "predict the settling time of the amplifying phase at the three corners"),
 }
 
 

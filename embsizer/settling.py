@@ -1,0 +1,619 @@
+# Settling of the amplifying phase
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+from . import amplifier, lookup, predictions, varsource
+from .tables import POINTS
+
+NMOS, PMOS = amplifier.NMOS, amplifier.PMOS
+SPEC_POINTS = amplifier.SPEC_POINTS
+
+# Step of the settle bench: each output moves STEP, so C1 samples STEP C2/C1 per side
+STEP = 1.0            # V per output
+BAND = 1e-3           # V about the settled value
+STRETCH = 1e-6        # s, the stretched amplifying phase that gives the settled value
+
+# The settle bench raises phi2 gap (1 ns) after the start of the amplifying phase,
+# with 0.5 ns edges. The model closes the phi2 switches at once at the middle of
+# that edge and keeps them fully on after it.
+SWITCH_DELAY = 1.25e-9    # s
+
+# Output grid and solver settings
+SAMPLE = 0.01e-9      # s
+MAX_STEP = 0.5e-9     # s
+RTOL, ATOL = 1e-8, 1e-10
+
+# The pair counts as slewing while it steers this share of its tail or more
+SLEWING = 0.9
+
+# Tail currents beyond the operating points' two ends are extrapolated by at
+# most this share of the range between them
+EXTRAPOLATE = 0.25
+
+# Gain of the ideal amplifier
+IDEAL_GAIN = 1e6
+
+
+class SettlingError(ValueError):
+    pass
+
+
+# Tail trajectory
+
+@dataclass
+class Trajectory:
+    """I13 through one period from the start of the amplifying phase, low after phics opens."""
+    point: str
+    time: np.ndarray
+    current: np.ndarray
+    high: float
+    low: float
+    opening: float
+
+    def __call__(self, time):
+        if time >= self.opening:
+            return self.low
+        return float(np.interp(time, self.time, self.current))
+
+    def share_high(self, period):
+        """Return the time-weighted share of the period that the tail spends high, by linear weight."""
+        weight = (self.current - self.low) / (self.high - self.low)
+        inside = self.time <= period + 1e-15
+        time, weight = self.time[inside], weight[inside]
+        return float(np.sum((weight[1:] + weight[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+
+
+def read_trajectory(point, size, period, folder="build/predict/schematic"):
+    """Read the tail prediction of one table point written by `embsizer predict varsource`."""
+    folder = Path(folder)
+    summary, waveform = folder / "varsource.toml", folder / f"varsource_{point}.csv"
+    if not summary.is_file():
+        raise SettlingError(f"{summary} does not exist; run `embsizer predict varsource` first")
+    try:
+        data = tomllib.loads(summary.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SettlingError(f"{summary} is not valid TOML: {error}") from None
+    section = data.get(point)
+    if not isinstance(section, dict):
+        raise SettlingError(f"{summary} has no section [{point}], so the tail at {point} is not predicted")
+    ends = {}
+    for name in ("high", "low"):
+        value = section.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise SettlingError(f"{summary}: {point}.{name} must be a positive current, not {value!r}")
+        ends[name] = float(value)
+    if not ends["high"] > ends["low"]:
+        raise SettlingError(f"{summary}: the high tail at {point} ({ends['high']:g} A) is not above the low one "
+                            f"({ends['low']:g} A)")
+
+    # Check the waveform
+    if not waveform.is_file():
+        raise SettlingError(f"{waveform} does not exist; run `embsizer predict varsource` first")
+    lines = waveform.read_text().splitlines()
+    if not lines or lines[0].strip() != "time_s,i13_a":
+        raise SettlingError(f"{waveform} does not start with the columns time_s,i13_a")
+    try:
+        table = np.array([[float(word) for word in line.split(",")] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SettlingError(f"{waveform} holds a line that is not two numbers: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10:
+        raise SettlingError(f"{waveform} does not hold rows of two numbers covering a period")
+    if not np.all(np.isfinite(table)):
+        raise SettlingError(f"{waveform} holds a value that is not finite")
+    time, current = table[:, 0], table[:, 1]
+    if abs(time[0]) > 1e-15 or np.any(np.diff(time) <= 0) or time[-1] < period * (1 - 1e-9):
+        raise SettlingError(f"{waveform}: time must rise from 0 to the period, {period * 1e9:g} ns, "
+                            f"not {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    if np.any(current <= 0):
+        raise SettlingError(f"{waveform} holds a tail current that is not positive")
+    opening = period - size["open_lead"] - size["clock_edge"] / 2
+    return Trajectory(point, time, current, ends["high"], ends["low"], opening)
+
+
+# phi2 path
+
+def switch_resistance(table, device, gate, source, bulk_level):
+    """Return the triode resistance (Ohm) of a switch at the table's least vds.
+
+    The tables end at a vsb of 1.6 V, so a switch source further from its bulk
+    is read there, which lowers its threshold by a few mV.
+    """
+    width, length, _ = device
+    vds = float(table.axes["vds"][0])
+    vsb = min(abs(source - bulk_level), float(table.axes["vsb"][-1]))
+    values = table.at(length, abs(gate - source), vds, vsb, width=width)
+    return vds / values["ids"]
+
+
+def phi2_path(point, integrator, conditions, resistor, folder="build/lut"):
+    """Return the resistances (Ohm) of the phi2 path of one C1."""
+    n, p = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
+    vdd, summing, reference = conditions["vdd"], conditions["vcmi"], conditions["vcm_input"]
+    devices = integrator["devices"]
+
+    # Bottom-plate gate at the reference, top-plate switch at the summing node
+    gate_n = switch_resistance(n, devices["SN"], vdd, reference, 0.0)
+    gate_p = switch_resistance(p, devices["SP"], 0.0, reference, vdd)
+    top = switch_resistance(n, devices["ST"], vdd, summing, 0.0)
+    width = integrator["resistor_width"] * 1e6
+    series = amplifier.rppd(amplifier.rppd_length(integrator["series_resistance"], width), width, resistor)
+    gate = 1 / (1 / gate_n + 1 / gate_p)
+    return {"gate": gate, "rppd": series, "top": top, "total": gate + series + top}
+
+
+def capacitors(integrator, capacitor):
+    """Return C1 and C2 (F) per side at a capacitor corner."""
+    side = varsource.cmim_side(integrator["unit_capacitance"])
+    unit = varsource.cmim(side, side, capacitor)
+    return integrator["c1_units"] * unit, integrator["c2_units"] * unit
+
+
+# Amplifier at one bias end
+
+class CurrentPlane:
+    """A device's current against vgs and vds, interpolated in log current.
+
+    Below the table's least vds the current falls linearly to zero and goes on
+    through it, as a device in deep triode does; below its least vgs the current
+    is held.
+    """
+
+    def __init__(self, table, length, width, gates, drains=None):
+        self.least = float(table.axes["vds"][0])
+        floor, top = float(table.axes["vgs"][0]), float(table.axes["vgs"][-1])
+        gates = np.asarray(gates, float)
+        self.gates = gates[(gates >= floor) & (gates <= top)]
+        if drains is None:
+            drains = np.linspace(self.least, float(table.axes["vds"][-1]), 66)
+        self.drains = np.asarray(drains, float)
+        rows = [table.along(length, self.gates, drain, 0.0, width=width)["ids"] for drain in self.drains]
+        self.logs = np.log(np.maximum(np.array(rows), 1e-30))
+
+    def __call__(self, vgs, vds):
+        scale = 1.0
+        if vds < self.least:
+            scale, vds = vds / self.least, self.least
+        gates, drains = self.gates, self.drains
+        column = min(max((vgs - gates[0]) / (gates[1] - gates[0]), 0.0), len(gates) - 1 - 1e-9)
+        row = min(max((vds - drains[0]) / (drains[1] - drains[0]), 0.0), len(drains) - 1 - 1e-9)
+        left, bottom = int(column), int(row)
+        across, up = column - left, row - bottom
+        block = self.logs[bottom:bottom + 2, left:left + 2]
+        value = ((block[0, 0] * (1 - across) + block[0, 1] * across) * (1 - up)
+                 + (block[1, 0] * (1 - across) + block[1, 1] * across) * up)
+        return scale * math.exp(value)
+
+
+@dataclass
+class End:
+    """The differential half of dynamp at one bias end."""
+    tail: float          # A, the operating point's tail
+    gm1: float
+    gds1: float
+    cs: float            # summing node to ground, M1 cgg less cgd plus wiring
+    cgd1: float          # summing node to the first-stage output of the other half
+    cd: float            # first-stage output to ground
+    cgd5: float          # first-stage output to the output
+    cout: float          # output to ground, load included
+    cm: float            # class-AB mirror node to ground
+    first: float         # first-stage output level (V)
+    vsg5: float          # quiescent VSG of M5 and M7
+    vsg3: float
+    gate_cm: float       # gate of the output common-mode pull-down
+    gm_out: float        # small-signal gm5 plus the class-AB path, for the report
+    r_first: float       # first-stage output resistance, for the report
+
+
+def bias_end(op, amplifier_size, conditions, wiring, capacitor):
+    """Collect one end's values from the amplifier's operating point."""
+    values = {name: bias.values for name, bias in op.devices.items()}
+    m1, m3, m5, m7, m9, m10 = (values[name] for name in ("M1", "M3", "M5", "M7", "M9", "M10"))
+    follower, common = values["MF"], values["MCM"]
+
+    # The follower's source follows its gate, which leaves little of its cgs
+    follower_gain = follower["gm"] / (follower["gm"] + follower["gmb"] + follower["gds"])
+    follower_cap = follower["cgd"] + (follower["cgg"] - follower["cgd"]) * (1 - follower_gain)
+    cm_side = varsource.cmim_side(amplifier_size["cm_cap"])
+    output_side = varsource.cmim_side(amplifier_size["cm_output_cap"])
+
+    cd = ((m1["cdd"] - m1["cgd"]) + m3["cdd"] + (m5["cgg"] - m5["cgd"]) + m7["cgg"] + follower_cap
+          + varsource.cmim(cm_side, cm_side, capacitor))
+    cout = ((m5["cdd"] - m5["cgd"]) + m10["cdd"] + common["cdd"] + conditions["cload"]
+            + varsource.cmim(output_side, output_side, capacitor))
+    # M10's cgd is taken to ground at both its nodes; it is under 1 fF
+    cm = m7["cdd"] + (m9["cgg"] - m9["cgd"] + m9["cdd"] - m9["cdg"]) + m10["cgg"]
+    gm_out = m5["gm"] + m10["gm"] * m7["gm"] / (m9["gm"] + m9["gds"] + m7["gds"])
+    return End(
+        tail=op.branches["tail"], gm1=m1["gm"], gds1=m1["gds"], cs=m1["cgg"] - m1["cgd"] + wiring, cgd1=m1["cgd"],
+        cd=cd, cgd5=m5["cgd"], cout=cout, cm=cm, first=op.levels["d"], vsg5=m5["vgs"], vsg3=m3["vgs"],
+        gate_cm=common["vgs"], gm_out=gm_out, r_first=1 / (m1["gds"] + m3["gds"]),
+    )
+
+
+@dataclass
+class Devices:
+    """Large-signal currents of the first-stage loads and the output stage at one point."""
+    load: CurrentPlane
+    output: CurrentPlane
+    feed: CurrentPlane
+    diode: CurrentPlane
+    pull: CurrentPlane
+    common: CurrentPlane
+
+
+def device_planes(point, sizing, amplifier_size, ends, folder="build/lut"):
+    n, p = lookup.find(point, NMOS, folder), lookup.find(point, PMOS, folder)
+    devices = amplifier_size["devices"]
+    vsg5 = [end.vsg5 for end in ends]
+    vsg3 = [end.vsg3 for end in ends]
+    gate_cm = [end.gate_cm for end in ends]
+    output_gates = np.arange(min(vsg5) - 0.9, max(vsg5) + 0.9, 0.004)
+    mirror_gates = np.arange(0.3, 1.5, 0.004)
+    w5, l5, _ = devices["M5"]
+    w7, l7, _ = devices["M7"]
+    w9, l9, _ = devices["M9"]
+    w10, l10, _ = devices["M10"]
+    wcm, lcm, _ = devices["MCM"]
+    return Devices(
+        load=CurrentPlane(p, sizing["load"]["length"], sizing["load"]["width"],
+                          np.arange(min(vsg3) - 0.05, max(vsg3) + 0.05, 0.002)),
+        output=CurrentPlane(p, l5, w5, output_gates),
+        feed=CurrentPlane(p, l7, w7, output_gates),
+        diode=CurrentPlane(n, l9, w9, mirror_gates, mirror_gates),
+        pull=CurrentPlane(n, l10, w10, mirror_gates),
+        common=CurrentPlane(n, lcm, wcm, np.arange(min(gate_cm) - 0.01, max(gate_cm) + 0.011, 0.01)),
+    )
+
+
+# Circuits
+
+def stamp(matrix, a, b, sign, value):
+    """Stamp a capacitor between node a and sign times node b (b None for ground)."""
+    matrix[a, a] += value
+    if b is not None:
+        matrix[b, b] += value
+        matrix[a, b] -= sign * value
+        matrix[b, a] -= sign * value
+
+
+@dataclass
+class Transistors:
+    """The differential half of the integrator with dynamp from the tables.
+
+    Nodes are differential halves, (p - n)/2, except the two class-AB mirror
+    nodes, which are kept whole. The summing node s drives M2; M1's cgd ties it to
+    the first-stage output of the other half, which is minus this half's.
+    """
+    resistance: float
+    c1: float
+    c2: float
+    ends: tuple            # (high, low)
+    devices: Devices
+    vdd: float
+    vcmo: float
+    sense: float           # Ohm, each output's sense resistor
+    nodes: tuple = ("bottom", "sum", "first", "mirror_p", "mirror_n", "out")
+
+    def __post_init__(self):
+        high, low = self.ends
+        self.matrices = [self._matrix(end) for end in (low, high)]
+
+    def _matrix(self, end):
+        b, s, d, mp, mn, o = range(6)
+        matrix = np.zeros((6, 6))
+        stamp(matrix, b, s, 1, self.c1)
+        stamp(matrix, s, None, 1, end.cs)
+        stamp(matrix, s, d, -1, end.cgd1)
+        stamp(matrix, s, o, 1, self.c2)
+        stamp(matrix, d, None, 1, end.cd)
+        stamp(matrix, d, o, 1, end.cgd5)
+        stamp(matrix, mp, None, 1, end.cm)
+        stamp(matrix, mn, None, 1, end.cm)
+        stamp(matrix, o, None, 1, end.cout)
+        return matrix
+
+    def weight(self, tail):
+        high, low = self.ends
+        weight = (tail - low.tail) / (high.tail - low.tail)
+        if not -EXTRAPOLATE <= weight <= 1 + EXTRAPOLATE:
+            raise SettlingError(f"a tail of {tail * 1e6:.2f} uA is too far outside the operating points' "
+                                f"{low.tail * 1e6:.2f} to {high.tail * 1e6:.2f} uA to interpolate")
+        return weight
+
+    def blend(self, name, weight):
+        high, low = self.ends
+        return getattr(low, name) + weight * (getattr(high, name) - getattr(low, name))
+
+    def pair(self, sum_level, tail, weight):
+        """Return the current that the pair steers into the first-stage output."""
+        gm1 = self.blend("gm1", weight)
+        return tail / 2 * math.tanh(2 * gm1 * sum_level / tail)
+
+    def currents(self, state, tail, weight):
+        bottom, sum_level, first, mirror_p, mirror_n, out = state
+        devices, vdd, vcmo = self.devices, self.vdd, self.vcmo
+        vsg5, vsg3 = self.blend("vsg5", weight), self.blend("vsg3", weight)
+        load_drop = vdd - self.blend("first", weight)
+        gate_cm = self.blend("gate_cm", weight)
+
+        # First stage, the loads of both halves from the tables
+        loads = (devices.load(vsg3, load_drop - first) - devices.load(vsg3, load_drop + first)) / 2
+        into_first = self.pair(sum_level, tail, weight) + loads - self.blend("gds1", weight) * first
+
+        # Class-AB mirrors, M7 on the other half's first-stage output
+        into_mirror_p = devices.feed(vsg5 + first, vdd - mirror_p) - devices.diode(mirror_p, mirror_p)
+        into_mirror_n = devices.feed(vsg5 - first, vdd - mirror_n) - devices.diode(mirror_n, mirror_n)
+
+        # Output stage of both halves
+        level_p, level_n = vcmo + out, vcmo - out
+        into_p = (devices.output(vsg5 - first, vdd - level_p) - devices.pull(mirror_p, level_p)
+                  - devices.common(gate_cm, level_p))
+        into_n = (devices.output(vsg5 + first, vdd - level_n) - devices.pull(mirror_n, level_n)
+                  - devices.common(gate_cm, level_n))
+        into_out = (into_p - into_n) / 2 - out / self.sense
+        return np.array([-bottom / self.resistance, 0.0, into_first, into_mirror_p, into_mirror_n, into_out])
+
+    def matrix(self, weight):
+        low, high = self.matrices
+        return low + weight * (high - low)
+
+    def output(self, states):
+        return states[5]
+
+    def held(self, out, tail):
+        """Return the state that holds the output at a level in the sampling phase, C1 off."""
+        weight = self.weight(tail)
+        devices, vdd = self.devices, self.vdd
+        vsg5 = self.blend("vsg5", weight)
+
+        def mirror(first, sign):
+            return brentq(lambda level: devices.feed(vsg5 + sign * first, vdd - level) - devices.diode(level, level),
+                          0.2, 1.6, xtol=1e-12)
+
+        def excess(first):
+            state = [0.0, 0.0, first, mirror(first, 1), mirror(first, -1), out]
+            return self.currents(state, tail, weight)[5]
+        limit = 0.5 * min(vsg5, vdd - self.blend("first", weight))
+        first = brentq(excess, -limit, limit, xtol=1e-12)
+
+        # The summing node that makes the pair carry the first stage's own current
+        state = [0.0, 0.0, first, mirror(first, 1), mirror(first, -1), out]
+        needed = -self.currents(state, tail, weight)[2]
+        gm1 = self.blend("gm1", weight)
+        share = 2 * needed / tail
+        if not abs(share) < 1:
+            raise SettlingError(f"the pair cannot hold the output at {out:+.3f} V in the sampling phase")
+        state[1] = tail / (2 * gm1) * math.atanh(share)
+        return np.array(state)
+
+
+@dataclass
+class Ideal:
+    """The switched network around an ideal amplifier, a VCVS from the summing node to the output."""
+    resistance: float
+    c1: float
+    c2: float
+    cs: float
+    gain: float = IDEAL_GAIN
+    nodes: tuple = ("bottom", "sum")
+
+    def __post_init__(self):
+        matrix = np.zeros((2, 2))
+        stamp(matrix, 0, 1, 1, self.c1)
+        stamp(matrix, 1, None, 1, self.cs + self.c2 * (1 + self.gain))
+        self.fixed = matrix
+
+    def weight(self, tail):
+        return 0.0
+
+    def currents(self, state, tail, weight):
+        return np.array([-state[0] / self.resistance, 0.0])
+
+    def matrix(self, weight):
+        return self.fixed
+
+    def output(self, states):
+        return -self.gain * states[1]
+
+    def held(self, out, tail):
+        return np.array([0.0, -out / self.gain])
+
+
+# Transient
+
+@dataclass
+class Run:
+    time: np.ndarray       # s from the start of the amplifying phase
+    output: np.ndarray     # V, differential half of the outputs
+    states: np.ndarray
+    steering: np.ndarray   # share of the tail that the pair steers
+    settle: float = 0.0    # s
+    slewing: float = 0.0   # s
+    final: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+
+def settling_time(time, wave, end, band=BAND):
+    """Return the time at which wave last leaves the band about its value at end, from time 0.
+
+    A wave that re-enters the band and leaves it again settles at the later
+    leaving. The crossing is interpolated between samples.
+    """
+    final = float(np.interp(end, time, wave))
+    errors = np.abs(wave - final)
+    outside = np.flatnonzero(errors[time <= end] > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= np.count_nonzero(time <= end) - 1:
+        raise SettlingError(f"the output is outside the {band * 1e3:g} mV band at the end of the run, "
+                            f"{end * 1e9:g} ns")
+    before, after = errors[last], errors[last + 1]
+    share = (before - band) / (before - after)
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, ratio=None, stop=STRETCH, delay=SWITCH_DELAY):
+    """Run the amplifying phase of the settle bench's step; time 0 is the start of the phase."""
+    ratio = circuit.c1 / circuit.c2 if ratio is None else ratio
+    state = circuit.held(start, trajectory(0.0))
+
+    # C1 holds step / ratio against the reference, as the settle bench's input puts on it
+    state[0] = state[1] + step / ratio
+
+    def right(time, values):
+        tail = trajectory(time)
+        weight = circuit.weight(tail)
+        return np.linalg.solve(circuit.matrix(weight), circuit.currents(values, tail, weight))
+
+    grid = np.arange(delay, stop + SAMPLE / 2, SAMPLE)
+    solution = solve_ivp(right, (delay, grid[-1]), state, method="LSODA", t_eval=grid, max_step=MAX_STEP,
+                         rtol=RTOL, atol=ATOL)
+    if not solution.success:
+        raise SettlingError(f"the amplifying phase could not be integrated: {solution.message}")
+    time = np.concatenate([[0.0], solution.t])
+    states = np.column_stack([state, solution.y])
+    output = circuit.output(states)
+    if not np.all(np.isfinite(output)):
+        raise SettlingError("the model's output is not finite")
+
+    steering = np.zeros_like(time)
+    if isinstance(circuit, Transistors):
+        for index, moment in enumerate(time):
+            tail = trajectory(moment)
+            steering[index] = abs(circuit.pair(states[1, index], tail, circuit.weight(tail))) / (tail / 2)
+    run = Run(time, output, states, steering)
+    run.final = float(output[-1])
+    run.settle = settling_time(time, output, time[-1])
+    slewing = np.flatnonzero(steering >= SLEWING)
+    run.slewing = float(time[slewing[-1]]) if slewing.size else 0.0
+    return run
+
+
+# Corners
+
+@dataclass
+class Corner:
+    point: str
+    conditions: predictions.Conditions
+    path: dict
+    c1: float
+    c2: float
+    ends: tuple
+    run: Run
+    ideal: Run
+
+    @property
+    def resistance(self):
+        return self.path["total"]
+
+
+def build(point, sizing, design, folder="build/lut", store="build/predict/schematic"):
+    """Return the circuit and its ideal twin at one table point, with the trajectory and the parts."""
+    conditions = design["conditions"]
+    passives = varsource.CORNERS.get(point, "typ")
+    integrator, amplifier_size = sizing["integrator"], sizing["amplifier"]
+    trajectory = read_trajectory(point, sizing["varsource"], conditions["clock_period"], store)
+    path = phi2_path(point, integrator, conditions, passives, folder)
+    c1, c2 = capacitors(integrator, passives)
+    wiring = design["first_stage"]["summing_node_wiring"]
+    ends = tuple(bias_end(amplifier.operating_point(sizing, amplifier_size, conditions, point, end, folder),
+                          amplifier_size, conditions, wiring, passives) for end in ("high", "low"))
+    devices = device_planes(point, sizing, amplifier_size, ends, folder)
+    circuit = Transistors(path["total"], c1, c2, ends, devices, conditions["vdd"], conditions["vcmo"],
+                          amplifier.sense_resistor(amplifier_size, passives))
+    ideal = Ideal(path["total"], c1, c2, ends[1].cs)
+    return circuit, ideal, trajectory, path
+
+
+def predict_point(point, sizing, design, folder="build/lut", store="build/predict/schematic"):
+    circuit, ideal, trajectory, path = build(point, sizing, design, folder, store)
+    process, temp = POINTS[point]
+    passives = varsource.CORNERS.get(point, "typ")
+    key = predictions.Conditions(process, temp, design["conditions"]["vdd"], passives, passives)
+    return Corner(point, key, path, circuit.c1, circuit.c2, circuit.ends,
+                  simulate(circuit, trajectory), simulate(ideal, trajectory))
+
+
+def average_supply(high, low, trajectory, period):
+    """Return the supply current (A) averaged over a period from both ends' branch currents."""
+    share = trajectory.share_high(period)
+    return share * sum(high.branches.values()) + (1 - share) * sum(low.branches.values()), share
+
+
+def format_corners(corners):
+    lines = [f"{'point':8s} {'R Ohm':>7s} {'R C1 ns':>7s} {'slew ns':>7s} {'settle ns':>9s} {'ideal ns':>8s} "
+             f"{'ln(1000) R C1':>13s} {'final V':>8s}"]
+    for corner in corners:
+        rc1 = corner.resistance * corner.c1
+        lines.append(f"{corner.point:8s} {corner.resistance:7.1f} {rc1 * 1e9:7.3f} {corner.run.slewing * 1e9:7.2f} "
+                     f"{corner.run.settle * 1e9:9.2f} {corner.ideal.settle * 1e9:8.2f} "
+                     f"{math.log(1000) * rc1 * 1e9:13.2f} {corner.run.final:8.5f}")
+    lines += ["", "settle ns: from the start of the amplifying phase until the differential half of the outputs "
+              f"stays within {BAND * 1e3:g} mV of its value at {STRETCH * 1e9:g} ns; the phi2 switches close at "
+              f"{SWITCH_DELAY * 1e9:g} ns. slew ns: the last time the pair steers {100 * SLEWING:g} % of its tail "
+              "or more. ideal ns: the same network around an ideal amplifier.", ""]
+
+    lines.append("components per side (R parts in Ohm, capacitances in fF, gm in uS; high bias / low bias)")
+    lines.append(f"{'point':8s} {'gate':>6s} {'rppd':>6s} {'top':>6s} {'C1':>7s} {'C2':>6s} {'Cs':>11s} "
+                 f"{'cgd1':>9s} {'C first':>11s} {'C out':>11s} {'gm1':>11s} {'gm out':>9s} {'R first kOhm':>13s}")
+    for corner in corners:
+        high, low = corner.ends
+
+        def pair(name, scale=1e15, digits=1):
+            return f"{getattr(high, name) * scale:.{digits}f}/{getattr(low, name) * scale:.{digits}f}"
+        lines.append(f"{corner.point:8s} {corner.path['gate']:6.1f} {corner.path['rppd']:6.1f} "
+                     f"{corner.path['top']:6.1f} {corner.c1 * 1e15:7.1f} {corner.c2 * 1e15:6.1f} "
+                     f"{pair('cs'):>11s} {pair('cgd1'):>9s} {pair('cd'):>11s} {pair('cout', digits=0):>11s} "
+                     f"{pair('gm1', 1e6, 0):>11s} {pair('gm_out', 1e6, 0):>9s} {pair('r_first', 1e-3, 0):>13s}")
+    return "\n".join(lines)
+
+
+def write_corners(corners, store="build/predict"):
+    written = []
+    for corner in corners:
+        values = {"settle_ns": corner.run.settle * 1e9, "ideal_ns": corner.ideal.settle * 1e9,
+                  "rc1_ns": corner.resistance * corner.c1 * 1e9, "slew_ns": corner.run.slewing * 1e9}
+        written.append(predictions.write("schematic", corner.conditions, "settle", values, folder=store))
+    return written
+
+
+def main(argv=None):
+    from . import sizing as sizing_file
+    from .design import DesignError
+
+    parser = argparse.ArgumentParser(prog="embsizer predict settle",
+                                     description="Predict the settling time of the amplifying phase at the three "
+                                                 "corners.")
+    parser.add_argument("--design", default="design/integrator.toml")
+    parser.add_argument("--sizing", default="design/integrator.sizing.toml")
+    parser.add_argument("--folder", default="build/lut")
+    parser.add_argument("--store", default="build/predict")
+    parser.add_argument("--points", nargs="+", default=list(SPEC_POINTS), choices=list(SPEC_POINTS))
+    arguments = parser.parse_args(argv)
+    print(f"predict: settling of the amplifying phase from {arguments.sizing} at {', '.join(arguments.points)}")
+    try:
+        design = varsource.load_design(arguments.design)
+        sizing = sizing_file.load_sizing(arguments.sizing)
+        corners = []
+        for point in arguments.points:
+            print(f"predict: {point}")
+            corners.append(predict_point(point, sizing, design, arguments.folder,
+                                         str(Path(arguments.store) / "schematic")))
+        print(format_corners(corners))
+        for path in write_corners(corners, arguments.store):
+            print(f"predict: wrote [settle] of {path}")
+    except (SettlingError, amplifier.AmplifierError, DesignError, predictions.PredictionError, lookup.TableError,
+            varsource.SourceError, sizing_file.SizingError) as error:
+        print(f"predict: error: {error}", file=sys.stderr)
+        return 1
+    return 0
