@@ -101,12 +101,18 @@ def read_trajectory(point, size, period, folder="build/predict/schematic"):
     lines = waveform.read_text().splitlines()
     if not lines or lines[0].strip() != "time_s,i13_a":
         raise SettlingError(f"{waveform} does not start with the columns time_s,i13_a")
-    try:
-        table = np.array([[float(word) for word in line.split(",")] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise SettlingError(f"{waveform} holds a line that is not two numbers: {error}") from None
-    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10:
-        raise SettlingError(f"{waveform} does not hold rows of two numbers covering a period")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SettlingError(f"{waveform}, line {number}: {line.strip()!r} is not two numbers") from None
+        if len(words) != 2:
+            raise SettlingError(f"{waveform}, line {number}: {line.strip()!r} is not two numbers")
+    if len(rows) < 10:
+        raise SettlingError(f"{waveform} holds {len(rows)} rows, too few for a period")
+    table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise SettlingError(f"{waveform} holds a value that is not finite")
     time, current = table[:, 0], table[:, 1]

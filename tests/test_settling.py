@@ -1,0 +1,234 @@
+# Settling model tests
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from embsizer import amplifier, bench, netlist, predictions, settling, spice, varsource
+from embsizer import sizing as sizing_file
+
+DESIGN = "design/integrator.toml"
+SIZING = "design/integrator.sizing.toml"
+STORE = Path("build/predict/schematic")
+DECK = Path(__file__).parent / "cases/settle_ideal.spice.j2"
+BENCH = Path("benches/settle.spice")
+SIGNOFF_RUN = Path("build/signoff/integrator.sim.settle/spec/settle/tt")
+SIGNOFF_COMMAND = "signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0"
+TT = predictions.Conditions("tt", 27, 3.3, "typ", "typ")
+
+# Agreement asked of the second simulation and of the supply
+IDEAL_AGREEMENT = 0.10
+SUPPLY_AGREEMENT = 0.15
+HAND_AGREEMENT = 0.02
+
+
+@pytest.fixture(scope="module")
+def design():
+    return varsource.load_design(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return sizing_file.load_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def tt(design, sizing):
+    print("settling: building the tt_27 circuit from the tables and the tail prediction")
+    return settling.build("tt_27", sizing, design)
+
+
+# Hand limit and second simulation
+
+def test_ideal_amplifier_gives_the_hand_limit(tt):
+    circuit, ideal, trajectory, path = tt
+    rc1 = (path["gate"] + path["rppd"] + path["top"]) * circuit.c1
+    hand = math.log(1 / (settling.BAND / settling.STEP)) * rc1
+    run = settling.simulate(ideal, trajectory, delay=0.0)
+    print(f"settling: R {path['total']:.1f} Ohm, C1 {circuit.c1 * 1e12:.4f} pF, ln(1000) R C1 {hand * 1e9:.3f} ns, "
+          f"ideal model {run.settle * 1e9:.3f} ns")
+    assert run.settle == pytest.approx(hand, rel=HAND_AGREEMENT)
+    assert run.final == pytest.approx(settling.STEP / 2, abs=1e-4)
+
+
+def test_ideal_amplifier_against_ngspice(tmp_path, tt, design):
+    circuit, ideal, trajectory, _ = tt
+    conditions = design["conditions"]
+    start, gap, edge = 20e-9, 1e-9, 0.5e-9
+    cell = netlist.write("integrator", SIZING, tmp_path / "integrator.spice")
+    deck = jinja2.Template(DECK.read_text(), undefined=jinja2.StrictUndefined).render(
+        process="tt", passives="typ", temp=27, netlist=cell.resolve(), gain=settling.IDEAL_GAIN,
+        step=settling.STEP, vdd=conditions["vdd"], vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
+        reference=conditions["vcm_input"], ratio=circuit.c1 / circuit.c2, start=start, gap=gap, edge=edge,
+        time_step=0.05e-9, stop=start + settling.STRETCH, output="half.txt")
+    print(f"settling: running the ideal-amplifier deck in {tmp_path}")
+    spice.run(deck, tmp_path, "settle_ideal")
+
+    # Read the differential half from the start of the amplifying phase
+    lines = (tmp_path / "half.txt").read_text().splitlines()
+    assert lines[0].split() == ["time", "half"]
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    time, half = data[:, 0] - start, data[:, 1]
+    after = time > 0
+    time = np.concatenate([[0.0], time[after]])
+    half = np.concatenate([[np.interp(0.0, data[:, 0] - start, data[:, 1])], half[after]])
+    simulated = settling.settling_time(time, half, time[-1])
+
+    model = settling.simulate(ideal, trajectory)
+    print(f"settling: ideal amplifier at tt, ngspice {simulated * 1e9:.2f} ns (from {half[0]:+.4f} V to "
+          f"{half[-1]:+.4f} V), model {model.settle * 1e9:.2f} ns, "
+          f"{100 * (model.settle / simulated - 1):+.1f} %")
+    assert model.settle == pytest.approx(simulated, rel=IDEAL_AGREEMENT)
+
+
+def test_switch_delay_follows_the_bench():
+    text = BENCH.read_text()
+    values = {name: float(value) * 1e-9 for name, value in re.findall(r"\b(gap|edge)=([\d.]+)n\b", text)}
+    print(f"settling: the settle bench's gap {values['gap'] * 1e9:g} ns and edge {values['edge'] * 1e9:g} ns")
+    assert settling.SWITCH_DELAY == pytest.approx(values["gap"] + values["edge"] / 2)
+
+
+# Supply against the settle bench
+
+def test_supply_against_the_settle_bench(design, sizing):
+    if not (SIGNOFF_RUN / "settle.txt").is_file():
+        pytest.fail(f"{SIGNOFF_RUN / 'settle.txt'} does not exist; run `{SIGNOFF_COMMAND}` first")
+    log = bench.Log(SIGNOFF_RUN / "run.log")
+    waves = bench.read_waveforms(SIGNOFF_RUN / "settle.txt")
+    start, period = log.value("time_period_start"), log.value("time_period")
+    measured = bench.average(waves["time"], waves["supply"], start, start + period)
+
+    conditions = design["conditions"]
+    trajectory = settling.read_trajectory("tt_27", sizing["varsource"], conditions["clock_period"])
+    high, low = (amplifier.operating_point(sizing, sizing["amplifier"], conditions, "tt_27", end)
+                 for end in ("high", "low"))
+    model, share = settling.average_supply(high, low, trajectory, conditions["clock_period"])
+    print(f"settling: supply at tt, model {model * 1e6:.1f} uA with the tail high for {100 * share:.1f} % of the "
+          f"period ({sum(high.branches.values()) * 1e6:.1f} uA high, {sum(low.branches.values()) * 1e6:.1f} uA "
+          f"low), settle bench {measured * 1e6:.1f} uA, {100 * (model / measured - 1):+.1f} %")
+    assert model == pytest.approx(measured, rel=SUPPLY_AGREEMENT)
+
+
+def test_share_high_of_a_square_tail():
+    time = np.linspace(0, 200e-9, 2001)
+    current = np.where(time < 50e-9, 140e-6, 70e-6)
+    trajectory = settling.Trajectory("tt_27", time, current, 140e-6, 70e-6, 180e-9)
+    share = trajectory.share_high(200e-9)
+    print(f"settling: a tail high for 50 of 200 ns gives a share of {share:.4f}")
+    assert share == pytest.approx(0.25, abs=1e-3)
+
+
+# Settling time
+
+def wave(points):
+    time = np.arange(0, 1001) * 1e-9
+    return time, np.interp(time, [point[0] * 1e-9 for point in points], [point[1] for point in points])
+
+
+def test_settling_time_takes_the_later_leaving():
+    time, output = wave([(0, -0.5), (10, 0.4985), (20, 0.4995), (30, 0.4980), (40, 0.5), (1000, 0.5)])
+    result = settling.settling_time(time, output, time[-1])
+    print(f"settling: a wave that re-enters the band at 10 ns and leaves it again settles at {result * 1e9:.2f} ns")
+    assert 30e-9 < result < 40e-9
+    assert result == pytest.approx(35e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("peak, settles", [(1.0001e-3, True), (0.9999e-3, False)])
+def test_settling_time_just_past_the_band(peak, settles):
+    time, output = wave([(0, 0.0), (50, 0.0), (60, peak), (70, 0.0), (1000, 0.0)])
+    result = settling.settling_time(time, output, time[-1])
+    print(f"settling: a {peak * 1e3:.4f} mV excursion at 60 ns gives {result * 1e9:.4f} ns")
+    assert (result > 60e-9) == settles
+
+
+def test_settling_time_outside_the_band_at_the_end_fails():
+    time, output = wave([(0, 0.0), (999, 0.0), (1000, 0.01)])
+    with pytest.raises(settling.SettlingError, match="outside the 1 mV band at the end"):
+        settling.settling_time(time, output, 999.5e-9)
+
+
+def test_far_tail_fails(tt):
+    circuit = tt[0]
+    high, low = circuit.ends
+    far = high.tail + 0.3 * (high.tail - low.tail)
+    with pytest.raises(settling.SettlingError, match="too far outside"):
+        circuit.weight(far)
+
+
+# Inputs
+
+def copy_store(tmp_path):
+    store = tmp_path / "schematic"
+    store.mkdir()
+    for file in STORE.glob("varsource*"):
+        shutil.copy(file, store / file.name)
+    return store
+
+
+def test_missing_varsource_prediction_fails(tmp_path, sizing):
+    with pytest.raises(settling.SettlingError, match="does not exist; run `embsizer predict varsource`"):
+        settling.read_trajectory("tt_27", sizing["varsource"], 200e-9, tmp_path)
+
+
+def test_point_without_a_tail_prediction_fails(tmp_path, sizing):
+    store = copy_store(tmp_path)
+    text = (store / "varsource.toml").read_text()
+    (store / "varsource.toml").write_text(text.replace("[tt_27]", "[tt_28]"))
+    with pytest.raises(settling.SettlingError, match=r"has no section \[tt_27\]"):
+        settling.read_trajectory("tt_27", sizing["varsource"], 200e-9, store)
+
+
+def test_missing_waveform_fails(tmp_path, sizing):
+    store = copy_store(tmp_path)
+    (store / "varsource_ss_85.csv").unlink()
+    with pytest.raises(settling.SettlingError, match="varsource_ss_85.csv does not exist"):
+        settling.read_trajectory("ss_85", sizing["varsource"], 200e-9, store)
+
+
+def replace_sample(lines, text):
+    time = lines[5].split(",")[0]
+    return lines[:5] + [text.format(time=time)] + lines[6:]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: replace_sample(lines, "{time},nan"), "not finite"),
+    (lambda lines: replace_sample(lines, "{time}"), "is not two numbers"),
+    (lambda lines: replace_sample(lines, "{time},1e-4,1e-4"), "is not two numbers"),
+    (lambda lines: replace_sample(lines, "{time},a"), "is not two numbers"),
+    (lambda lines: replace_sample(lines, "{time},-1e-6"), "not positive"),
+    (lambda lines: ["time,i13"] + lines[1:], "columns time_s,i13_a"),
+    (lambda lines: lines[:1000], "must rise from 0 to the period"),
+    (lambda lines: lines[:6], "too few"),
+])
+def test_garbled_waveform_fails(tmp_path, sizing, change, words):
+    store = copy_store(tmp_path)
+    waveform = store / "varsource_tt_27.csv"
+    waveform.write_text("\n".join(change(waveform.read_text().splitlines())) + "\n")
+    with pytest.raises(settling.SettlingError, match=words):
+        settling.read_trajectory("tt_27", sizing["varsource"], 200e-9, store)
+
+
+def test_missing_sizing_section_fails(tmp_path, capsys):
+    text = Path(SIZING).read_text()
+    start = text.index("[integrator]")
+    broken = tmp_path / "sizing.toml"
+    broken.write_text(text[:start] + text[text.index("[integrator_devices]"):])
+    status = settling.main(["--sizing", str(broken), "--store", str(tmp_path / "store")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert r"section [integrator] is missing" in error
+
+
+def test_settle_section_keeps_the_others(tmp_path):
+    predictions.write("schematic", TT, "openloop", {"gain_high": 900.0, "gain_low": 910.0}, tmp_path)
+    predictions.write("schematic", TT, "settle", {"settle_ns": 57.0}, tmp_path)
+    predictions.write("schematic", TT, "settle", {"settle_ns": 58.0}, tmp_path)
+    print((tmp_path / "schematic/tt_27C_3.3V_res-typ_cap-typ.toml").read_text())
+    assert predictions.read("schematic", TT, "openloop", tmp_path) == {"gain_high": 900.0, "gain_low": 910.0}
+    assert predictions.read("schematic", TT, "settle", tmp_path) == {"settle_ns": 58.0}
