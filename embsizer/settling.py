@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -445,7 +445,6 @@ class Run:
     settle: float = 0.0    # s
     slewing: float = 0.0   # s
     final: float = 0.0
-    extra: dict = field(default_factory=dict)
 
 
 def settling_time(time, wave, end, band=BAND):
@@ -557,17 +556,19 @@ def average_supply(high, low, trajectory, period):
 
 
 def format_corners(corners):
-    lines = [f"{'point':8s} {'R Ohm':>7s} {'R C1 ns':>7s} {'slew ns':>7s} {'settle ns':>9s} {'ideal ns':>8s} "
-             f"{'ln(1000) R C1':>13s} {'final V':>8s}"]
+    lines = [f"{'point':8s} {'R Ohm':>7s} {'R C1 ns':>7s} {'steer %':>7s} {'slew ns':>7s} {'settle ns':>9s} "
+             f"{'ideal ns':>8s} {'ln(1000) R C1':>13s} {'final V':>8s}"]
     for corner in corners:
         rc1 = corner.resistance * corner.c1
-        lines.append(f"{corner.point:8s} {corner.resistance:7.1f} {rc1 * 1e9:7.3f} {corner.run.slewing * 1e9:7.2f} "
+        lines.append(f"{corner.point:8s} {corner.resistance:7.1f} {rc1 * 1e9:7.3f} "
+                     f"{100 * corner.run.steering.max():7.1f} {corner.run.slewing * 1e9:7.2f} "
                      f"{corner.run.settle * 1e9:9.2f} {corner.ideal.settle * 1e9:8.2f} "
                      f"{math.log(1000) * rc1 * 1e9:13.2f} {corner.run.final:8.5f}")
     lines += ["", "settle ns: from the start of the amplifying phase until the differential half of the outputs "
               f"stays within {BAND * 1e3:g} mV of its value at {STRETCH * 1e9:g} ns; the phi2 switches close at "
               f"{SWITCH_DELAY * 1e9:g} ns. slew ns: the last time the pair steers {100 * SLEWING:g} % of its tail "
-              "or more. ideal ns: the same network around an ideal amplifier.", ""]
+              "or more, and steer % the largest share it steers. ideal ns: the same network around an ideal amplifier. "
+              "final V: the settled differential half, which starts at -0.5 V.", ""]
 
     lines.append("components per side (R parts in Ohm, capacitances in fF, gm in uS; high bias / low bias)")
     lines.append(f"{'point':8s} {'gate':>6s} {'rppd':>6s} {'top':>6s} {'C1':>7s} {'C2':>6s} {'Cs':>11s} "

@@ -152,12 +152,31 @@ def test_settling_time_outside_the_band_at_the_end_fails():
         settling.settling_time(time, output, 999.5e-9)
 
 
-def test_far_tail_fails(tt):
+@pytest.mark.parametrize("weight, passes", [(1.2499, True), (1.2501, False), (-0.2499, True), (-0.2501, False)])
+def test_tail_just_past_the_operating_points(tt, weight, passes):
     circuit = tt[0]
     high, low = circuit.ends
-    far = high.tail + 0.3 * (high.tail - low.tail)
-    with pytest.raises(settling.SettlingError, match="too far outside"):
-        circuit.weight(far)
+    tail = low.tail + weight * (high.tail - low.tail)
+    print(f"settling: a tail of {tail * 1e6:.3f} uA, at {weight:+.4f} of the way from the low to the high end")
+    if passes:
+        assert circuit.weight(tail) == pytest.approx(weight)
+    else:
+        with pytest.raises(settling.SettlingError, match="too far outside"):
+            circuit.weight(tail)
+
+
+def test_settled_move_follows_the_amplifier_gain(tt, design, sizing):
+    circuit, _, trajectory, _ = tt
+    run = settling.simulate(circuit, trajectory)
+    op = amplifier.operating_point(sizing, sizing["amplifier"], design["conditions"], "tt_27", "low")
+    gain = amplifier.gain(op, sizing["amplifier"])
+    low = circuit.ends[1]
+    feedback = circuit.c2 / (circuit.c1 + circuit.c2 + low.cs + low.cgd1)
+    expected = settling.STEP / (1 + 1 / (gain * feedback))
+    moved = run.final + settling.STEP / 2
+    print(f"settling: the model moves {moved:.5f} V; a gain of {gain:.1f} V/V with a feedback factor of "
+          f"{feedback:.5f} gives {expected:.5f} V; the model settles in {run.settle * 1e9:.2f} ns")
+    assert 1 - moved == pytest.approx(1 - expected, rel=0.15)
 
 
 # Inputs
