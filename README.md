@@ -276,6 +276,36 @@ The integrator is not built yet. Its inputs must keep this rule, because the sum
 
 The input and reference full scale is 1 V differential peak (0.5 V per side) about a common mode of 1.65 V (vcm_input in the design file). With C1/C2 = 16, the outputs stay inside 0.4 V to 2.9 V only while the input less the reference stays under about 78 mV per side in each amplifying phase, which the modulator below ensures.
 
+## Settling of the amplifying phase
+
+`embsizer predict settle` (the last step of `make predict`) steps the differential half of the integrator through the amplifying phase of the settle bench's step, in which each output moves 1 V from half a step below vcmo to half a step above it. C1 starts with 62.5 mV across it, and its charge reaches C2 only through R, the phi2 path of one C1, so R C1 is a pole of the signal path. The model's nodes are the bottom plate of C1, the summing node, the first-stage output, both class-AB mirror nodes and the output.
+
+| part | taken from |
+|---|---|
+| tail current | the trajectory of `embsizer predict varsource` at the same point, time 0 at the start of the amplifying phase, held at its low value after phics would open |
+| input pair | a tanh of the summing node with the tail of each instant, so the pair can steer its whole tail |
+| gm1, gds1, Cs, M1's cgd, the first-stage and output capacitances | the amplifier's operating points at both bias ends, interpolated linearly in tail current |
+| loads M3 and M4, output devices M5 and M6, class-AB mirrors M7 to M12, output common-mode pull-downs | large-signal currents from the tables at their own gate and drain levels, which also set the output current limit |
+| R | the bottom-plate transmission gate and the top-plate NMOS in triode at the tables' least vds (50 mV), with sources at the reference (1.65 V) and the summing node (1.2 V), plus the rppd at the corner's sheet resistance |
+| C1, C2, the 50 fF and 100 fF compensation capacitors | cap_cmim at the corner's capacitor corner |
+| load | cload (1 pF) on each output throughout, as the locked benches connect it |
+
+Cs is M1's cgg less its cgd plus the summing-node wiring of the design file. The cgd is placed between the summing node and the first-stage output, and M5's cgd between the first-stage output and the output. The Miller networks are left out, because both their plates are held during phi2. The phi2 switches close at once 1.25 ns into the phase, at the middle of the settle bench's phi2 edge. The tables stop at a vsb of 1.6 V, so the transmission gate, whose source sits 1.65 V from both bulks, is read at 1.6 V.
+
+The model runs to 1 us, and settle_ns is the time from the start of the amplifying phase until the differential half of the outputs stays within 1 mV of its value at 1 us. It is written as settle_ns of section [settle] in build/predict/schematic/KEY.toml, beside the other sections of that file, and the settle bench's post script compares it with the run's own settling time. The same network around an ideal amplifier gives the ideal time, which must come to ln(1000) R C1 after the switches close.
+
+| corner | R | R C1 | largest share of the tail steered | settle_ns | ideal amplifier | ln(1000) R C1 |
+|---|---|---|---|---|---|---|
+| tt | 1885 Ohm | 7.55 ns | 52.7 % | 57.5 ns | 53.4 ns | 52.1 ns |
+| ss_hot | 2173 Ohm | 9.56 ns | 46.6 % | 72.1 ns | 67.3 ns | 66.0 ns |
+| ff_cold | 1624 Ohm | 5.86 ns | 60.2 % | 45.6 ns | 41.7 ns | 40.5 ns |
+
+These figures are those that `embsizer predict settle` printed at commit 313fc5c. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.8 to 4.8 ns to the ideal time. The rppd provides 76 to 84 % of R.
+
+The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. Compare settle_ns with the differential part of the bench's outputs, not with either output alone. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
+
+tests/test_settling.py holds the model against three figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
+
 ## Modulator and full scale
 
 The integrator is the first of three in a feedforward loop whose noise transfer function is (1 - z^-1)^3. The integrators feed the quantizer with gains 3, 3 and 1, and the input is fed forward to the quantizer too, so the first integrator carries only shaped quantization error. The quantizer and DAC have 6 bits (64 levels), the full scale is 1 V differential peak and the OSR is 20. You set the loop in the [modulator] section of design/integrator.toml and the common modes in [conditions].
@@ -316,7 +346,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # own checks, unit tests and the whole sign-off
 
-`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail and gain predictions, the tail's transient check and the common-mode loop check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail, gain and settling predictions, the tail's transient check and the common-mode loop check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
