@@ -467,13 +467,12 @@ def settling_time(time, wave, end, band=BAND):
     return float(time[last] + share * (time[last + 1] - time[last]))
 
 
-def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, ratio=None, stop=STRETCH, delay=SWITCH_DELAY):
+def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, delay=SWITCH_DELAY):
     """Run the amplifying phase of the settle bench's step; time 0 is the start of the phase."""
-    ratio = circuit.c1 / circuit.c2 if ratio is None else ratio
     state = circuit.held(start, trajectory(0.0))
 
-    # C1 holds step / ratio against the reference, as the settle bench's input puts on it
-    state[0] = state[1] + step / ratio
+    # Put step C2/C1 on C1 against the reference, as the settle bench's input does
+    state[0] = state[1] + step * circuit.c2 / circuit.c1
 
     def right(time, values):
         tail = trajectory(time)
@@ -485,8 +484,9 @@ def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, ratio=None, stop=S
                          rtol=RTOL, atol=ATOL)
     if not solution.success:
         raise SettlingError(f"the amplifying phase could not be integrated: {solution.message}")
-    time = np.concatenate([[0.0], solution.t])
-    states = np.column_stack([state, solution.y])
+    time, states = solution.t, solution.y
+    if delay > 0:
+        time, states = np.concatenate([[0.0], time]), np.column_stack([state, states])
     output = circuit.output(states)
     if not np.all(np.isfinite(output)):
         raise SettlingError("the model's output is not finite")
