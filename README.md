@@ -300,7 +300,7 @@ The model runs to 1 us, and settle_ns is the time from the start of the amplifyi
 | ss_hot | 2173 Ohm | 9.56 ns | 46.6 % | 72.1 ns | 67.3 ns | 66.0 ns |
 | ff_cold | 1624 Ohm | 5.86 ns | 60.2 % | 45.6 ns | 41.7 ns | 40.5 ns |
 
-These figures are those that `embsizer predict settle` printed at commit 313fc5c. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.8 to 4.8 ns to the ideal time. The rppd provides 76 to 84 % of R.
+These figures are those that `embsizer predict settle` printed at commit 26b20f9. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.8 to 4.8 ns to the ideal time. The rppd provides 76 to 84 % of R.
 
 The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. Compare settle_ns with the differential part of the bench's outputs, not with either output alone. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
 
