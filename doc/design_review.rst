@@ -164,9 +164,12 @@ Serious findings
      - R C1 under about 9 ns at ss_hot (R near 2 kOhm), R made of a wide
        switch and an rppd resistor, and R C1 treated as a signal pole in
        the settling model.
-     - Not built. The settling row comes with the bench step at tt and
-       the extraction step at ss_hot, and the settling_prediction row
-       with the prediction step.
+     - The settling model (`embsizer predict settle`) has R C1 as a pole
+       of the signal path. tests/test_settling.py holds its time with an
+       ideal amplifier to ln(1000) R C1 within 2 % and to an ngspice run
+       of the integrator's switched network within 10 %. The settling row
+       comes with the bench step at tt and the extraction step at ss_hot,
+       and the settling_prediction row with the prediction step.
    * - S9
      - A Miller capacitor of 0.3 to 0.5 pF gives only 51 to 55 degrees in
        the sampling phase over the bias ends and corners.
