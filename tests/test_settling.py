@@ -17,8 +17,8 @@ SIZING = "design/integrator.sizing.toml"
 STORE = Path("build/predict/schematic")
 DECK = Path(__file__).parent / "cases/settle_ideal.spice.j2"
 BENCH = Path("benches/settle.spice")
-SIGNOFF_RUN = Path("build/signoff/integrator.sim.settle/spec/settle/tt")
-SIGNOFF_COMMAND = "signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0"
+SETTLE_RUN = Path("build/check/settling_supply")
+NETLISTS = ("integrator", "dynamp", "inpair", "varsource")
 TT = predictions.Conditions("tt", 27, 3.3, "typ", "typ")
 
 # Agreement asked of the second simulation and of the supply
@@ -95,11 +95,23 @@ def test_switch_delay_follows_the_bench():
 
 # Supply against the settle bench
 
+def settle_run_at_tt():
+    """Run the settle bench at tt on the schematic in a folder of its own and return its folder."""
+    kit = spice.kit_root("ihp-sg13g2") / "libs.tech/ngspice/models"
+    lines = [f"* settle bench at tt for the supply test",
+             f".lib {kit}/cornerMOShv.lib mos_tt", f".lib {kit}/cornerRES.lib res_typ",
+             f".lib {kit}/cornerCAP.lib cap_typ", ".temp 27", ".param vdd=3.3 tclk=200n tamp=100n cload=1p"]
+    lines += [f".include {Path(f'build/netlist/{name}.spice').resolve()}" for name in NETLISTS]
+    body = BENCH.read_text().split("\n", 1)[1]
+    print("settling: running the settle bench at tt, about 40 s")
+    spice.run("\n".join(lines) + "\n" + body, SETTLE_RUN, name="run")
+    return SETTLE_RUN
+
+
 def test_supply_against_the_settle_bench(design, sizing):
-    if not (SIGNOFF_RUN / "settle.txt").is_file():
-        pytest.fail(f"{SIGNOFF_RUN / 'settle.txt'} does not exist; run `{SIGNOFF_COMMAND}` first")
-    log = bench.Log(SIGNOFF_RUN / "run.log")
-    waves = bench.read_waveforms(SIGNOFF_RUN / "settle.txt")
+    folder = settle_run_at_tt()
+    log = bench.Log(folder / "run.log")
+    waves = bench.read_waveforms(folder / "settle.txt")
     start, period = log.value("time_period_start"), log.value("time_period")
     measured = bench.average(waves["time"], waves["supply"], start, start + period)
 

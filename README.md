@@ -309,7 +309,7 @@ Two more changes failed outright. With M10 and M12 at 0.8 of M5's current, the o
 
 ## Integrator pins
 
-The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
+The integrator's inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
 
 | pin | function | rule |
 |---|---|---|
