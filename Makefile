@@ -8,7 +8,7 @@ EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp integrator
 DRAWN := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle review-v2 inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -75,7 +75,16 @@ check-cm-loop: netlist
 	cat build/netlist/dynamp_cmbreak.spice build/netlist/inpair.spice build/netlist/varsource.spice > $(CM_NETLIST)
 	$(EMBSIZER) check cm-loop --netlist $(CM_NETLIST)
 
-checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop
+# Run the settle bench with the switched load, at both ends of the common-mode tolerance and locked for the hold
+check-settle: netlist
+	$(EMBSIZER) check settle
+
+# Keep the Miller network on the outputs in both phases and settle it beside the clean integrator
+review-v2: netlist
+	$(EMBSIZER) netlist integrator --variant ccon --sizing $(SIZING)
+	$(EMBSIZER) check settle --setting ccon
+
+checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle review-v2
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)

@@ -21,6 +21,7 @@ OWN_PARSERS = {
     "check centroid": ("embsizer.checks.centroid", "check the common centroid of a matched pair or ratio group"),
     "check rings": ("embsizer.checks.guard_ring", "check the guard rings of matched groups"),
     "check cm-loop": ("embsizer.cm_loop", "measure the phase margin of both common-mode loops"),
+    "check settle": ("embsizer.settle_check", "judge settling and hold in the settle bench's own settings"),
     "check modulator": ("embsizer.modulator", "check the first integrator's swing, moves and SQNR in the modulator"),
     "predict amplifier": ("embsizer.amplifier", "predict the amplifier's open-loop gain at the three corners"),
 }

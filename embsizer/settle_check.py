@@ -1,0 +1,405 @@
+# Settle check of the project's own rows
+
+import argparse
+import math
+import multiprocessing
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, spice
+
+DECK = "benches/settle.spice"
+LIMITS = "signoff/integrator.limits.toml"
+FOLDER = "build/check/settle"
+CELL_NETLISTS = ("build/netlist/dynamp.spice", "build/netlist/inpair.spice", "build/netlist/varsource.spice")
+INTEGRATOR = {None: "build/netlist/integrator.spice", "ccon": "build/netlist/integrator_ccon.spice"}
+CELL = "integrator"
+JOBS = 2
+SETTLE_LIMIT = 80.0   # ns, each output
+HOLD_LIMIT = 1.0      # mV, each output
+REFCM = 1.65          # V
+CM_TOLERANCE = 0.1    # V, input common mode against the reference common mode
+LIMITED = ("settle_ns", "hold_mv")
+FIGURES = ("settle_ns", "hold_mv", "kick_mv")
+LOG = "run"
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    values: dict                 # .param overrides of the deck
+    corners: tuple
+    limits: dict                 # figure name to its largest value, each output
+    variant: str | None = None   # integrator template variant
+    beside: str | None = None    # setting whose run is printed beside this one's
+
+
+SETTINGS = {
+    "switched": Setting({"load_switched": 1}, ("tt", "ss_hot", "ff_cold"),
+                        {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
+    "cm_high": Setting({"incm": round(REFCM + CM_TOLERANCE, 6), "refcm": REFCM}, ("tt", "ss_hot", "ff_cold"),
+                       {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
+    "cm_low": Setting({"incm": round(REFCM - CM_TOLERANCE, 6), "refcm": REFCM}, ("tt", "ss_hot", "ff_cold"),
+                      {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
+    "locked": Setting({}, ("tt",), {"hold_mv": HOLD_LIMIT}),
+    "ccon": Setting({}, ("tt",), {}, variant="ccon", beside="locked"),
+}
+DEFAULT = ("switched", "cm_high", "cm_low", "locked")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+    params: dict
+
+
+@dataclass
+class Figures:
+    settle_ns: dict              # by output
+    hold_mv: dict
+    kick_mv: dict
+    supply_ua: float
+
+
+@dataclass
+class Result:
+    setting: str
+    corner: str
+    figures: Figures | None
+    failures: list = field(default_factory=list)   # reasons; a run that can't be judged has figures None
+
+
+# Corners of the limits file
+
+def read_corners(path=LIMITS):
+    """Return the limits file's corners by name, with the parameters that the settle deck needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"the limits file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        name = entry.get("name")
+        try:
+            params = dict(entry.get("params", {}))
+            for key in ("tclk", "tamp", "cload"):
+                if not isinstance(params.get(key), (int, float)):
+                    raise CheckError(f"{path}: corner {name} has no number params.{key}")
+            corner = Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"), params)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{path}: corner {name} lacks or garbles {error}") from None
+        corners[name] = corner
+    if not corners:
+        raise CheckError(f"{path} holds no [[corner]]")
+    return corners
+
+
+# Deck
+
+def _number(value):
+    return f"{value:.10g}"
+
+
+def override(deck, values):
+    """Return the deck with each named .param set to its value; fail if a name is not set on exactly one line."""
+    lines = deck.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines)
+                 if line.lstrip().lower().startswith(".param") and pattern.search(line)]
+        if len(found) != 1:
+            where = "no .param line" if not found else f"{len(found)} .param lines"
+            raise CheckError(f"the settle deck sets {name} on {where}, so the setting {name}={value} has no line "
+                             "to change")
+        lines[found[0]] = pattern.sub(f"{name}={_number(value)}", lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def rename_instance(deck, cell):
+    """Return the deck with its one instance of the integrator changed to the subcircuit cell."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line[:1] in "xX" and line.split() and line.split()[-1].lower() == CELL]
+    if len(found) != 1:
+        raise CheckError(f"the settle deck holds {len(found)} instances of {CELL}, not one")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join(words[:-1] + [cell])
+    return "\n".join(lines) + "\n"
+
+
+def header(corner):
+    """Return the model, temperature and parameter lines of one corner."""
+    params = {"vdd": corner.vdd, **corner.params}
+    return "\n".join([
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".temp {_number(corner.temp)}",
+        ".param " + " ".join(f"{name}={_number(value)}" for name, value in params.items()),
+    ]) + "\n"
+
+
+def render(deck, corner, values, netlists, cell=CELL):
+    """Return the deck of one setting at one corner: title, corner lines, netlists, then the deck's own lines."""
+    if not deck.strip():
+        raise CheckError("the settle deck is empty")
+    text = override(deck, values)
+    if cell != CELL:
+        text = rename_instance(text, cell)
+    title, _, body = text.partition("\n")
+    includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
+    return f"{title}\n* Corner {corner.name}, written by embsizer check settle\n{header(corner)}{includes}{body}"
+
+
+# Figures of one run
+
+def hold_and_kick(time, wave, end, held):
+    """Return the hold (V, signed) and the kick's peak (V) after the amplifying phase ends, as the post script does."""
+    final = float(np.interp(end, time, wave))
+    after = (time > end) & (time < held)
+    hold = float(np.interp(held, time, wave)) - final
+    kick = float(np.max(np.abs(wave[after] - final))) if after.any() else abs(hold)
+    return hold, kick
+
+
+def measure(folder):
+    """Read one run's log and waveforms and return its figures; fail on anything that can't be judged."""
+    folder = Path(folder)
+    try:
+        log = bench.Log(folder / f"{LOG}.log")
+        period_start, period = log.value("time_period_start"), log.value("time_period")
+        start, end, held = log.value("time_amplify"), log.value("time_amplify_end"), log.value("time_sample_end")
+        if not (0 <= period_start < period_start + period <= start < end < held):
+            raise CheckError(f"{log.path}: the times {period_start:g}, {period:g}, {start:g}, {end:g} and "
+                             f"{held:g} s are out of order")
+        waves = bench.read_waveforms(folder / bench.WAVEFORMS)
+        time = waves["time"]
+        if time[-1] < held:
+            raise CheckError(f"the run stops at {time[-1]:g} s, before the end of the sampling phase at {held:g} s")
+
+        # Reject a run whose step is not the bench's
+        for side, sign in zip(bench.SIDES, (1, -1)):
+            moved = sign * (np.interp(end, time, waves[side]) - np.interp(start, time, waves[side]))
+            if abs(moved - bench.STEP) > bench.STEP_TOLERANCE * bench.STEP:
+                raise CheckError(f"{side} moves {moved:+.4f} V, not {bench.STEP:g} V within "
+                                 f"{100 * bench.STEP_TOLERANCE:g} %")
+
+        settle_ns, hold_mv, kick_mv = {}, {}, {}
+        for side in bench.SIDES:
+            settle_ns[side] = 1e9 * bench.settling_time(time, waves[side], start, end)
+            hold, kick = hold_and_kick(time, waves[side], end, held)
+            hold_mv[side], kick_mv[side] = 1e3 * abs(hold), 1e3 * kick
+        supply = bench.average(time, waves["supply"], period_start, period_start + period)
+    except bench.BenchError as error:
+        raise CheckError(str(error)) from None
+    return Figures(settle_ns, hold_mv, kick_mv, 1e6 * supply)
+
+
+def judge(figures, limits):
+    """Return the reasons that the figures fail their limits, judging the worse output of each."""
+    failures = []
+    for name, limit in limits.items():
+        values = getattr(figures, name)
+        if any(math.isnan(value) for value in values.values()):
+            failures.append(f"{name} is not a number")
+            continue
+        value, side = worst(figures, name)
+        if value > limit:
+            failures.append(f"{name} {value:.4g} at {side} over {limit:g}")
+    return failures
+
+
+def worst(figures, name):
+    """Return the larger of the two outputs' figure and its output."""
+    values = getattr(figures, name)
+    side = max(values, key=values.get)
+    return values[side], side
+
+
+# Runs
+
+@dataclass(frozen=True)
+class Task:
+    setting: str
+    corner: str
+    deck: str
+    folder: str
+    kit: str
+
+
+def simulate(task):
+    """Run one setting at one corner and judge it; every failure comes back in the result."""
+    folder = Path(task.folder)
+    try:
+        # Remove the last run's output so that a run that writes none cannot pass on it
+        for name in (bench.WAVEFORMS, f"{LOG}.log"):
+            (folder / name).unlink(missing_ok=True)
+        spice.run(task.deck, folder, LOG, kit=task.kit)
+        figures = measure(folder)
+    except (spice.SpiceError, CheckError, OSError) as error:
+        return Result(task.setting, task.corner, None, [str(error)])
+    return Result(task.setting, task.corner, figures, judge(figures, SETTINGS[task.setting].limits))
+
+
+def plan(settings, corners=None, deck=DECK, limits=LIMITS, folder=FOLDER, netlists=None, kit="ihp-sg13g2"):
+    """Render every run of the settings before any is started, and return the tasks.
+
+    A setting with a setting beside it brings that setting's runs at its own
+    corners. netlists maps a variant (None for the plain cell) to the
+    netlists that its decks include.
+    """
+    unknown = [name for name in settings if name not in SETTINGS]
+    if unknown:
+        raise CheckError(f"unknown settings {', '.join(unknown)}; known settings: {', '.join(SETTINGS)}")
+    known = read_corners(limits)
+    wanted = list(corners) if corners else None
+    if wanted:
+        missing = [corner for corner in wanted if corner not in known]
+        if missing:
+            raise CheckError(f"unknown corners {', '.join(missing)}; the limits file has {', '.join(known)}")
+    deck = Path(deck)
+    if not deck.is_file():
+        raise CheckError(f"the settle deck {deck} does not exist")
+    text = deck.read_text()
+    if netlists is None:
+        netlists = {variant: [INTEGRATOR[variant], *CELL_NETLISTS] for variant in INTEGRATOR}
+
+    # Add the settings printed beside others at the same corners, once each
+    runs = {}
+    for name in settings:
+        for chosen in (name, SETTINGS[name].beside):
+            if chosen:
+                runs.setdefault(chosen, [])
+                runs[chosen] += [corner for corner in SETTINGS[name].corners if corner not in runs[chosen]]
+
+    tasks = []
+    for name, corners_of_setting in runs.items():
+        setting = SETTINGS[name]
+        for corner in corners_of_setting:
+            if wanted and corner not in wanted:
+                continue
+            if corner not in known:
+                raise CheckError(f"setting {name} runs at {corner}, which the limits file {limits} does not have")
+            files = netlists.get(setting.variant)
+            if not files:
+                raise CheckError(f"no netlists for the variant {setting.variant}")
+            absent = [str(file) for file in files if not Path(file).is_file()]
+            if absent:
+                raise CheckError(f"the netlists {', '.join(absent)} do not exist; run make netlist"
+                                 + (f" and embsizer netlist integrator --variant {setting.variant}"
+                                    if setting.variant else ""))
+            cell = f"{CELL}_{setting.variant}" if setting.variant else CELL
+            rendered = render(text, known[corner], setting.values, files, cell)
+            tasks.append(Task(name, corner, rendered, str(Path(folder) / f"{name}_{corner}"), kit))
+    if not tasks:
+        raise CheckError("no run left at the corners asked for")
+    return tasks
+
+
+def run(tasks, jobs=JOBS):
+    count = max(1, min(jobs, JOBS, len(tasks)))
+    with multiprocessing.Pool(count) as pool:
+        return pool.map(simulate, tasks)
+
+
+# Report
+
+def _pair(values, digits=4):
+    return "/".join(f"{values[side]:.{digits}g}" for side in bench.SIDES)
+
+
+def line(result):
+    where = f"settle: {result.setting} at {result.corner}:"
+    if result.figures is None:
+        return f"{where} FAIL, not judged: {'; '.join(result.failures)}"
+    figures = result.figures
+    text = (f"{where} settle_ns {_pair(figures.settle_ns)}, hold_mv {_pair(figures.hold_mv)}, "
+            f"kick_mv {_pair(figures.kick_mv)} ({'/'.join(bench.SIDES)}), supply_ua {figures.supply_ua:.4g}")
+    limits = SETTINGS[result.setting].limits
+    if not limits:
+        return f"{text}, not judged"
+    if result.failures:
+        return f"{text}: FAIL {'; '.join(result.failures)}"
+    return f"{text}: pass ({', '.join(f'{name} <= {limit:g}' for name, limit in limits.items())})"
+
+
+def beside_lines(results):
+    """Compare each setting's settling with that of the setting printed beside it, corner by corner."""
+    lines = []
+    found = {(result.setting, result.corner): result for result in results}
+    for result in results:
+        other = SETTINGS[result.setting].beside
+        if not other:
+            continue
+        clean = found.get((other, result.corner))
+        if result.figures is None or clean is None or clean.figures is None:
+            lines.append(f"settle: {result.setting} at {result.corner} has no settling to compare with {other}")
+            continue
+        mine, side = worst(result.figures, "settle_ns")
+        theirs, other_side = worst(clean.figures, "settle_ns")
+        lines.append(f"settle: {result.setting} at {result.corner} settles in {mine:.4g} ns ({side}) against "
+                     f"{theirs:.4g} ns ({other_side}) for {other}, {mine - theirs:+.4g} ns")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="embsizer check settle",
+                                     description="Run the settle bench in the project's own settings and judge "
+                                                 "settling and hold of each output.")
+    parser.add_argument("--setting", action="append", dest="settings", metavar="NAME",
+                        help=f"a setting to run, more than once for several ({', '.join(SETTINGS)}); "
+                             f"default {' '.join(DEFAULT)}")
+    parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
+                        help="run only at these corners of the limits file")
+    parser.add_argument("--deck", default=DECK)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--folder", default=FOLDER)
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time, at most {JOBS}")
+    arguments = parser.parse_args(argv)
+    settings = arguments.settings or list(DEFAULT)
+
+    # Render every deck, reporting a set-up failure as a failure
+    try:
+        tasks = plan(settings, arguments.corners, arguments.deck, arguments.limits, arguments.folder)
+    except CheckError as error:
+        print(f"settle: error: {error}")
+        print("settle check: FAIL")
+        return 1
+    count = max(1, min(arguments.jobs, JOBS, len(tasks)))
+    print(f"settle: {len(tasks)} runs of {arguments.deck} ({', '.join(f'{task.setting} at {task.corner}' for task in tasks)})"
+          f" on {count} workers into {arguments.folder}", flush=True)
+    started = time.monotonic()
+    results = run(tasks, count)
+
+    for result in results:
+        print(line(result))
+    for text in beside_lines(results):
+        print(text)
+    print(f"settle: {len(results)} runs in {time.monotonic() - started:.0f} s")
+    if any(result.failures for result in results):
+        print("settle check: FAIL")
+        return 1
+    print("settle check: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
