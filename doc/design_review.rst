@@ -210,7 +210,12 @@ Minor findings
      - minor
      - The free plate is held at the quiescent level during phi2, and
        hold_mv (at most 1 mV) is a row of the project's own.
-     - Not built. hold_mv comes with the settle bench in the bench step.
+     - Built on the schematic, not met. ``embsizer check settle`` judges
+       hold_mv of each output against 1 mV and prints the kick's peak
+       beside it. At commit 406dc47 the locked setting at tt held 44.42 mV
+       off with a kick of 188.9 mV, and with the switched load the hold
+       was up to 48.8 mV (ff_cold) with kicks up to 855.6 mV (ff_cold).
+       Both stand in signoff/pending.
    * - M4
      - Predictions keyed by corner name would compare a crossing run at
        another temperature with the 85 C prediction, and the crossings
@@ -312,8 +317,12 @@ prints every figure quoted here and a verdict line per case.
      - Holds for the plan by reasoning. Rows of the project's own for
        the phi2 margin and settling without cload, and for phi1 settling
        to 1 mV after a charged 1 pF is connected.
-     - Not built. The rows come with the bench step. Listed in
-       signoff/pending.
+     - ``embsizer check settle`` runs the settle bench with the load
+       connected in phi1 only at tt, ss_hot and ff_cold, against 80 ns
+       and 1 mV. At commit 406dc47 it settled in 149.2 ns at most
+       (ss_hot) and held 48.8 mV off at most (ff_cold), and both misses
+       are listed in signoff/pending. The phi2 margin without cload comes
+       with the loop bench.
    * - R3
      - If the input and reference common modes differ, the summing nodes
        move to vcmi plus the reference common mode minus the input common
@@ -331,9 +340,11 @@ prints every figure quoted here and a verdict line per case.
        that tolerance the summing nodes settle at 0.900 V
        (case3/tolerance_low) and 1.100 V (case3/tolerance_high).
      - The behavioural runs of case 3, held to the charge balance by
-       tests/test_review_cases.py. The settle bench runs at both ends
-       of the tolerance once it exists, in the bench step. Listed in
-       signoff/pending.
+       tests/test_review_cases.py. ``embsizer check settle`` runs the
+       settle bench at both ends of the tolerance (input common mode
+       1.75 V and 1.55 V against 1.65 V) at tt, ss_hot and ff_cold. At
+       commit 406dc47 both ends settled in 170.8 ns at most (ss_hot),
+       over the 80 ns row, and are listed in signoff/pending.
 
 Review of the revised plan
 --------------------------
@@ -381,9 +392,14 @@ eased.
      - Both plates of Cc are held during phi2, the first-stage side at its
        quiescent level and the output side at vcmo. hold_mv is the output
        at the end of phi1 less the output at the end of phi2.
-     - Not built. A settle run with Cc left on the output during phi2 is
-       shown beside the clean run, and the settling rows and hold_mv with
-       the kick's peak, come with the integrator and its settle bench.
+     - Built on the schematic, not met. ``make review-v2`` runs
+       ``embsizer check settle --setting ccon``, which settles the ccon
+       variant of the integrator (Cc on the outputs in both phases) in
+       the locked settle bench at tt beside the clean integrator. At
+       commit 91a1f74 the slower output settled in 276.2 ns with the ccon
+       variant and in 145.6 ns clean, so both runs miss the 80 ns row
+       and the comparison cannot yet show the 63.6 to 77.1 ns of the
+       finding. hold_mv and the kick are covered under M3.
    * - V3
      - The loop model lumped the pair's Cgd into a grounded Cs, which
        misses the sampling-phase margin at tt, high bias, by 20 to 35 %
