@@ -263,6 +263,30 @@ These margins are those that `make check-cm-loop` printed at commit 571fe46. The
 
 The first-stage loop holds d1 and d2 only in the static state. A transient of dynamp alone at tt, run once outside CI with the Miller networks connected, the tail switched as the design file sets phics and the outputs fed back to the inputs by ideal sources, shows the loop lagging each tail step. When the tail falls the common mode of d1 and d2 rises by about 0.11 V and M5's current falls to about 5 uA, and when the tail rises again the common mode falls by about 0.1 V and M5's current rises to about 49 uA. Both settle back to 2.55 V and 21 uA within about 40 ns. The settle bench will show what this costs. The probe's deck is not part of the project, so these figures are not checked by CI.
 
+### Settle check
+
+`embsizer check settle` (`make check-settle`, part of `make`) runs benches/settle.spice in ngspice in the project's own settings. It changes the deck's .param lines for each setting and fails when a line is not there. It puts the corner's models, temperature and parameters from the locked limits file in front of the deck, and judges each run with the functions of the settle bench's post script. Each output must settle within 80 ns of the start of the stepped amplifying phase, and at the end of the sampling phase after it must lie within 1 mV of its settled value. A run that ngspice fails, whose step is not 1 V within 10 %, or whose log or waveforms are missing fails the check.
+
+| setting | change to the deck | corners | rows |
+|---|---|---|---|
+| switched | load_switched = 1, so the load is connected in phi1 only and returns with the charge of its last sample | tt, ss_hot, ff_cold | settle_ns, hold_mv |
+| cm_high | incm = 1.75 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv |
+| cm_low | incm = 1.55 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv |
+| locked | none, the load stays connected | tt | hold_mv (the settling of this setting is the sign-off row) |
+
+Each run has its own folder under build/check/settle, and two run at a time with one ngspice thread each. The check prints settle_ns, hold_mv and kick_mv of both outputs and supply_ua for every run, and its last line is PASS or FAIL. The ten runs took 211 s on two cores.
+
+| setting | tt, settle / hold | ss_hot, settle / hold | ff_cold, settle / hold | largest kick |
+|---|---|---|---|---|
+| switched | 121 ns / 46.09 mV | 149.2 ns / 38.78 mV | 85.6 ns / 48.8 mV | 855.6 mV |
+| cm_high | 145.8 ns / 43.8 mV | 170.8 ns / 44.09 mV | 120.9 ns / 41.4 mV | 215.8 mV |
+| cm_low | 145.4 ns / 44.77 mV | 170.8 ns / 45.66 mV | 120.4 ns / 41.89 mV | 205.6 mV |
+| locked | 145.6 ns / 44.42 mV | | | 188.9 mV |
+
+Each figure is the worse of the two outputs, as `make check-settle` printed it at commit 406dc47. No setting passes, and all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
+
+`make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. At commit 91a1f74 the ccon variant settled in 276.2 ns and the clean integrator in 145.6 ns. The two runs take about 35 s on two cores, so the target is part of `make`.
+
 ## Integrator pins
 
 The integrator is not built yet. Its inputs must keep this rule, because the summing nodes settle at vcmi plus the reference common mode less the input common mode.
@@ -316,7 +340,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # own checks, unit tests and the whole sign-off
 
-`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail and gain predictions, the tail's transient check and the common-mode loop check. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail and gain predictions, the tail's transient check, the common-mode loop check, the settle check and the review run of the Miller network held on in phi2. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
@@ -331,11 +355,12 @@ The project's own checks are:
 | tail return | `embsizer size`, `embsizer predict varsource` | the predicted tail is back within 1 % of its high value before the amplifying phase at tt_27, ss_85 and ff_m40 |
 | tail transient | `embsizer check tanh` | the predicted tail current lies within 5 % of the high current of a transient of varsource over its last period, at the same three points |
 | common-mode loops | `embsizer check cm-loop` | both common-mode loops of dynamp have at least 45 degrees of margin at tt, ss_hot and ff_cold and both bias ends |
+| settle | `embsizer check settle` | each output settles within 80 ns and holds within 1 mV with the switched load and at both ends of the common-mode tolerance at tt, ss_hot and ff_cold, and holds within 1 mV in the locked setting at tt |
 | bench levels | `embsizer.bench`, the post script of the openloop and swing benches | the outputs lie within 50 mV of vcmo, or of their target level, before a gain is printed, and a prediction for the run's conditions exists |
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
-A matched group is a subcell whose name contains `_match_`. Two faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail.
+A matched group is a subcell whose name contains `_match_`. Three faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file.
 
 ## Specification
 
