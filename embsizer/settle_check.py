@@ -25,7 +25,6 @@ SETTLE_LIMIT = 80.0   # ns, each output
 HOLD_LIMIT = 1.0      # mV, each output
 REFCM = 1.65          # V
 CM_TOLERANCE = 0.1    # V, input common mode against the reference common mode
-LIMITED = ("settle_ns", "hold_mv")
 FIGURES = ("settle_ns", "hold_mv", "kick_mv")
 LOG = "run"
 
@@ -171,8 +170,10 @@ def render(deck, corner, values, netlists, cell=CELL):
 
 # Figures of one run
 
+# The post script works the hold and the kick out inline in bench.settle, so
+# they are repeated here; tests/test_settle_check.py holds the two equal
 def hold_and_kick(time, wave, end, held):
-    """Return the hold (V, signed) and the kick's peak (V) after the amplifying phase ends, as the post script does."""
+    """Return the hold (V, signed) and the kick's peak (V) after the amplifying phase ends."""
     final = float(np.interp(end, time, wave))
     after = (time > end) & (time < held)
     hold = float(np.interp(held, time, wave)) - final
