@@ -315,10 +315,16 @@ def plan(settings, corners=None, deck=DECK, limits=LIMITS, folder=FOLDER, netlis
     return tasks
 
 
-def run(tasks, jobs=JOBS):
+def run(tasks, jobs=JOBS, report=None):
+    """Run the tasks, at most JOBS at a time, and return their results in order; report gets each as it ends."""
     count = max(1, min(jobs, JOBS, len(tasks)))
+    results = []
     with multiprocessing.Pool(count) as pool:
-        return pool.map(simulate, tasks)
+        for result in pool.imap(simulate, tasks):
+            if report:
+                report(result)
+            results.append(result)
+    return results
 
 
 # Report
@@ -388,10 +394,9 @@ def main(argv=None):
     print(f"settle: {len(tasks)} runs of {arguments.deck} ({', '.join(f'{task.setting} at {task.corner}' for task in tasks)})"
           f" on {count} workers into {arguments.folder}", flush=True)
     started = time.monotonic()
-    results = run(tasks, count)
+    results = run(tasks, count, report=lambda result: print(line(result), flush=True))
 
-    for result in results:
-        print(line(result))
+    # Compare, then give the verdict
     for text in beside_lines(results):
         print(text)
     print(f"settle: {len(results)} runs in {time.monotonic() - started:.0f} s")

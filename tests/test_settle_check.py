@@ -324,11 +324,17 @@ def test_run_without_output_fails_despite_an_old_one(tmp_path, monkeypatch):
 def test_unjudged_run_fails_the_check(tmp_path, monkeypatch, capsys):
     print("settle check: the command fails on a run that can't be judged")
     unjudged = settle_check.Result("locked", "tt", None, ["the run stops early"])
-    monkeypatch.setattr(settle_check, "run", lambda tasks, jobs: [unjudged])
+
+    def run(tasks, jobs, report):
+        report(unjudged)
+        return [unjudged]
+
+    monkeypatch.setattr(settle_check, "run", run)
     code = settle_check.main(["--setting", "locked", "--folder", str(tmp_path)])
     output = capsys.readouterr().out
     print(output)
     assert code == 1 and output.splitlines()[-1] == "settle check: FAIL"
+    assert "settle: locked at tt: FAIL, not judged: the run stops early" in output
 
 
 def test_set_up_failure_fails_the_check(tmp_path, capsys):
