@@ -87,7 +87,9 @@ xdut inp inn refp refn outp outn outp outn sump sumn phi1 phi1_b phi2 phi2_b phi
 .meas tran time_amplify_end param='te - gap - edge'
 .meas tran time_sample_end param='th - gap - edge'
 
-.tran 0.05n {th + 2n}
+* Cap the time step at 0.2 ns. At 0.05 ns the figures at tt moved by under 0.03 ns and 0.03 mV
+* and the run took three times as long
+.tran 0.2n {th + 2n}
 
 .control
 run
