@@ -380,6 +380,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time, at most {JOBS}")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of open items (default %(default)s)")
     arguments = parser.parse_args(argv)
     settings = arguments.settings or list(DEFAULT)
 
@@ -400,11 +401,58 @@ def main(argv=None):
     for text in beside_lines(results):
         print(text)
     print(f"settle: {len(results)} runs in {time.monotonic() - started:.0f} s")
-    if any(result.failures for result in results):
+    failed = sorted({result.setting for result in results if result.failures})
+    unjudged = [result for result in results if result.failures and result.figures is None]
+    if unjudged:
+        print(f"settle: {len(unjudged)} runs could not be judged, which no listed miss excuses")
         print("settle check: FAIL")
         return 1
-    print("settle check: PASS")
-    return 0
+    try:
+        listed = listed_settings(arguments.pending)
+    except CheckError as error:
+        print(f"settle: error: {error}")
+        print("settle check: FAIL")
+        return 1
+
+    code, lines = verdict(ran={result.setting for result in results}, failed=failed, listed=listed,
+                          pending=arguments.pending)
+    for text in lines:
+        print(text)
+    return code
+
+
+def verdict(ran, failed, listed, pending="signoff/pending"):
+    """Return the exit code and last lines: a miss passes only while pending lists it, and a listed setting that passes fails."""
+    lines = []
+    unlisted = sorted(setting for setting in failed if setting not in listed)
+    stale = sorted(setting for setting in set(ran) & set(listed) if setting not in failed)
+    for setting in stale:
+        lines.append(f"settle: {setting} passes, so its row embsizer:settle:{setting} must leave {pending}")
+    if unlisted:
+        lines.append(f"settle: {', '.join(unlisted)} failed and {'is' if len(unlisted) == 1 else 'are'} not listed "
+                     f"in {pending}")
+    if unlisted or stale:
+        return 1, lines + ["settle check: FAIL"]
+    if failed:
+        return 0, lines + [f"settle check: FAIL, listed in {pending} "
+                           f"({', '.join(f'embsizer:settle:{setting}' for setting in sorted(failed))})"]
+    return 0, lines + ["settle check: PASS"]
+
+
+def listed_settings(path):
+    """Return the settings whose misses signoff/pending lists as embsizer:settle:SETTING."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist, so the listed misses cannot be read")
+    settings = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("embsizer:settle:"):
+            setting = fields[0].split(":", 2)[2]
+            if setting not in SETTINGS:
+                raise CheckError(f"{path} lists embsizer:settle:{setting}, which is no setting of the check")
+            settings.add(setting)
+    return settings
 
 
 if __name__ == "__main__":

@@ -379,3 +379,40 @@ def test_ngspice_error_fails_the_run(tmp_path):
     result, = settle_check.run(tasks, 1)
     print(settle_check.line(result))
     assert result.figures is None and "ngspice failed" in result.failures[0]
+
+
+# Misses listed in signoff/pending
+
+def test_listed_miss_passes_and_unlisted_fails():
+    code, lines = settle_check.verdict(ran={"switched", "locked"}, failed=["switched"], listed={"switched"})
+    print(f"settle check: listed miss gives {code}: {lines[-1]}")
+    assert code == 0 and lines[-1].startswith("settle check: FAIL, listed")
+    code, lines = settle_check.verdict(ran={"switched", "locked"}, failed=["locked"], listed={"switched"})
+    print(f"settle check: unlisted miss gives {code}: {lines}")
+    assert code == 1 and lines[-1] == "settle check: FAIL"
+
+
+def test_listed_setting_that_passes_fails():
+    code, lines = settle_check.verdict(ran={"switched"}, failed=[], listed={"switched"})
+    print(f"settle check: stale row gives {code}: {lines}")
+    assert code == 1 and "must leave" in lines[0]
+
+
+def test_clean_run_passes():
+    code, lines = settle_check.verdict(ran={"switched"}, failed=[], listed=set())
+    assert code == 0 and lines == ["settle check: PASS"]
+
+
+def test_pending_rows_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("integrator:spec:settling   missed\nembsizer:settle:cm_low   missed\nembsizer:settle:locked   x\n")
+    assert settle_check.listed_settings(pending) == {"cm_low", "locked"}
+
+
+def test_pending_with_unknown_setting_or_missing_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("embsizer:settle:nosetting   missed\n")
+    with pytest.raises(settle_check.CheckError, match="no setting"):
+        settle_check.listed_settings(pending)
+    with pytest.raises(settle_check.CheckError, match="does not exist"):
+        settle_check.listed_settings(tmp_path / "absent")
