@@ -233,7 +233,14 @@ Minor findings
      - minor
      - The patch sets the low tail to a third of its sized value,
        computed from the sizing file.
-     - Not built. The m15_oversized fault comes with the corner step.
+     - Built, not caught yet. tests/faults/m15_oversized.patch widens
+       M15 from 2 to 12 units, the least even count that brings the low
+       tail to a third of the sized 70 uA or below (21.4 uA), and
+       tests/test_faults.py recomputes the count from the sizing file.
+       In ``signoff run signoff/integrator.toml --only faults`` on commit
+       91a1f74 the faulted copy settled in 154.9, 185 and 124.9 ns at tt,
+       ss_hot and ff_cold, but the settling row failed on the clean copy
+       too, so the fault is listed in signoff/pending.
    * - M6
      - After a full build the schematic check would read extracted
        predictions from the shared folder.
