@@ -238,9 +238,13 @@ Minor findings
        tail to a third of the sized 70 uA or below (21.4 uA), and
        tests/test_faults.py recomputes the count from the sizing file.
        In ``signoff run signoff/integrator.toml --only faults`` on commit
-       91a1f74 the faulted copy settled in 154.9, 185 and 124.9 ns at tt,
-       ss_hot and ff_cold, but the settling row failed on the clean copy
-       too, so the fault is listed in signoff/pending.
+       91a1f74 the settling row failed on the clean copy too, because the
+       settle bench has no post script there and the clean integrator
+       does not settle in 80 ns, so the fault is listed in
+       signoff/pending. The settling function of the post script, run on
+       the faulted copy's waveforms, gave 154.9, 185 and 124.9 ns at tt,
+       ss_hot and ff_cold, and the outputs moved 0.87 V and 1.11 V at tt
+       instead of 1 V.
    * - M6
      - After a full build the schematic check would read extracted
        predictions from the shared folder.
