@@ -274,7 +274,7 @@ The first-stage loop holds d1 and d2 only in the static state. A transient of dy
 | cm_low | incm = 1.55 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv |
 | locked | none, the load stays connected | tt | hold_mv (the settling of this setting is the sign-off row) |
 
-Each run has its own folder under build/check/settle, and two run at a time with one ngspice thread each. The check prints settle_ns, hold_mv and kick_mv of both outputs and supply_ua for every run, and its last line is PASS or FAIL. The ten runs took 211 s on two cores.
+Each run has its own folder under build/check/settle, and two run at a time with one ngspice thread each. The check prints settle_ns, hold_mv and kick_mv of both outputs and supply_ua for every run, and its last line is PASS or FAIL. The ten runs took 175 s on two cores at commit c927446, with the same figures as below.
 
 | setting | tt, settle / hold | ss_hot, settle / hold | ff_cold, settle / hold | largest kick |
 |---|---|---|---|---|
