@@ -56,25 +56,28 @@ def read_sections(data, path):
             raise AmplifierError(f"{path}: amplifier.{name} must be a positive number, not {value!r}")
         result[name] = float(value)
     for name in DEVICES:
-        value = devices.get(name)
-        if (not isinstance(value, list) or len(value) != 3
-                or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < math.inf
-                       for part in value)
-                or value[2] != int(value[2])):
-            raise AmplifierError(f"{path}: amplifier_devices.{name} must be [width um, length um, fingers], "
-                                 f"not {value!r}")
-        width, length, fingers = float(value[0]), float(value[1]), int(value[2])
-        finger = width / fingers
-        if finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
-            raise AmplifierError(f"{path}: amplifier_devices.{name} has fingers of {finger:g} um; a finger must be "
-                                 f"at least 0.3 um and a multiple of 10 nm")
-        result["devices"][name] = (width, length, fingers)
+        result["devices"][name] = device_size(path, f"amplifier_devices.{name}", devices.get(name), AmplifierError)
     for name in UNITS:
         value = units.get(name)
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise AmplifierError(f"{path}: amplifier_units.{name} must be a whole number of at least 1, not {value!r}")
         result["units"][name] = value
     return result
+
+
+def device_size(path, name, value, error):
+    """Check one [width um, length um, fingers] entry and return it as a tuple."""
+    if (not isinstance(value, list) or len(value) != 3
+            or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < math.inf
+                   for part in value)
+            or value[2] != int(value[2])):
+        raise error(f"{path}: {name} must be [width um, length um, fingers], not {value!r}")
+    width, length, fingers = float(value[0]), float(value[1]), int(value[2])
+    finger = width / fingers
+    if finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+        raise error(f"{path}: {name} has fingers of {finger:g} um; a finger must be at least 0.3 um and a "
+                    f"multiple of 10 nm")
+    return width, length, fingers
 
 
 def load(path):

@@ -2,6 +2,7 @@
 
 import math
 
+from .amplifier import device_size
 from .design import read_toml
 
 SCALARS = ("series_resistance", "resistor_width", "unit_capacitance")
@@ -16,21 +17,6 @@ def _positive(path, name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
         raise IntegratorError(f"{path}: {name} must be a positive number, not {value!r}")
     return float(value)
-
-
-def _device(path, name, value):
-    if (not isinstance(value, list) or len(value) != 3
-            or any(isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < math.inf
-                   for part in value)
-            or value[2] != int(value[2])):
-        raise IntegratorError(f"{path}: integrator_devices.{name} must be [width um, length um, fingers], "
-                              f"not {value!r}")
-    width, length, fingers = float(value[0]), float(value[1]), int(value[2])
-    finger = width / fingers
-    if finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
-        raise IntegratorError(f"{path}: integrator_devices.{name} has fingers of {finger:g} um; a finger must be "
-                              f"at least 0.3 um and a multiple of 10 nm")
-    return width, length, fingers
 
 
 def units(capacitance, unit, name):
@@ -53,7 +39,8 @@ def read_sections(data, path, c1=None, c2=None):
         if not isinstance(section, dict):
             raise IntegratorError(f"{path}: section [{name}] is missing")
     result = {name: _positive(path, f"integrator.{name}", scalars.get(name)) for name in SCALARS}
-    result["devices"] = {name: _device(path, name, devices.get(name)) for name in DEVICES}
+    result["devices"] = {name: device_size(path, f"integrator_devices.{name}", devices.get(name), IntegratorError)
+                         for name in DEVICES}
     if c1 is None:
         for name in ("c1_units", "c2_units"):
             value = scalars.get(name)
