@@ -242,9 +242,11 @@ Minor findings
        tests/test_faults.py recomputes the count from the sizing file.
        In ``signoff run signoff/integrator.toml --only faults`` on commit
        91a1f74 the settling row failed on the clean copy too, because the
-       settle bench has no post script there and the clean integrator
-       does not settle in 80 ns, so the fault is listed in
-       signoff/pending. The settling function of the post script, run on
+       settle bench had no post script there yet and the clean integrator
+       does not settle in 80 ns. The post script runs in signoff since
+       commit 023e05e, but the clean integrator still misses the
+       settling row, so the fault cannot be caught until that row is met,
+       and it is listed in signoff/pending. The settling function of the post script, run on
        the faulted copy's waveforms, gave 154.9, 185 and 124.9 ns at tt,
        ss_hot and ff_cold, and the outputs moved 0.87 V and 1.11 V at tt
        instead of 1 V.

@@ -28,4 +28,8 @@ ngspice takes its thread count from its own variable num_threads, not from OMP_N
 
 ## Plan
 
-The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The openloop and swing benches are the first to run at the corners and the mismatch samples. In the run of cc241e3 their 66 runs took 264 s on two cores, about 8 core-seconds a run, most of it in the swing bench's eleven operating points and ac runs. The settle, noise and loop benches are not built yet.
+The plan budgets 5 minutes for the installs, 8 for tables, sizing, netlists, layout and extraction, 10 for the unit tests and the project's own ngspice checks, and 30 for the sign-off. The openloop and swing benches are the first to run at the corners and the mismatch samples. In the run of cc241e3 their 66 runs took 264 s on two cores, about 8 core-seconds a run, most of it in the swing bench's eleven operating points and ac runs. The noise and loop benches are not built yet.
+
+## Settle bench
+
+One settle run at tt on the schematic took 10.76 s of wall time on one core (`taskset -c 4 signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` at commit c290e83, signoff's set-up and the post script included). The run simulates 1.602 us with its time step capped at 0.2 ns. Capped at 0.05 ns it took about 35 s and gave the same figures within 0.03 ns and 0.03 mV. Sign-off runs the bench at three corners and 40 mismatch samples, and the m15_oversized fault runs the whole specification again on a clean copy, one run at a time, before it runs the faulted copy.
