@@ -8,7 +8,7 @@ EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp integrator
 DRAWN := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle review-v2 inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split check-modulator predict check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle check-startup review-v2 inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -80,12 +80,16 @@ check-cm-loop: netlist
 check-settle: netlist
 	$(EMBSIZER) check settle
 
+# Hold the oc level of the static benches' servo against a long transient, and start oc at 0 V and at vdd
+check-startup: netlist
+	$(EMBSIZER) check startup
+
 # Keep the Miller network on the outputs in both phases and settle it beside the clean integrator
 review-v2: netlist
 	$(EMBSIZER) netlist integrator --variant ccon --sizing $(SIZING)
 	$(EMBSIZER) check settle --setting ccon
 
-checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle review-v2
+checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle check-startup review-v2
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)

@@ -23,7 +23,17 @@ cacp inp acp 1
 cacn inn acn 1
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-xdut inp inn outp outn vcmo iref phics phics_b phi1 phi1_b phi2 phi2_b vdd 0 dynamp
+xdut inp inn outp outn vcmo iref phics phics_b phi1 phi1_b phi2 phi2_b vdd 0 oc dynamp
+
+* DC servo on oc: a noiseless source through 1 GH holds the output common
+* mode at vcmo for the operating point, because the switched-capacitor loop has
+* no DC path; from 1 kHz up the inductor leaves oc to the banks
+boc ocservo 0 v = 0.7 + 0.4*tanh(1000*((v(outp) + v(outn))/2 - v(vcmo)))
+loc oc ocservo 1G
+
+* Start the operating point from the servo's middle with the outputs at vcmo. From zero, ngspice
+* found no operating point at ff_cold and in some mismatch samples
+.nodeset v(oc)=0.7 v(outp)=1.65 v(outn)=1.65
 
 .control
 let supply = 0
@@ -34,9 +44,10 @@ let supply = v(vdd)
 let vcmo = v(vcmo)
 let high_outp = v(outp)
 let high_outn = v(outn)
+let high_oc = v(oc)
 let high_i5_ua = @n.xdut.xm5.nsg13_hv_pmos[ids] * 1e6
 let high_i6_ua = @n.xdut.xm6.nsg13_hv_pmos[ids] * 1e6
-print vcmo high_outp high_outn high_i5_ua high_i6_ua
+print vcmo high_outp high_outn high_oc high_i5_ua high_i6_ua
 ac dec 10 1 100
 let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let high_gain_vv = gain[10]
@@ -48,9 +59,10 @@ alter vphics_b dc = 0
 op
 let low_outp = v(outp)
 let low_outn = v(outn)
+let low_oc = v(oc)
 let low_i5_ua = @n.xdut.xm5.nsg13_hv_pmos[ids] * 1e6
 let low_i6_ua = @n.xdut.xm6.nsg13_hv_pmos[ids] * 1e6
-print low_outp low_outn low_i5_ua low_i6_ua
+print low_outp low_outn low_oc low_i5_ua low_i6_ua
 ac dec 10 1 100
 let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let low_gain_vv = gain[10]

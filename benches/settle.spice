@@ -13,6 +13,10 @@
 .param incm=1.65 refcm=1.65 vcmi=1.2 vcmo=1.65
 .param load_switched=0
 
+* Start of oc, the output common-mode gate: a negative value starts it at the
+* refresh level ocr, a value of 0 V or more at that voltage
+.param oc_start=-1
+
 * Clock edges, and the phics times of the sizing file's [varsource]
 .param gap=1n edge=0.5n
 .param close_delay=20n open_lead=20n phics_gap=1n phics_edge=0.5n
@@ -72,17 +76,29 @@ sloadn outn loadn loadgate 0 loadswitch
 cloadp loadp 0 {cload}
 cloadn loadn 0 {cload}
 
-xdut inp inn refp refn outp outn outp outn sump sumn phi1 phi1_b phi2 phi2_b phics phics_b iref vcmi vcmo vdd 0 integrator
+xdut inp inn refp refn outp outn outp outn sump sumn phi1 phi1_b phi2 phi2_b phics phics_b iref vcmi vcmo vdd 0 oc integrator
+
+* Hold oc at its start for the operating point only. At the operating point oc
+* meets the refresh level only through the off switch of the bank being
+* charged, and ngspice does not converge on a node that leakage alone holds
+.model startswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vstart start 0 pwl(0 1 0.1n 0)
+bocstart ocstart 0 v = {oc_start} < 0 ? v(xdut.xamp.ocr) : {oc_start}
+sstart oc ocstart start 0 startswitch
 
 * Start the outputs half a step either side of vcmo and the summing nodes where
 * the common modes put them; the summing nodes have no other DC path
 .ic v(outp)={vcmo - step/2} v(outn)={vcmo + step/2} v(loadp)={vcmo - step/2} v(loadn)={vcmo + step/2}
 + v(sump)={vcmi + refcm - incm} v(sumn)={vcmi + refcm - incm}
 
-* Times that the post script reads: the start of a normal period, the start
-* of the stepped amplifying phase and the ends of it and of the phase after
+* Times that the post script reads: the start of a normal period, the ends
+* of the two settled amplifying phases, the start of the stepped amplifying
+* phase and the ends of it and of the phase after, and the level of vcmo
 .meas tran time_period param='tclk'
 .meas tran time_period_start param='tclk'
+.meas tran time_settled_first param='tclk - gap - edge'
+.meas tran time_settled_second param='2*tclk - gap - edge'
+.meas tran level_vcmo param='vcmo'
 .meas tran time_amplify param='ta'
 .meas tran time_amplify_end param='te - gap - edge'
 .meas tran time_sample_end param='th - gap - edge'

@@ -23,7 +23,17 @@ cacp inp acp 1
 cacn inn acn 1
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-xdut inp inn outp outn vcmo iref phics phics_b phi1 phi1_b phi2 phi2_b vdd 0 dynamp
+xdut inp inn outp outn vcmo iref phics phics_b phi1 phi1_b phi2 phi2_b vdd 0 oc dynamp
+
+* DC servo on oc: a noiseless source through 1 GH holds the output common
+* mode at vcmo for the operating point, because the switched-capacitor loop has
+* no DC path; from 1 kHz up the inductor leaves oc to the banks
+boc ocservo 0 v = 0.7 + 0.4*tanh(1000*((v(outp) + v(outn))/2 - v(vcmo)))
+loc oc ocservo 1G
+
+* Start the operating point from the servo's middle with the outputs at vcmo. From zero, ngspice
+* found no operating point at ff_cold and in some mismatch samples
+.nodeset v(oc)=0.7 v(outp)=1.65 v(outn)=1.65
 
 .control
 op
@@ -41,6 +51,7 @@ foreach level 1 2 3 4 5 6 7 8 9 10 11
   echo level_{$level}_target = $&target
   echo level_{$level}_outp = $&v(outp)
   echo level_{$level}_outn = $&v(outn)
+  echo level_{$level}_oc = $&v(oc)
   ac dec 10 1 100
   let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let at_ten = gain[10]

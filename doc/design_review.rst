@@ -215,10 +215,12 @@ Minor findings
        hold_mv (at most 1 mV) is a row of the project's own.
      - Built on the schematic, not met. ``embsizer check settle`` judges
        hold_mv of each output against 1 mV and prints the kick's peak
-       beside it. At commit 406dc47 the locked setting at tt held 44.42 mV
-       off with a kick of 188.9 mV, and with the switched load the hold
-       was up to 48.8 mV (ff_cold) with kicks up to 855.6 mV (ff_cold).
-       Both stand in signoff/pending.
+       beside it. With the output common-mode change the locked setting
+       holds 8.94 to 14.43 mV off at tt, ss_hot and ff_cold with kicks up
+       to 219.6 mV, and with the switched load the hold is up to 18.98 mV
+       (ff_cold) with kicks up to 908.4 mV. The hold is set by the output
+       common mode's difference between the phases (see C1). Both stand
+       in signoff/pending.
    * - M4
      - Predictions keyed by corner name would compare a crossing run at
        another temperature with the 85 C prediction, and the crossings
@@ -236,7 +238,7 @@ Minor findings
      - minor
      - The patch sets the low tail to a third of its sized value,
        computed from the sizing file.
-     - Built, not caught yet. tests/faults/m15_oversized.patch widens
+     - Built and caught. tests/faults/m15_oversized.patch widens
        M15 from 2 to 12 units, the least even count that brings the low
        tail to a third of the sized 70 uA or below (21.4 uA), and
        tests/test_faults.py recomputes the count from the sizing file.
@@ -244,12 +246,11 @@ Minor findings
        91a1f74 the settling row failed on the clean copy too, because the
        settle bench had no post script there yet and the clean integrator
        does not settle in 80 ns. The post script runs in signoff since
-       commit 023e05e, but the clean integrator still misses the
-       settling row, so the fault cannot be caught until that row is met,
-       and it is listed in signoff/pending. The settling function of the post script, run on
-       the faulted copy's waveforms, gave 154.9, 185 and 124.9 ns at tt,
-       ss_hot and ff_cold, and the outputs moved 0.87 V and 1.11 V at tt
-       instead of 1 V.
+       commit 023e05e, but the clean integrator missed the settling row
+       until the output common-mode change met it. On that change the
+       faulted copy's settling row fails at 98.2 ns (ss_hot) against
+       77.4 ns clean, in ``signoff run signoff/integrator.toml --only
+       faults`` on the working tree before its commit.
    * - M6
      - After a full build the schematic check would read extracted
        predictions from the shared folder.
@@ -335,9 +336,9 @@ prints every figure quoted here and a verdict line per case.
        to 1 mV after a charged 1 pF is connected.
      - ``embsizer check settle`` runs the settle bench with the load
        connected in phi1 only at tt, ss_hot and ff_cold, against 80 ns
-       and 1 mV. At commit 406dc47 it settled in 149.2 ns at most
-       (ss_hot) and held 48.8 mV off at most (ff_cold), and both misses
-       are listed in signoff/pending. The phi2 margin without cload comes
+       and 1 mV. With the output common-mode change it settles in
+       78.48 ns at most (ss_hot) and holds 18.98 mV off at most
+       (ff_cold), and the hold's miss is listed in signoff/pending. The phi2 margin without cload comes
        with the loop bench.
    * - R3
      - If the input and reference common modes differ, the summing nodes
@@ -358,9 +359,10 @@ prints every figure quoted here and a verdict line per case.
      - The behavioural runs of case 3, held to the charge balance by
        tests/test_review_cases.py. ``embsizer check settle`` runs the
        settle bench at both ends of the tolerance (input common mode
-       1.75 V and 1.55 V against 1.65 V) at tt, ss_hot and ff_cold. At
-       commit 406dc47 both ends settled in 170.8 ns at most (ss_hot),
-       over the 80 ns row, and are listed in signoff/pending.
+       1.75 V and 1.55 V against 1.65 V) at tt, ss_hot and ff_cold. With
+       the output common-mode change both ends settle in 78.07 ns at
+       most (ss_hot), and their hold of up to 14.8 mV is listed in
+       signoff/pending.
 
 Review of the revised plan
 --------------------------
@@ -408,14 +410,14 @@ eased.
      - Both plates of Cc are held during phi2, the first-stage side at its
        quiescent level and the output side at vcmo. hold_mv is the output
        at the end of phi1 less the output at the end of phi2.
-     - Built on the schematic, not met. ``make review-v2`` runs
+     - Built on the schematic. ``make review-v2`` runs
        ``embsizer check settle --setting ccon``, which settles the ccon
        variant of the integrator (Cc on the outputs in both phases) in
-       the locked settle bench at tt beside the clean integrator. At
-       commit 91a1f74 the slower output settled in 276.2 ns with the ccon
-       variant and in 145.6 ns clean, so both runs miss the 80 ns row
-       and the comparison cannot yet show the 63.6 to 77.1 ns of the
-       finding. hold_mv and the kick are covered under M3.
+       the locked settle bench at tt beside the clean integrator. With the
+       output common-mode change the slower output settles in 165.1 ns
+       with the ccon variant and in 65.35 ns clean, so holding both plates
+       is what keeps the clean integrator within the 80 ns row. hold_mv
+       and the kick are covered under M3.
    * - V3
      - The loop model lumped the pair's Cgd into a grounded Cs, which
        misses the sampling-phase margin at tt, high bias, by 20 to 35 %
@@ -428,7 +430,7 @@ eased.
      - Partly built. The nodal model of the amplifier stamps the pair's
        cgd between the summing node and the first-stage output
        (embsizer/amplifier.py), and its gain prediction is met on the
-       schematic within 10.2 %. The loop model, the pm_prediction row and
+       schematic within 12.5 %. The loop model, the pm_prediction row and
        the test that the lumped form misses come with the loop bench.
    * - V4
      - The tail could not return in time. With iref of 5 uA (a ratio of
@@ -464,3 +466,76 @@ eased.
        shortens the high windows where it does not. The stretch row stays
        printed whatever it shows.
      - Not built. The twin study comes with the static twin.
+
+Output common-mode change
+-------------------------
+
+The integrator as built settled differentially in time but not per output,
+so the plan replaced the output common-mode loop with a switched-capacitor
+feedback on the gates of MCM1 and MCM2, raised the pull-down share to 0.85
+to 0.95 and added the trim sources MP1 and MP2. This change was reviewed by
+reading and hand calculation, with no circuit simulated for the review.
+The findings are written up in *Design review of the integrator plan*,
+section Review of the output common-mode change. Findings C1 to C3 are kept
+here. C4, the DC path of the static integrator benches, comes with the loop
+and noise benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The NMOS refresh switches on oc leave about 1.1 fC there at the end
+       of each phi1, which moves each output by about 5.5 mV between the
+       phases, so the hold stays over 1 mV.
+     - serious
+     - Two identical refresh banks per output take turns between the
+       output and oc, each charged to vcmo less the refresh level in the
+       other phase, so the charge of the phase edges cancels. Each switch
+       on oc has a dummy of half its width in antiphase. With the tail
+       held low the hold is 0.30 mV at tt (scratch run of the prototype),
+       so the remaining difference between the phases comes from the
+       tail's return 20 ns before phi2 (see the README, section Output
+       common mode).
+     - Built on the schematic, not met. ``make check-settle`` runs the
+       locked setting at tt, ss_hot and ff_cold and gives hold_mv of 11.39,
+       8.94 and 14.43 mV against 1 mV. The rows stand in signoff/pending
+       with the attempts on them in the README.
+   * - C2
+     - The settle bench starts from an operating point at which oc is set
+       by leakage alone, and a refresh capacitor of a third of the sense
+       capacitor removes only a third of the error in each period, so the
+       two settled periods are not yet periodic.
+     - serious
+     - The two banks reset the loop in each phase, because the bank that
+       enters carries exactly vcmo less the refresh level. The bench starts
+       oc at the refresh level through a switch that is closed only for
+       the operating point. The post script prints cm_change_mv, the
+       output common mode's change between the two settled periods, and
+       fails the run when it exceeds 1 mV.
+     - The settle bench in ``signoff run`` (cm_change_mv of -0.206 to
+       -0.077 mV at three corners and -0.89 to +0.43 mV over the 40 samples
+       at tt) and its tests in tests/test_settle_check.py, the change of
+       every setting of ``make check-settle``, and ``make check-startup``,
+       which starts oc at 0 V and at vdd and holds the output common mode
+       within 1 mV of the periodic run by the 20th period. From 0 V it is
+       there from period 2, from vdd from period 5 or 6. The start from vdd
+       is listed as a miss because the outputs dip 1.3 to 2.7 mV below vss
+       at the first phi1 edge.
+   * - C3
+     - Finding oc by a transient in each of the 132 static runs would add
+       14 to 28 minutes to CI on two cores.
+     - serious
+     - The openloop and swing benches drive oc from a noiseless servo of
+       the bench through 1 GH, which holds the output common mode at vcmo
+       at DC only and prints the level of oc. The common-mode loop check
+       holds the cut gates of MCM1 and MCM2 the same way.
+     - ``make check-startup`` compares the servo's level at the low tail
+       with oc at the end of the 20th amplifying phase of a transient at
+       each corner, within 5 mV (0.022, 0.076 and 0.232 mV apart at tt,
+       ss_hot and ff_cold). The CI time is in doc/ci_budget.md.

@@ -20,19 +20,22 @@ NOMINAL = "tt_27"
 # use them.
 VSB_TOP = 1.6
 
-SCALARS = ("output_current", "output_tolerance", "sense_resistance", "average_resistance", "resistor_width",
-           "cc", "rc", "cm_cap", "cm_output_cap", "bias_high_share")
-DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MN", "MCM", "MO", "MF", "MG", "MC", "MCL", "NB", "PB", "SW", "HOLD")
-UNITS = ("iref", "follower_sink", "follower_source", "first_amplifier", "replica", "pmos_diode",
-         "output_amplifier", "source_feed")
+SCALARS = ("output_current", "output_tolerance", "share_min", "share_max", "average_resistance", "resistor_width",
+           "cc", "rc", "cm_cap", "refresh_cap", "replica_trim", "bias_high_share")
+DEVICES = ("M5", "M5R", "M7", "M9", "M10", "MP", "MCM", "MRF", "MF", "MG", "MC", "MCL", "NB", "PB", "RT", "RS",
+           "RD", "RL", "SW", "HOLD")
+UNITS = ("iref", "follower_sink", "follower_source", "first_amplifier", "replica", "pmos_diode", "source_feed",
+         "replica_follower")
 
-# Branches of the plan's current budget (uA: high tail, low tail)
+# Branches of the plan's current budget (uA: high tail, low tail); None where the plan has no row
 BUDGET = {
     "tail": (140, 70),
     "output stage": (40, 40),
+    "trim sources": (20, 20),
     "class-AB mirrors": (10, 5),
     "followers": (8, 8),
-    "common-mode amplifiers": (10, 10),
+    "first-stage amplifier": (None, None),
+    "output replica": (3, 3),
     "iref and bias": (10, 10),
 }
 
@@ -55,6 +58,13 @@ def read_sections(data, path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise AmplifierError(f"{path}: amplifier.{name} must be a positive number, not {value!r}")
         result[name] = float(value)
+    scale = scalars.get("replica_scale")
+    if isinstance(scale, bool) or not isinstance(scale, int) or scale < 1:
+        raise AmplifierError(f"{path}: amplifier.replica_scale must be a whole number of at least 1, not {scale!r}")
+    result["replica_scale"] = scale
+    if not result["share_min"] < result["share_max"] <= 1:
+        raise AmplifierError(f"{path}: amplifier.share_min ({result['share_min']:g}) must be below share_max "
+                             f"({result['share_max']:g}), which must be at most 1")
     for name in DEVICES:
         result["devices"][name] = device_size(path, f"amplifier_devices.{name}", devices.get(name), AmplifierError)
     for name in UNITS:
@@ -80,6 +90,24 @@ def device_size(path, name, value, error):
     return width, length, fingers
 
 
+def replica_copy(size, scale, trim=1.0):
+    """Return the [width, length, fingers] of a device scaled down by scale and trimmed in width.
+
+    The copy keeps the device's finger width where its fingers divide by the
+    scale, and is drawn as one finger otherwise. Widths are rounded to 10 nm.
+    """
+    width, length, fingers = size
+    if trim == 1 and fingers % scale == 0:
+        fingers = fingers // scale
+    else:
+        fingers = 1
+    finger = round(width * trim / scale / fingers / 0.01) * 0.01
+    if finger < 0.3:
+        raise AmplifierError(f"a copy of a {width:g} um device at a scale of 1/{scale} and a trim of {trim:g} has "
+                             f"fingers of {finger:.3g} um, under the 0.3 um that the PCells draw")
+    return round(finger * fingers, 3), length, fingers
+
+
 def load(path):
     return read_sections(read_toml(path, "design file", AmplifierError), path)
 
@@ -88,6 +116,7 @@ def format_sections(amplifier):
     """Return the sizing file's lines of the amplifier's sections."""
     lines = ["[amplifier]"]
     lines += [f"{name} = {amplifier[name]:.6g}" for name in SCALARS]
+    lines += [f"replica_scale = {amplifier['replica_scale']}"]
     lines += ["", "[amplifier_devices]", "# width (um, all fingers), length (um), fingers"]
     lines += [f"{name} = [{width:g}, {length:g}, {fingers}]"
               for name, (width, length, fingers) in amplifier["devices"].items()]
@@ -289,26 +318,23 @@ def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut
     pull = n.at(l10, vgs9, vcmo, 0.0, width=w10)
     op.add("M10", "n", n, pull, l10)
 
-    # Output common-mode pull-down takes the rest of the output current
-    rest = out["ids"] - pull["ids"]
+    # Trim source and output common-mode pull-down, which takes what M10 leaves of M5 and MP
+    wp, lp, _ = devices["MP"]
+    trim_source = p.at(lp, vsg_pb, vdd - vcmo, 0.0, width=wp)
+    op.add("MP", "p", p, trim_source, lp)
+    rest = out["ids"] + trim_source["ids"] - pull["ids"]
     if not rest > 0:
         raise AmplifierError(f"{point}, {end} bias: M10 alone sinks {pull['ids'] * 1e6:.2f} uA, more than the "
-                             f"{out['ids'] * 1e6:.2f} uA of M5, so the output common mode cannot be held")
+                             f"{(out['ids'] + trim_source['ids']) * 1e6:.2f} uA of M5 and MP1, so the output common "
+                             "mode cannot be held")
     wcm, lcm, _ = devices["MCM"]
-    wcd, lcd, _ = devices["MN"]
     common = n.bias(rest, wcm, lcm, vcmo, 0.0)
     op.add("MCM", "n", n, common, lcm)
-    wo, lo, _ = devices["MO"]
-    ota_tail = source(units["output_amplifier"], vdd - vcmo - 0.9)["ids"]
-    mirror_n = diode(n, lcd, wcd, ota_tail / 2)
-    op.add("MN1", "n", n, mirror_n, lcd)
-    ota = p.bias(ota_tail / 2, wo, lo, vcmo + 0.9 - mirror_n["vgs"], vdd - vcmo - 0.9)
-    op.add("MO", "p", p, ota, lo)
+    op.levels["share"] = pull["ids"] / out["ids"]
 
-    # The amplifier's output must sit at the pull-down's gate level, off its balanced level
-    output_side = n.at(lcd, mirror_n["vgs"], common["vgs"], 0.0, width=wcd)
-    gain_o = ota["gm"] / (ota["gds"] + output_side["gds"])
-    op.levels["output_cm"] = (common["vgs"] - mirror_n["vgs"]) / gain_o
+    # Refresh level from the scaled copy of the output half; the outputs settle off vcmo by oc less ocr
+    replica_level, replica_current = refresh_level(n, p, amplifier, vdd, replica["vgs"], vsg_pb, sink)
+    op.levels.update(oc=common["vgs"], ocr=replica_level, output_cm=common["vgs"] - replica_level)
 
     # Followers
     wf, lf, _ = devices["MF"]
@@ -327,10 +353,53 @@ def operating_point(sizing, amplifier, conditions, point, end, folder="build/lut
         "output stage": 2 * out["ids"],
         "class-AB mirrors": 2 * op.devices["M7"].current,
         "followers": 3 * (follower_n["ids"] + follower_p["ids"]),
-        "common-mode amplifiers": amplifier_tail + ota_tail,
+        "trim sources": 2 * trim_source["ids"],
+        "first-stage amplifier": amplifier_tail,
+        "output replica": replica_current,
         "iref and bias": iref + 2 * replica["ids"] + pdiode["ids"] + feed["ids"],
     }
     return op
+
+
+def refresh_level(n, p, amplifier, vdd, vsg_replica, vsg_pb, sink):
+    """Return the refresh level ocr (V) and the supply current (A) of the output half's copy.
+
+    The copy's drain rx carries the copies of M5 and MP less that of M10, and
+    the copy of MCM sinks the rest with its gate at ocr. The follower MRF holds
+    rx at ocr plus its VGS, fed by the sink MRS.
+    """
+    devices, units, scale = amplifier["devices"], amplifier["units"], amplifier["replica_scale"]
+    w5, l5, _ = replica_copy(devices["M5"], scale)
+    wp, lp, _ = replica_copy(devices["MP"], scale)
+    w7, l7, _ = replica_copy(devices["M7"], scale)
+    w9, l9, _ = replica_copy(devices["M9"], scale)
+    w10, l10, _ = replica_copy(devices["M10"], scale)
+    wcm, lcm, _ = replica_copy(devices["MCM"], scale, amplifier["replica_trim"])
+    wf, lf, _ = devices["MRF"]
+
+    # Class-AB mirror copy
+    def mirror_level(vgs9):
+        return diode(n, l9, w9, p.at(l7, vsg_replica, vdd - vgs9, 0.0, width=w7)["ids"])["vgs"]
+    vgs9 = settle(mirror_level, 0.7)
+    feed = p.at(l7, vsg_replica, vdd - vgs9, 0.0, width=w7)["ids"]
+
+    # Gate of the MCM copy, with its drain one follower VGS above it
+    def gate_level(level):
+        follower = sink(units["replica_follower"], level)["ids"]
+        drain = level + n.bias(follower, wf, lf, vdd - level - 0.5, min(level, VSB_TOP))["vgs"]
+        current = (p.at(l5, vsg_replica, vdd - drain, 0.0, width=w5)["ids"]
+                   + p.at(lp, vsg_pb, vdd - drain, 0.0, width=wp)["ids"]
+                   - n.at(l10, vgs9, drain, 0.0, width=w10)["ids"])
+        if not current > 0:
+            raise AmplifierError(f"the copy of M10 sinks more than the copies of M5 and MP feed, so the refresh "
+                                 f"level is undecided")
+        return n.bias(current, wcm, lcm, drain, 0.0)["vgs"]
+    level = settle(gate_level, 0.7)
+    follower = sink(units["replica_follower"], level)["ids"]
+    drain = level + n.bias(follower, wf, lf, vdd - level - 0.5, min(level, VSB_TOP))["vgs"]
+    supply = (p.at(l5, vsg_replica, vdd - drain, 0.0, width=w5)["ids"]
+              + p.at(lp, vsg_pb, vdd - drain, 0.0, width=wp)["ids"] + feed + follower)
+    return level, supply
 
 
 # Gain
@@ -386,9 +455,9 @@ class Network:
 def half_circuit(op, amplifier):
     """Build the differential half of dynamp around one input.
 
-    In the differential mode the tail, the load gates and both common-mode
-    nodes are at AC ground, and M7's gate is the other half's first-stage
-    output, which moves opposite to this half's.
+    In the differential mode the tail, the load gates, oc and the bias lines
+    are at AC ground, and M7's gate is the other half's first-stage output,
+    which moves opposite to this half's.
     """
     devices = op.devices
     network = Network(["in", "d", "out", "m"])
@@ -397,18 +466,12 @@ def half_circuit(op, amplifier):
     network.mos("out", "d", None, devices["M5"])
     network.mos("out", "m", None, devices["M10"])
     network.mos("out", None, None, devices["MCM"])
+    network.mos("out", None, None, devices["MP"])
     network.mos("m", "m", None, devices["M9"])
     network.resistor("m", None, devices["M7"].values["gds"])
     network.transconductance("m", None, None, "d", devices["M7"].values["gm"])
     network.capacitor("m", None, devices["M7"].values["cgd"])
-    network.resistor("out", None, 1 / sense_resistor(amplifier, op.passives))
     return network
-
-
-def sense_resistor(amplifier, passives):
-    """Return each output's sense resistance (Ohm) at a resistor corner."""
-    width = amplifier["resistor_width"] * 1e6
-    return rppd(rppd_length(amplifier["sense_resistance"], width), width, passives)
 
 
 def gain(op, amplifier, frequency=10.0):
@@ -427,7 +490,7 @@ def evaluate(sizing, amplifier, conditions, points=None, folder="build/lut"):
 
 
 def check(ops, amplifier):
-    """Return the failures of the output stage's current and of the M3 and M5 regions."""
+    """Return the failures of the output stage's current, the pull-down share and the M3 and M5 regions."""
     failures = []
     for point in sorted({point for point, _ in ops}):
         high, low = ops[point, "high"], ops[point, "low"]
@@ -440,6 +503,10 @@ def check(ops, amplifier):
                             f"{low.devices['M5'].current * 1e6:.2f} uA at the low bias, {100 * spread:.1f} % apart, "
                             f"beyond {100 * amplifier['output_tolerance']:g} %")
         for op in (high, low):
+            share = op.levels["share"]
+            if not amplifier["share_min"] <= share <= amplifier["share_max"]:
+                failures.append(f"at {point}, {op.end} bias, M10 carries {share:.3f} of M5's current, outside "
+                                f"{amplifier['share_min']:g} to {amplifier['share_max']:g}")
             load, out = op.devices["M3"], op.devices["M5"]
             if load.region != out.region:
                 failures.append(f"at {point}, {op.end} bias, M3 is in {load.region} inversion (IC {load.ic:.2f}) "
@@ -455,30 +522,34 @@ def average_current(ops_point, share):
 
 def format_report(ops, amplifier):
     lines = [f"{'point':8s} {'bias':4s} {'tail uA':>7s} {'M5 uA':>6s} {'M5 IC':>6s} {'region':8s} {'M3 IC':>6s} "
-             f"{'region':8s} {'d V':>6s} {'out CM mV':>9s} {'gain dB':>7s}"]
+             f"{'region':8s} {'d V':>6s} {'share':>6s} {'MCM uA':>6s} {'oc V':>6s} {'ocr V':>6s} {'out CM mV':>9s} "
+             f"{'gain dB':>7s}"]
     for (point, end), op in ops.items():
         load, out = op.devices["M3"], op.devices["M5"]
         lines.append(f"{point:8s} {end:4s} {op.branches['tail'] * 1e6:7.1f} {out.current * 1e6:6.2f} {out.ic:6.2f} "
                      f"{out.region:8s} {load.ic:6.2f} {load.region:8s} {op.levels['d']:6.3f} "
-                     f"{1e3 * op.levels['output_cm']:+9.1f} {20 * math.log10(gain(op, amplifier)):7.1f}")
-    lines += ["", "out CM is the estimated offset of the output common mode from vcmo, from the tables.", ""]
+                     f"{op.levels['share']:6.3f} {op.devices['MCM'].current * 1e6:6.2f} {op.levels['oc']:6.3f} "
+                     f"{op.levels['ocr']:6.3f} {1e3 * op.levels['output_cm']:+9.1f} "
+                     f"{20 * math.log10(gain(op, amplifier)):7.1f}")
+    lines += ["", "share is M10's current over M5's. oc is the gate level at which MCM takes what M10 leaves of M5 "
+              "and MP at vcmo, ocr the refresh level of the output half's copy, and out CM their difference, the "
+              "estimated offset of the output common mode from vcmo, from the tables.", ""]
 
     # Factors of the gain at tt and the end of the phase, for a hand check
     op = ops[NOMINAL, "low"]
-    values = {name: op.devices[name].values for name in ("M1", "M3", "M5", "M7", "M9", "M10", "MCM")}
-    sense = sense_resistor(amplifier, op.passives)
+    values = {name: op.devices[name].values for name in ("M1", "M3", "M5", "M7", "M9", "M10", "MCM", "MP")}
     first = values["M1"]["gm"] / (values["M1"]["gds"] + values["M3"]["gds"])
     drive = values["M5"]["gm"] + values["M10"]["gm"] * values["M7"]["gm"] / (
         values["M9"]["gm"] + values["M9"]["gds"] + values["M7"]["gds"])
-    load = values["M5"]["gds"] + values["M10"]["gds"] + values["MCM"]["gds"] + 1 / sense
+    load = values["M5"]["gds"] + values["M10"]["gds"] + values["MCM"]["gds"] + values["MP"]["gds"]
     lines.append(f"gain factors at {NOMINAL}, low bias (uS): "
                  + ", ".join(f"{kind}{name[1:]} {values[name][kind] * 1e6:.3f}"
                              for name, kind in (("M1", "gm"), ("M1", "gds"), ("M3", "gds"), ("M5", "gm"),
                                                 ("M5", "gds"), ("M7", "gm"), ("M7", "gds"), ("M9", "gm"),
-                                                ("M9", "gds"), ("M10", "gm"), ("M10", "gds"), ("MCM", "gds")))
-                 + f", Rs {sense / 1e3:.2f} kOhm")
+                                                ("M9", "gds"), ("M10", "gm"), ("M10", "gds"), ("MCM", "gds"),
+                                                ("MP", "gds"))))
     lines.append(f"first stage gm1/(gds1 + gds3) = {first:.2f}, output stage (gm5 + gm10 gm7/(gm9 + gds9 + gds7))/"
-                 f"(gds5 + gds10 + gdsMCM + 1/Rs) = {drive / load:.2f}, product {first * drive / load:.1f} V/V, "
+                 f"(gds5 + gds10 + gdsCM + gdsP) = {drive / load:.2f}, product {first * drive / load:.1f} V/V, "
                  f"nodal model {gain(op, amplifier):.1f} V/V")
     lines.append("")
 
@@ -489,8 +560,9 @@ def format_report(ops, amplifier):
     lines.append(f"{'branch':24s} {'high':>7s} {'low':>7s} {'average':>8s} {'plan high':>10s} {'plan low':>9s}")
     for name, (plan_high, plan_low) in BUDGET.items():
         mean = share * high.branches[name] + (1 - share) * low.branches[name]
+        plan = (f"{plan_high:10d} {plan_low:9d}" if plan_high is not None else f"{'-':>10s} {'-':>9s}")
         lines.append(f"{name:24s} {high.branches[name] * 1e6:7.1f} {low.branches[name] * 1e6:7.1f} {mean * 1e6:8.1f} "
-                     f"{plan_high:10d} {plan_low:9d}")
+                     f"{plan}")
     total_high, total_low = sum(high.branches.values()), sum(low.branches.values())
     lines.append(f"{'total':24s} {total_high * 1e6:7.1f} {total_low * 1e6:7.1f} "
                  f"{average_current((high, low), share) * 1e6:8.1f}")

@@ -17,9 +17,10 @@ TARGET_TOLERANCE = 0.050   # V, outp against the level that a swing step asks fo
 STEP = 1.0                 # V, each output's move in the settle bench
 STEP_TOLERANCE = 0.10      # share of STEP by which a run's move may differ before the run is rejected
 BAND = 1e-3                # V, the settling band about each output's settled value
+CM_CHANGE = 1e-3           # V, the output common mode's change between the two settled periods
 WAVEFORMS = "settle.txt"   # columns written by the settle deck
 COLUMNS = ("time", "v(outp)", "v(outn)", "supply_current")
-LEVEL = re.compile(r"^\s*level_(\d+)_(?:target|outp|outn|gain_vv)\s*=", re.MULTILINE)
+LEVEL = re.compile(r"^\s*level_(\d+)_(?:target|outp|outn|oc|gain_vv)\s*=", re.MULTILINE)
 
 
 class BenchError(ValueError):
@@ -102,6 +103,7 @@ def openloop(log, environ, options):
     for end in ENDS:
         ends[end] = {
             "levels": {side: log.value(f"{end}_{side}") for side in SIDES},
+            "oc": log.value(f"{end}_oc"),
             "gain": log.gain(f"{end}_gain_vv"),
             "current": (log.current(f"{end}_i5_ua") + log.current(f"{end}_i6_ua")) / 2,
         }
@@ -109,6 +111,7 @@ def openloop(log, environ, options):
     # Judge the output levels, then print each end's gain
     rejected = []
     for end, figures_of_end in ends.items():
+        print(f"openloop: {end} end, the servo holds oc at {figures_of_end['oc']:.4f} V")
         off = [offset_text(side, level, vcmo, "vcmo") for side, level in figures_of_end["levels"].items()
                if beyond(level - vcmo, VCMO_TOLERANCE)]
         if off:
@@ -169,6 +172,7 @@ def swing(log, environ, options):
             "target": log.value(f"{name}_target"),
             "outp": log.value(f"{name}_outp"),
             "outn": log.value(f"{name}_outn"),
+            "oc": log.value(f"{name}_oc"),
             "gain": log.gain(f"{name}_gain_vv"),
         })
 
@@ -188,7 +192,7 @@ def swing(log, environ, options):
             rejected.append(level["index"])
             continue
         print(f"swing: level {level['index']} passes, outp {level['outp']:.4f} V for {level['target']:.4f} V, "
-              f"common mode {common_mode:.4f} V, gain {level['gain']:.6g} V/V")
+              f"common mode {common_mode:.4f} V, oc {level['oc']:.4f} V, gain {level['gain']:.6g} V/V")
         print(f"gain_db = {decibels(level['gain']):.6g}")
         passed.append(level)
 
@@ -211,31 +215,31 @@ def swing(log, environ, options):
 
 # Settle bench
 
-def read_waveforms(path):
-    """Read the settle deck's waveforms as a dict of arrays, with time rising."""
+def read_waveforms(path, columns=COLUMNS, names=("time", "outp", "outn", "supply"), what="settle"):
+    """Read a deck's wrdata waveforms as a dict of arrays by names, with time rising."""
     import numpy as np
 
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"{path} does not exist, so the settle waveforms cannot be read")
+        raise BenchError(f"{path} does not exist, so the {what} waveforms cannot be read")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise BenchError(f"{path} is empty")
     header = lines[0].split()
-    if tuple(header) != COLUMNS:
-        raise BenchError(f"{path} has the columns {' '.join(header)}, not {' '.join(COLUMNS)}")
+    if tuple(header) != tuple(columns):
+        raise BenchError(f"{path} has the columns {' '.join(header)}, not {' '.join(columns)}")
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise BenchError(f"{path} holds a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(COLUMNS):
-        raise BenchError(f"{path} holds {data.shape[0] if data.ndim == 2 else 0} rows of {len(COLUMNS)} numbers, "
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(columns):
+        raise BenchError(f"{path} holds {data.shape[0] if data.ndim == 2 else 0} rows of {len(columns)} numbers, "
                          "too few for a transient")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not rise in every row")
-    return {"time": data[:, 0], "outp": data[:, 1], "outn": data[:, 2], "supply": data[:, 3]}
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def settling_time(time, wave, start, end, band=BAND):
@@ -273,6 +277,27 @@ def average(time, wave, start, end):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
 
 
+def common_mode(log, waves):
+    """Return the output common mode's change between the two settled periods and its settled offset from vcmo (V).
+
+    The change is the common mode at the end of the second settled amplifying
+    phase less that at the end of the first. The offset is taken at the end of
+    the stretched amplifying phase.
+    """
+    import numpy as np
+
+    first, second = log.value("time_settled_first"), log.value("time_settled_second")
+    start, end = log.value("time_amplify"), log.value("time_amplify_end")
+    if not 0 < first < second < start < end:
+        raise BenchError(f"{log.path}: the settled periods end at {first:g} and {second:g} s, which must come in "
+                         f"order before the stepped amplifying phase at {start:g} s")
+    time = waves["time"]
+    common = (waves["outp"] + waves["outn"]) / 2
+    change = float(np.interp(second, time, common) - np.interp(first, time, common))
+    offset = float(np.interp(end, time, common)) - log.value("level_vcmo")
+    return change, offset
+
+
 def settle(log, environ, options):
     import numpy as np
 
@@ -294,6 +319,16 @@ def settle(log, environ, options):
         print(f"settle: {side} moves {moved:+.4f} V in the stepped amplifying phase")
         if abs(moved - STEP) > STEP_TOLERANCE * STEP:
             rejected.append(f"{side} moves {moved:+.4f} V, not {STEP:g} V within {100 * STEP_TOLERANCE:g} %")
+
+    # Reject a run whose refresh has not reached its periodic level
+    change, offset = common_mode(log, waves)
+    print(f"settle: the output common mode moves {1e3 * change:+.3f} mV from the first settled period to the "
+          f"second, and settles {1e3 * offset:+.2f} mV from vcmo")
+    print(f"cm_change_mv = {1e3 * change:.6g}")
+    print(f"cm_offset_mv = {1e3 * offset:.6g}")
+    if beyond(change, CM_CHANGE):
+        rejected.append(f"the output common mode moves {1e3 * change:+.3f} mV between the settled periods, beyond "
+                        f"{1e3 * CM_CHANGE:g} mV, so the refresh has not reached its periodic level")
 
     # Print the settling time, the hold and the kick of each output
     times = {}

@@ -22,6 +22,7 @@ OWN_PARSERS = {
     "check rings": ("embsizer.checks.guard_ring", "check the guard rings of matched groups"),
     "check cm-loop": ("embsizer.cm_loop", "measure the phase margin of both common-mode loops"),
     "check settle": ("embsizer.settle_check", "judge settling and hold in the settle bench's own settings"),
+    "check startup": ("embsizer.startup", "hold the oc level against its servo and start oc at both rails"),
     "check modulator": ("embsizer.modulator", "check the first integrator's swing, moves and SQNR in the modulator"),
     "predict amplifier": ("embsizer.amplifier", "predict the amplifier's open-loop gain at the three corners"),
     "predict settle": ("embsizer.settling", "predict the settling time of the amplifying phase at the three corners"),

@@ -4,7 +4,7 @@ import argparse
 import math
 import multiprocessing
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -21,13 +21,14 @@ FOLDER = "build/check/cm_loop"
 OUTPUT = "loop.txt"
 COLUMNS = ["frequency", "sense_re", "sense_im", "gate_re", "gate_im"]
 LIMIT = 45.0       # degrees, every loop, corner and bias end
+HOLD_LIMIT = 0.050  # V, the outputs' common mode against vcmo at the operating point
 VDD = 3.3          # V
 
 # Specification corners: process, temperature (C) and passives
 CORNERS = {"tt": ("tt", 27, "typ"), "ss_hot": ("ss", 85, "wcs"), "ff_cold": ("ff", -40, "bcs")}
 
-# Break ports of each loop: the sensing node and the OTA gate
-LOOPS = {"first": ("cm_sense", "cm_gate"), "output": ("ocm_sense", "ocm_gate")}
+# Break ports of each loop: the sensing node and the cut gate
+LOOPS = {"first": ("cm_sense", "cm_gate"), "output": ("oc", "oc_gate")}
 
 # Bias ends, with phics open for the high tail and closed for the low tail
 ENDS = {"high": {"phics": 0.0, "phics_b": VDD}, "low": {"phics": VDD, "phics_b": 0.0}}
@@ -35,6 +36,22 @@ ENDS = {"high": {"phics": 0.0, "phics_b": VDD}, "low": {"phics": VDD, "phics_b":
 
 class CheckError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Servo:
+    gate: str               # node held through 1 GH
+    positive: str           # outputs whose average it holds
+    negative: str
+    reference: str          # level the average is held at
+
+    @property
+    def nodes(self):
+        return (self.gate, self.positive, self.negative, self.reference)
+
+
+# DC servo on the output loop's gate side, as in the static benches, because oc has no DC path
+SERVO = Servo("oc_gate", "outp", "outn", "vcmo")
 
 
 @dataclass(frozen=True)
@@ -50,6 +67,12 @@ class Result:
     corner: str
     end: str
     margin: Margin
+    levels: dict = field(default_factory=dict)     # V at the operating point, by node
+    hold: str | None = "no operating point was read"   # why the outputs' DC level fails, None when it passes
+
+    @property
+    def reasons(self):
+        return [reason for reason in (self.margin.reason, self.hold) if reason is not None]
 
 
 def _unmeasured(reason):
@@ -154,6 +177,31 @@ def read_loop(path):
     return data[:, 0], -sense / gate
 
 
+def read_levels(text, nodes):
+    """Read the operating point's level of each node from the lines dc_<node> = value that the deck prints."""
+    printed = spice.figures(text)
+    levels = {}
+    for node in nodes:
+        value = printed.get(f"dc_{node}".lower())
+        if value is None or not math.isfinite(value):
+            raise CheckError(f"the run printed no DC level of {node}, so the outputs' common mode cannot be judged")
+        levels[node] = value
+    return levels
+
+
+def judge_hold(levels, servo=SERVO, limit=HOLD_LIMIT):
+    """Return why the outputs' common mode at the operating point is too far from the reference, or None."""
+    missing = [node for node in (servo.positive, servo.negative, servo.reference)
+               if not (node in levels and math.isfinite(levels[node]))]
+    if missing:
+        return f"no DC level of {', '.join(missing)}, so the outputs' common mode cannot be judged"
+    offset = (levels[servo.positive] + levels[servo.negative]) / 2 - levels[servo.reference]
+    if not abs(offset) <= limit:
+        return (f"the outputs' common mode sits {1e3 * offset:+.1f} mV from {servo.reference}, beyond "
+                f"{1e3 * limit:g} mV, so the servo on {servo.gate} did not hold it")
+    return None
+
+
 # Set-up checks
 
 def _joined(text):
@@ -180,14 +228,23 @@ def subcircuit_ports(netlist, cell):
     raise CheckError(f"{netlist} holds no subcircuit {cell}")
 
 
-def check_ports(netlist, cell, ports, loops):
-    """Fail unless the netlist's subcircuit has exactly these ports and every break port among them."""
+def named_nodes(loops, servo):
+    """Return the break ports of every loop and the servo's nodes, each once and in order."""
+    nodes = [port for pair in loops.values() for port in pair] + list(servo.nodes)
+    return list(dict.fromkeys(nodes))
+
+
+def check_ports(netlist, cell, ports, loops, servo=SERVO):
+    """Fail unless the netlist's subcircuit has exactly these ports, every break port and servo node among them."""
     found = subcircuit_ports(netlist, cell)
     if [port.lower() for port in found] != [port.lower() for port in ports]:
         raise CheckError(f"{cell} in {netlist} has the ports {' '.join(found)}, not {' '.join(ports)}")
     missing = [port for pair in loops.values() for port in pair if port not in ports]
     if missing:
         raise CheckError(f"{cell} has no break port {', '.join(missing)}")
+    missing = [node for node in servo.nodes if node not in ports]
+    if missing:
+        raise CheckError(f"{cell} has no port {', '.join(missing)} for the DC servo")
 
 
 def render_bench(bench, cell, ports, corner, setting):
@@ -201,8 +258,8 @@ def render_bench(bench, cell, ports, corner, setting):
         raise CheckError(f"the bench part does not render: {error}") from None
 
 
-def check_instance(text, cell, ports, loops):
-    """Fail unless the bench holds one instance of cell whose break ports sit on nodes of the same name."""
+def check_instance(text, cell, ports, loops, servo=SERVO):
+    """Fail unless the bench holds one instance of cell with its break ports and servo nodes on nodes of their name."""
     instances = []
     for line in _joined(text):
         words = [word for word in line.split() if "=" not in word]
@@ -213,11 +270,11 @@ def check_instance(text, cell, ports, loops):
     nodes = instances[0][1:-1]
     if len(nodes) != len(ports):
         raise CheckError(f"the instance of {cell} has {len(nodes)} nodes, and the cell has {len(ports)} ports")
-    for port in (port for pair in loops.values() for port in pair):
+    for port in named_nodes(loops, servo):
         node = nodes[ports.index(port)]
         if node.lower() != port.lower():
-            raise CheckError(f"the instance of {cell} puts the break port {port} on node {node}; "
-                             "the deck drives the break by the port's own name")
+            raise CheckError(f"the instance of {cell} puts the port {port} on node {node}; "
+                             "the deck drives the breaks and the servo by the ports' own names")
 
 
 # ngspice runs
@@ -228,6 +285,7 @@ class Task:
     cell: str
     bench: str
     loops: tuple
+    servo: Servo
     loop: str
     corner: str
     end: str
@@ -245,32 +303,47 @@ def render_deck(task):
     return jinja2.Template(Path(task.deck).read_text(), undefined=jinja2.StrictUndefined).render(
         cell=task.cell, loop=task.loop, corner=task.corner, end=task.end, process=process, temp=temp,
         passives=passives, netlist=Path(task.netlist).resolve(), bench=task.bench, sense=sense, gate=gate,
-        closed=closed, output=OUTPUT,
+        closed=closed, servo=task.servo, levels=named_nodes(loops, task.servo), output=OUTPUT,
     )
 
 
 def simulate(task):
-    """Run one ac deck and measure its loop; every failure comes back as a failing margin."""
+    """Run one ac deck, read its operating point and measure its loop; every failure comes back failing."""
     folder = Path(task.folder) / f"{task.loop}_{task.corner}_{task.end}"
     try:
         # Remove the last run's output so that a run that writes none cannot pass on it
         (folder / OUTPUT).unlink(missing_ok=True)
-        spice.run(render_deck(task), folder, "cm_loop", kit=task.kit)
+        text = spice.run(render_deck(task), folder, "cm_loop", kit=task.kit)
+    except (spice.SpiceError, OSError, jinja2.TemplateError) as error:
+        return Result(task.loop, task.corner, task.end, _unmeasured(str(error)),
+                      hold="no operating point was read, because the run failed")
+
+    # Judge the operating point
+    try:
+        levels = read_levels(text, named_nodes(dict(task.loops), task.servo))
+        hold = judge_hold(levels, task.servo)
+    except CheckError as error:
+        levels, hold = {}, str(error)
+
+    # Measure the loop gain
+    try:
         margin = measure(*read_loop(folder / OUTPUT))
-    except (spice.SpiceError, CheckError, OSError, jinja2.TemplateError) as error:
+    except (CheckError, OSError) as error:
         margin = _unmeasured(str(error))
-    return Result(task.loop, task.corner, task.end, margin)
+    return Result(task.loop, task.corner, task.end, margin, levels, hold)
 
 
 def run(netlist, cell, ports, bench, loops=None, selected=None, ends=None, corners=None, folder=FOLDER,
-        jobs=None, deck=DECK, kit="ihp-sg13g2"):
+        jobs=None, deck=DECK, kit="ihp-sg13g2", servo=SERVO):
     """Measure the selected loops at every corner and bias end in a process pool; return the results in order.
 
     bench is the text of a Jinja2 part with the instance line and the sources.
     It is rendered with cell, ports, corner, process, temp, passives, vdd and
     the setting of the bias end (phics and phics_b). loops maps the name of
     every break in the cell to its (sense, gate) ports, and selected names the
-    loops to measure. ends maps an end's name to its setting.
+    loops to measure. ends maps an end's name to its setting. servo names the
+    node that the deck holds at DC and the outputs and reference it holds them
+    by; they must be ports of the cell.
     """
     loops = dict(LOOPS if loops is None else loops)
     selected = list(loops if selected is None else selected)
@@ -287,16 +360,16 @@ def run(netlist, cell, ports, bench, loops=None, selected=None, ends=None, corne
 
     # Check the netlist and the bench part before any run
     ports = list(ports)
-    check_ports(netlist, cell, ports, loops)
+    check_ports(netlist, cell, ports, loops, servo)
     benches = {}
     for corner in corners:
         for end, setting in ends.items():
             benches[corner, end] = render_bench(bench, cell, ports, corner, setting)
-            check_instance(benches[corner, end], cell, ports, loops)
+            check_instance(benches[corner, end], cell, ports, loops, servo)
 
     # Run every loop, corner and end, one ngspice thread each
-    tasks = [Task(str(netlist), cell, benches[corner, end], tuple(loops.items()), loop, corner, end, str(folder),
-                  str(deck), kit)
+    tasks = [Task(str(netlist), cell, benches[corner, end], tuple(loops.items()), servo, loop, corner, end,
+                  str(folder), str(deck), kit)
              for loop in selected for corner in corners for end in ends]
     count = min(jobs or workers(), len(tasks))
     print(f"cm_loop: {len(tasks)} ac runs of {cell} on {count} workers into {folder}", flush=True)
@@ -304,19 +377,34 @@ def run(netlist, cell, ports, bench, loops=None, selected=None, ends=None, corne
         return pool.map(simulate, tasks)
 
 
+def _where(result):
+    return f"{result.loop} loop at {result.corner}, {result.end} tail"
+
+
 def line(result):
-    """Format one result for the log."""
+    """Format the margin of one result for the log."""
     margin = result.margin
-    where = f"{result.loop} loop at {result.corner}, {result.end} tail"
     if margin.reason is None:
-        return f"cm_loop: {where}: margin {margin.degrees:.1f} deg at {_hertz(margin.unity)}"
-    return f"cm_loop: {where}: FAIL {margin.reason}"
+        return f"cm_loop: {_where(result)}: margin {margin.degrees:.1f} deg at {_hertz(margin.unity)}"
+    return f"cm_loop: {_where(result)}: FAIL {margin.reason}"
+
+
+def level_line(result, servo=SERVO):
+    """Format the operating point of one result for the log."""
+    if not result.levels:
+        return f"cm_loop: {_where(result)}: FAIL {result.hold or 'no operating point was read'}"
+    levels = ", ".join(f"{node} {value:.4f} V" for node, value in result.levels.items())
+    if result.hold is not None:
+        return f"cm_loop: {_where(result)}: DC {levels}, FAIL {result.hold}"
+    offset = (result.levels[servo.positive] + result.levels[servo.negative]) / 2 - result.levels[servo.reference]
+    return f"cm_loop: {_where(result)}: DC {levels}, common mode {1e3 * offset:+.2f} mV from {servo.reference}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="embsizer check cm-loop",
                                      description="Measure the phase margin of both common-mode loops at the "
-                                                 "specification's corners and both bias ends.")
+                                                 "specification's corners and both bias ends, and check that "
+                                                 "the outputs' common mode sits at vcmo in each run.")
     parser.add_argument("--netlist", default=NETLIST, help="netlist of the break variant")
     parser.add_argument("--cell", default=CELL, help="subcircuit name of the break variant")
     parser.add_argument("--ports", nargs="+", help="port order of the subcircuit; read from the netlist if omitted")
@@ -328,7 +416,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int)
     arguments = parser.parse_args(argv)
     print(f"cm_loop: margin of the {', '.join(arguments.loops)} common-mode loops of {arguments.cell} at "
-          f"{', '.join(arguments.corners)}, {' and '.join(arguments.ends)} tail, at least {LIMIT:g} deg", flush=True)
+          f"{', '.join(arguments.corners)}, {' and '.join(arguments.ends)} tail, at least {LIMIT:g} deg, with the "
+          f"outputs' common mode within {1e3 * HOLD_LIMIT:g} mV of {SERVO.reference}", flush=True)
 
     # Run, reporting a set-up failure as a failure
     try:
@@ -346,12 +435,13 @@ def main(argv=None):
 
     # Report every run, then the worst of each loop
     for result in results:
+        print(level_line(result))
         print(line(result))
     for loop in arguments.loops:
         lowest = worst(result for result in results if result.loop == loop)
         figure = "none" if math.isnan(lowest.margin.degrees) else f"{lowest.margin.degrees:.1f} deg"
         print(f"cm_loop: {loop} loop worst margin {figure} at {lowest.corner}, {lowest.end} tail")
-    failures = [result for result in results if result.margin.reason is not None]
+    failures = [result for result in results if result.reasons]
     if failures:
         print(f"cm_loop: FAIL {len(failures)} of {len(results)} runs")
         return 1

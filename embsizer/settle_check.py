@@ -23,6 +23,8 @@ CELL = "integrator"
 JOBS = 2
 SETTLE_LIMIT = 80.0   # ns, each output
 HOLD_LIMIT = 1.0      # mV, each output
+CHANGE_LIMIT = 1e3 * bench.CM_CHANGE   # mV, output common mode between the settled periods, every setting
+OFFSET_LIMIT = 10.0   # mV, settled output common mode from vcmo
 REFCM = 1.65          # V
 CM_TOLERANCE = 0.1    # V, input common mode against the reference common mode
 FIGURES = ("settle_ns", "hold_mv", "kick_mv")
@@ -42,14 +44,18 @@ class Setting:
     beside: str | None = None    # setting whose run is printed beside this one's
 
 
+# Every judged setting holds the output common mode within CHANGE_LIMIT between
+# the settled periods, because a refresh that has not reached its periodic
+# level leaves every other figure of the run in doubt
 SETTINGS = {
     "switched": Setting({"load_switched": 1}, ("tt", "ss_hot", "ff_cold"),
-                        {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
+                        {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT, "cm_change_mv": CHANGE_LIMIT}),
     "cm_high": Setting({"incm": round(REFCM + CM_TOLERANCE, 6), "refcm": REFCM}, ("tt", "ss_hot", "ff_cold"),
-                       {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
+                       {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT, "cm_change_mv": CHANGE_LIMIT}),
     "cm_low": Setting({"incm": round(REFCM - CM_TOLERANCE, 6), "refcm": REFCM}, ("tt", "ss_hot", "ff_cold"),
-                      {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT}),
-    "locked": Setting({}, ("tt",), {"hold_mv": HOLD_LIMIT}),
+                      {"settle_ns": SETTLE_LIMIT, "hold_mv": HOLD_LIMIT, "cm_change_mv": CHANGE_LIMIT}),
+    "locked": Setting({}, ("tt", "ss_hot", "ff_cold"),
+                      {"hold_mv": HOLD_LIMIT, "cm_change_mv": CHANGE_LIMIT, "cm_offset_mv": OFFSET_LIMIT}),
     "ccon": Setting({}, ("tt",), {}, variant="ccon", beside="locked"),
 }
 DEFAULT = ("switched", "cm_high", "cm_low", "locked")
@@ -72,6 +78,8 @@ class Figures:
     hold_mv: dict
     kick_mv: dict
     supply_ua: float
+    cm_change_mv: float = math.nan   # output common mode, second settled period less the first
+    cm_offset_mv: float = math.nan   # settled output common mode less vcmo
 
 
 @dataclass
@@ -117,7 +125,7 @@ def _number(value):
     return f"{value:.10g}"
 
 
-def override(deck, values):
+def override(deck, values, what="the settle deck"):
     """Return the deck with each named .param set to its value; fail if a name is not set on exactly one line."""
     lines = deck.splitlines()
     for name, value in values.items():
@@ -126,7 +134,7 @@ def override(deck, values):
                  if line.lstrip().lower().startswith(".param") and pattern.search(line)]
         if len(found) != 1:
             where = "no .param line" if not found else f"{len(found)} .param lines"
-            raise CheckError(f"the settle deck sets {name} on {where}, so the setting {name}={value} has no line "
+            raise CheckError(f"{what} sets {name} on {where}, so the setting {name}={value} has no line "
                              "to change")
         lines[found[0]] = pattern.sub(f"{name}={_number(value)}", lines[found[0]], count=1)
     return "\n".join(lines) + "\n"
@@ -209,15 +217,26 @@ def measure(folder):
             hold, kick = hold_and_kick(time, waves[side], end, held)
             hold_mv[side], kick_mv[side] = 1e3 * abs(hold), 1e3 * kick
         supply = bench.average(time, waves["supply"], period_start, period_start + period)
+        change, offset = bench.common_mode(log, waves)
     except bench.BenchError as error:
         raise CheckError(str(error)) from None
-    return Figures(settle_ns, hold_mv, kick_mv, 1e6 * supply)
+    return Figures(settle_ns, hold_mv, kick_mv, 1e6 * supply, 1e3 * change, 1e3 * offset)
 
 
 def judge(figures, limits):
-    """Return the reasons that the figures fail their limits, judging the worse output of each."""
+    """Return the reasons that the figures fail their limits, judging the worse output of each.
+
+    The common-mode figures are single values, judged as magnitudes.
+    """
     failures = []
     for name, limit in limits.items():
+        if name.startswith("cm_"):
+            value = getattr(figures, name)
+            if math.isnan(value):
+                failures.append(f"{name} is not a number")
+            elif abs(value) > limit:
+                failures.append(f"{name} {value:+.4g} beyond {limit:g}")
+            continue
         values = getattr(figures, name)
         if any(math.isnan(value) for value in values.values()):
             failures.append(f"{name} is not a number")
@@ -339,7 +358,8 @@ def line(result):
         return f"{where} FAIL, not judged: {'; '.join(result.failures)}"
     figures = result.figures
     text = (f"{where} settle_ns {_pair(figures.settle_ns)}, hold_mv {_pair(figures.hold_mv)}, "
-            f"kick_mv {_pair(figures.kick_mv)} ({'/'.join(bench.SIDES)}), supply_ua {figures.supply_ua:.4g}")
+            f"kick_mv {_pair(figures.kick_mv)} ({'/'.join(bench.SIDES)}), supply_ua {figures.supply_ua:.4g}, "
+            f"cm_change_mv {figures.cm_change_mv:+.3g}, cm_offset_mv {figures.cm_offset_mv:+.3g}")
     limits = SETTINGS[result.setting].limits
     if not limits:
         return f"{text}, not judged"
@@ -421,22 +441,23 @@ def main(argv=None):
     return code
 
 
-def verdict(ran, failed, listed, pending="signoff/pending"):
-    """Return the exit code and last lines: a miss passes only while pending lists it, and a listed setting that passes fails."""
+def verdict(ran, failed, listed, pending="signoff/pending", check="settle"):
+    """Return the exit code and last lines: a miss passes only while pending lists it as embsizer:CHECK:ITEM,
+    and a listed item that passes fails."""
     lines = []
-    unlisted = sorted(setting for setting in failed if setting not in listed)
-    stale = sorted(setting for setting in set(ran) & set(listed) if setting not in failed)
-    for setting in stale:
-        lines.append(f"settle: {setting} passes, so its row embsizer:settle:{setting} must leave {pending}")
+    unlisted = sorted(item for item in failed if item not in listed)
+    stale = sorted(item for item in set(ran) & set(listed) if item not in failed)
+    for item in stale:
+        lines.append(f"{check}: {item} passes, so its row embsizer:{check}:{item} must leave {pending}")
     if unlisted:
-        lines.append(f"settle: {', '.join(unlisted)} failed and {'is' if len(unlisted) == 1 else 'are'} not listed "
+        lines.append(f"{check}: {', '.join(unlisted)} failed and {'is' if len(unlisted) == 1 else 'are'} not listed "
                      f"in {pending}")
     if unlisted or stale:
-        return 1, lines + ["settle check: FAIL"]
+        return 1, lines + [f"{check} check: FAIL"]
     if failed:
-        return 0, lines + [f"settle check: FAIL, listed in {pending} "
-                           f"({', '.join(f'embsizer:settle:{setting}' for setting in sorted(failed))})"]
-    return 0, lines + ["settle check: PASS"]
+        return 0, lines + [f"{check} check: FAIL, listed in {pending} "
+                           f"({', '.join(f'embsizer:{check}:{item}' for item in sorted(failed))})"]
+    return 0, lines + [f"{check} check: PASS"]
 
 
 def listed_settings(path):

@@ -215,6 +215,7 @@ class End:
     vsg5: float          # quiescent VSG of M5 and M7
     vsg3: float
     gate_cm: float       # gate of the output common-mode pull-down
+    vsg_trim: float      # VSG of the trim sources MP1 and MP2
     gm_out: float        # small-signal gm5 plus the class-AB path, for the report
     r_first: float       # first-stage output resistance, for the report
 
@@ -229,19 +230,20 @@ def bias_end(op, amplifier_size, conditions, wiring, capacitor):
     follower_gain = follower["gm"] / (follower["gm"] + follower["gmb"] + follower["gds"])
     follower_cap = follower["cgd"] + (follower["cgg"] - follower["cgd"]) * (1 - follower_gain)
     cm_side = varsource.cmim_side(amplifier_size["cm_cap"])
-    output_side = varsource.cmim_side(amplifier_size["cm_output_cap"])
+    bank_side = varsource.cmim_side(amplifier_size["refresh_cap"])
 
     cd = ((m1["cdd"] - m1["cgd"]) + m3["cdd"] + (m5["cgg"] - m5["cgd"]) + m7["cgg"] + follower_cap
           + varsource.cmim(cm_side, cm_side, capacitor))
-    cout = ((m5["cdd"] - m5["cgd"]) + m10["cdd"] + common["cdd"] + conditions["cload"]
-            + varsource.cmim(output_side, output_side, capacitor))
+    # One refresh bank senses in each phase, from the output to oc, which holds still for the differential
+    cout = ((m5["cdd"] - m5["cgd"]) + m10["cdd"] + common["cdd"] + values["MP"]["cdd"] + conditions["cload"]
+            + varsource.cmim(bank_side, bank_side, capacitor))
     # M10's cgd is taken to ground at both its nodes; it is under 1 fF
     cm = m7["cdd"] + (m9["cgg"] - m9["cgd"] + m9["cdd"] - m9["cdg"]) + m10["cgg"]
     gm_out = m5["gm"] + m10["gm"] * m7["gm"] / (m9["gm"] + m9["gds"] + m7["gds"])
     return End(
         tail=op.branches["tail"], gm1=m1["gm"], gds1=m1["gds"], cs=m1["cgg"] - m1["cgd"] + wiring, cgd1=m1["cgd"],
         cd=cd, cgd5=m5["cgd"], cout=cout, cm=cm, first=op.levels["d"], vsg5=m5["vgs"], vsg3=m3["vgs"],
-        gate_cm=common["vgs"], gm_out=gm_out, r_first=1 / (m1["gds"] + m3["gds"]),
+        gate_cm=common["vgs"], vsg_trim=values["MP"]["vgs"], gm_out=gm_out, r_first=1 / (m1["gds"] + m3["gds"]),
     )
 
 
@@ -254,6 +256,7 @@ class Devices:
     diode: CurrentPlane
     pull: CurrentPlane
     common: CurrentPlane
+    trim: CurrentPlane
 
 
 def device_planes(point, sizing, amplifier_size, ends, folder="build/lut"):
@@ -269,6 +272,8 @@ def device_planes(point, sizing, amplifier_size, ends, folder="build/lut"):
     w9, l9, _ = devices["M9"]
     w10, l10, _ = devices["M10"]
     wcm, lcm, _ = devices["MCM"]
+    wp, lp, _ = devices["MP"]
+    vsg_trim = [end.vsg_trim for end in ends]
     return Devices(
         load=CurrentPlane(p, sizing["load"]["length"], sizing["load"]["width"],
                           np.arange(min(vsg3) - 0.05, max(vsg3) + 0.05, 0.002)),
@@ -277,6 +282,7 @@ def device_planes(point, sizing, amplifier_size, ends, folder="build/lut"):
         diode=CurrentPlane(n, l9, w9, mirror_gates, mirror_gates),
         pull=CurrentPlane(n, l10, w10, mirror_gates),
         common=CurrentPlane(n, lcm, wcm, np.arange(min(gate_cm) - 0.01, max(gate_cm) + 0.011, 0.01)),
+        trim=CurrentPlane(p, lp, wp, np.arange(min(vsg_trim) - 0.01, max(vsg_trim) + 0.011, 0.01)),
     )
 
 
@@ -306,7 +312,6 @@ class Transistors:
     devices: Devices
     vdd: float
     vcmo: float
-    sense: float           # Ohm, each output's sense resistor
     nodes: tuple = ("bottom", "sum", "first", "mirror_p", "mirror_n", "out")
 
     def __post_init__(self):
@@ -350,6 +355,7 @@ class Transistors:
         vsg5, vsg3 = self.blend("vsg5", weight), self.blend("vsg3", weight)
         load_drop = vdd - self.blend("first", weight)
         gate_cm = self.blend("gate_cm", weight)
+        vsg_trim = self.blend("vsg_trim", weight)
 
         # First stage, the loads of both halves from the tables
         loads = (devices.load(vsg3, load_drop - first) - devices.load(vsg3, load_drop + first)) / 2
@@ -361,11 +367,11 @@ class Transistors:
 
         # Output stage of both halves
         level_p, level_n = vcmo + out, vcmo - out
-        into_p = (devices.output(vsg5 - first, vdd - level_p) - devices.pull(mirror_p, level_p)
-                  - devices.common(gate_cm, level_p))
-        into_n = (devices.output(vsg5 + first, vdd - level_n) - devices.pull(mirror_n, level_n)
-                  - devices.common(gate_cm, level_n))
-        into_out = (into_p - into_n) / 2 - out / self.sense
+        into_p = (devices.output(vsg5 - first, vdd - level_p) + devices.trim(vsg_trim, vdd - level_p)
+                  - devices.pull(mirror_p, level_p) - devices.common(gate_cm, level_p))
+        into_n = (devices.output(vsg5 + first, vdd - level_n) + devices.trim(vsg_trim, vdd - level_n)
+                  - devices.pull(mirror_n, level_n) - devices.common(gate_cm, level_n))
+        into_out = (into_p - into_n) / 2
         return np.array([-bottom / self.resistance, 0.0, into_first, into_mirror_p, into_mirror_n, into_out])
 
     def matrix(self, weight):
@@ -534,8 +540,7 @@ def build(point, sizing, design, folder="build/lut", store="build/predict/schema
     ends = tuple(bias_end(amplifier.operating_point(sizing, amplifier_size, conditions, point, end, folder),
                           amplifier_size, conditions, wiring, passives) for end in ("high", "low"))
     devices = device_planes(point, sizing, amplifier_size, ends, folder)
-    circuit = Transistors(path["total"], c1, c2, ends, devices, conditions["vdd"], conditions["vcmo"],
-                          amplifier.sense_resistor(amplifier_size, passives))
+    circuit = Transistors(path["total"], c1, c2, ends, devices, conditions["vdd"], conditions["vcmo"])
     ideal = Ideal(path["total"], c1, c2, ends[1].cs)
     return circuit, ideal, trajectory, path
 

@@ -181,7 +181,10 @@ def varsource(sizing, rows=None):
 
 
 DYNAMP_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "iref", "phics", "phics_b",
-                "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss"]
+                "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss", "oc"]
+
+# Refresh banks of the output common-mode loop: each senses in one phase and is charged in the other
+BANKS = (("A", "phi1", "phi1_b", "phi2", "phi2_b"), ("B", "phi2", "phi2_b", "phi1", "phi1_b"))
 
 
 def dynamp(sizing, rows=None):
@@ -189,10 +192,12 @@ def dynamp(sizing, rows=None):
 
     The first-stage common-mode loop holds the buffered average of d1 and d2 at
     the buffered gate level of the replica M5R, so the output devices keep the
-    replica's current at both tail levels. The output loop adds pull-down on
-    both outputs through MCM1 and MCM2.
+    replica's current at both tail levels. The output loop is switched-capacitor:
+    two banks take turns between the outputs and oc, the gate of MCM1 and MCM2,
+    and each is charged to vcmo less the refresh level ocr in the other phase.
+    oc is a port only so that static testbenches can hold it at DC.
     """
-    from .amplifier import rppd_length
+    from .amplifier import replica_copy, rppd_length
     from .varsource import cmim_side
 
     amplifier = sizing["amplifier"]
@@ -266,20 +271,39 @@ def dynamp(sizing, rows=None):
     add("M11", "n", "m11", "m11", "vss", devices["M9"])
     add("M12", "n", "outn", "m11", "vss", devices["M10"])
 
-    # Output common-mode loop
-    sense = rppd_length(amplifier["sense_resistance"], width)
-    cell.resistors += [Resistor("RS1", "rppd", "outp", "ocm", width, sense),
-                       Resistor("RS2", "rppd", "outn", "ocm", width, sense)]
-    add("MO1", "p", "oc", "vcmo", "ot", devices["MO"])
-    add("MO2", "p", "on", "ocm", "ot", devices["MO"])
-    add("MOT", "p", "ot", "pb", "vdd", unit(pb, units["output_amplifier"]))
-    add("MN1", "n", "on", "on", "vss", devices["MN"])
-    add("MN2", "n", "oc", "on", "vss", devices["MN"])
+    # Trim sources and the output common-mode pull-downs
+    add("MP1", "p", "outp", "pb", "vdd", devices["MP"])
+    add("MP2", "p", "outn", "pb", "vdd", devices["MP"])
     add("MCM1", "n", "outp", "oc", "vss", devices["MCM"])
     add("MCM2", "n", "outn", "oc", "vss", devices["MCM"])
-    output_side = cmim_side(amplifier["cm_output_cap"])
-    cell.capacitors += [Capacitor("CO1", "cap_cmim", "oc", "outp", output_side, output_side),
-                        Capacitor("CO2", "cap_cmim", "oc", "outn", output_side, output_side)]
+
+    # Refresh level: a scaled copy of one output half into a copy of MCM. The
+    # follower holds the copy's drains near vcmo, because with the copy of MCM
+    # diode-connected they sat 0.9 V lower and the outputs settled 40 mV low
+    scale, trim = amplifier["replica_scale"], amplifier["replica_trim"]
+    add("MR5", "p", "rx", "rg", "vdd", replica_copy(devices["M5"], scale))
+    add("MRP", "p", "rx", "pb", "vdd", replica_copy(devices["MP"], scale))
+    add("MR7", "p", "r9", "rg", "vdd", replica_copy(devices["M7"], scale))
+    add("MR9", "n", "r9", "r9", "vss", replica_copy(devices["M9"], scale))
+    add("MR10", "n", "rx", "r9", "vss", replica_copy(devices["M10"], scale))
+    add("MRCM", "n", "rx", "ocr", "vss", replica_copy(devices["MCM"], scale, trim))
+    add("MRF", "n", "vdd", "rx", "ocr", devices["MRF"])
+    add("MRS", "n", "ocr", "iref", "vss", unit(nb, units["replica_follower"]))
+
+    # Refresh banks: the bottom plate goes to its output or to vcmo, the top plate to oc or to ocr. A dummy
+    # of half the switch's width on oc, in antiphase, takes back the charge that the switch leaves there
+    bank_side = cmim_side(amplifier["refresh_cap"])
+    for bank, sense, sense_b, charge, charge_b in BANKS:
+        for tag, output in (("1", "outp"), ("2", "outn")):
+            bottom, top = f"x{bank.lower()}{tag}", f"y{bank.lower()}{tag}"
+            cell.capacitors.append(Capacitor(f"CR{bank}{tag}", "cap_cmim", top, bottom, bank_side, bank_side))
+            add(f"M{bank}O{tag}N", "n", output, sense, bottom, devices["RT"])
+            add(f"M{bank}O{tag}P", "p", output, sense_b, bottom, devices["RT"])
+            add(f"M{bank}C{tag}", "n", "oc", sense, top, devices["RS"])
+            add(f"M{bank}D{tag}", "n", "oc", sense_b, "oc", devices["RD"])
+            add(f"M{bank}V{tag}N", "n", "vcmo", charge, bottom, devices["RT"])
+            add(f"M{bank}V{tag}P", "p", "vcmo", charge_b, bottom, devices["RT"])
+            add(f"M{bank}L{tag}", "n", "ocr", charge, top, devices["RL"])
 
     # Miller networks: on during phi1, both plates held during phi2
     miller = cmim_side(amplifier["cc"])
@@ -297,7 +321,7 @@ def dynamp(sizing, rows=None):
 
 
 INTEGRATOR_PORTS = ["inp", "inn", "refp", "refn", "outp", "outn", "fbp", "fbn", "sump", "sumn",
-                    "phi1", "phi1_b", "phi2", "phi2_b", "phics", "phics_b", "iref", "vcmi", "vcmo", "vdd", "vss"]
+                    "phi1", "phi1_b", "phi2", "phi2_b", "phics", "phics_b", "iref", "vcmi", "vcmo", "vdd", "vss", "oc"]
 
 
 def integrator(sizing, rows=None):
@@ -307,7 +331,8 @@ def integrator(sizing, rows=None):
     goes through a transmission gate and an rppd to the reference, and its top
     plate to the summing node, so its charge moves into C2. The summing node of
     each half drives the amplifier input whose output that half's C2 feeds back
-    from, fbp and fbn being C2's output plates.
+    from, fbp and fbn being C2's output plates. oc, the amplifier's output
+    common-mode gate, comes out like the summing nodes, for static testbenches.
     """
     from .amplifier import rppd_length
     from .varsource import cmim_side
@@ -316,7 +341,8 @@ def integrator(sizing, rows=None):
     devices = size["devices"]
     cell = Cell("integrator", list(INTEGRATOR_PORTS))
     cell.instances.append(Instance("Xamp", "dynamp", ["sumn", "sump", "outp", "outn", "vcmo", "iref", "phics",
-                                                      "phics_b", "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss"]))
+                                                      "phics_b", "phi1", "phi1_b", "phi2", "phi2_b", "vdd", "vss",
+                                                      "oc"]))
 
     def add(name, kind, drain, gate, source, device):
         width, length, fingers = device

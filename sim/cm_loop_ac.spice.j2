@@ -16,6 +16,17 @@
 lbreak {{ sense }} {{ gate }} 1G
 cinject {{ gate }} inject 1
 vinject inject 0 dc 0 ac 1
+
+* Hold the outputs' common mode at {{ servo.reference }} with a noiseless servo on {{ servo.gate }}
+* through 1 GH. The switched-capacitor loop has no DC path, so without it the
+* operating point has no level there. From 1 kHz up the inductor leaves the
+* node to the loop. The bounded tanh converges where a plain gain of 1000 did not.
+bservo servo 0 v = 0.7 + 0.4*tanh(1000*((v({{ servo.positive }}) + v({{ servo.negative }}))/2 - v({{ servo.reference }})))
+lservo {{ servo.gate }} servo 1G
+
+* Start {{ servo.gate }} at the servo's midpoint. From the zero start the
+* operating point of the output loop at ff_cold failed every stepping method.
+.nodeset v({{ servo.gate }})=0.7
 {%- if closed %}
 
 * Close the other breaks with 1 mOhm; a 0 V source there made the ac matrix
@@ -31,7 +42,14 @@ rclose_{{ name }} {{ other_sense }} {{ other_gate }} 1m
 * those names.
 .control
 op
-print v({{ sense }}) v({{ gate }})
+
+* Print the operating point
+{%- for node in levels %}
+let dc_{{ node }} = v({{ node }})
+{%- endfor %}
+print{% for node in levels %} dc_{{ node }}{% endfor %}
+
+* Write the loop gain
 ac dec 40 1k 10G
 let sense_re = real(v({{ sense }}))
 let sense_im = imag(v({{ sense }}))

@@ -7,6 +7,8 @@ vvcmi vcmi 0 1.2
 iiref 0 iref 10u
 vphics phics 0 {{ phics }}
 vphics_b phics_b 0 {{ phics_b }}
+
+* Hold phi2 high, so that bank B joins each output to oc and bank A takes vcmo and ocr
 vphi1 phi1 0 0
 vphi1_b phi1_b 0 {{ vdd }}
 vphi2 phi2 0 {{ vdd }}

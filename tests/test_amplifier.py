@@ -25,18 +25,26 @@ LIMIT = 25.0   # S/A
 
 # Figures of the sizing report at tt_27 as `make size` prints them, with one unit of the last digit
 REPORT = {
-    "high": {"tail": 152.2, "M5": 21.94, "M5 IC": 4.33, "M3 IC": 6.31, "d": 2.543, "out CM": 0.7, "gain": 59.2},
-    "low": {"tail": 76.6, "M5": 21.84, "M5 IC": 4.32, "M3 IC": 3.18, "d": 2.544, "out CM": 0.7, "gain": 59.2},
+    "high": {"tail": 152.2, "M5": 21.94, "M5 IC": 4.33, "M3 IC": 6.31, "d": 2.543, "share": 0.897, "MCM": 12.76,
+             "oc": 0.660, "ocr": 0.669, "out CM": -8.9, "gain": 63.2},
+    "low": {"tail": 76.6, "M5": 21.84, "M5 IC": 4.32, "M3 IC": 3.18, "d": 2.544, "share": 0.897, "MCM": 12.74,
+            "oc": 0.660, "ocr": 0.669, "out CM": -9.0, "gain": 63.3},
 }
-REPORT_DIGIT = {"tail": 0.1, "M5": 0.01, "M5 IC": 0.01, "M3 IC": 0.01, "d": 0.001, "out CM": 0.1, "gain": 0.1}
+REPORT_DIGIT = {"tail": 0.1, "M5": 0.01, "M5 IC": 0.01, "M3 IC": 0.01, "d": 0.001, "share": 0.001, "MCM": 0.01,
+                "oc": 0.001, "ocr": 0.001, "out CM": 0.1, "gain": 0.1}
 REPORT_BRANCHES = {   # uA, high and low
     "tail": (152.2, 76.6),
     "output stage": (43.9, 43.7),
+    "trim sources": (21.0, 21.0),
     "class-AB mirrors": (11.5, 11.4),
     "followers": (7.8, 7.8),
-    "common-mode amplifiers": (6.5, 6.5),
+    "first-stage amplifier": (3.8, 3.8),
+    "output replica": (10.9, 10.9),
     "iref and bias": (36.3, 36.3),
 }
+
+# Limits of the amplifier check: the output current's spread and the pull-down share
+CHECKED = {"output_tolerance": 0.10, "share_min": 0.85, "share_max": 0.95}
 
 RPPD_DECK = jinja2.Template("""\
 * rppd {{ width }} um wide and {{ length }} um long at res_{{ passives }}
@@ -64,15 +72,17 @@ def fake_bias(name, current, coefficient, kind="p"):
     return Bias(name, kind, current, {"gm_id": sizing.gm_id_at(coefficient, LIMIT)}, LIMIT)
 
 
-def fake_ops(high_current=20e-6, low_current=20e-6, coefficients=None):
+def fake_ops(high_current=20e-6, low_current=20e-6, coefficients=None, shares=None):
     """Return fake operating points of M3 and M5 at both ends of tt_27.
 
-    coefficients maps (end, device) to an inversion coefficient; the rest are MODERATE.
+    coefficients maps (end, device) to an inversion coefficient; the rest are
+    MODERATE. shares maps an end to the pull-down share; the rest are 0.9.
     """
-    coefficients = coefficients or {}
+    coefficients, shares = coefficients or {}, shares or {}
     ops = {}
     for end, current in zip(ENDS, (high_current, low_current)):
         op = OperatingPoint(NOMINAL, end, "typ")
+        op.levels["share"] = shares.get(end, 0.9)
         op.devices["M3"] = fake_bias("M3", 70e-6, coefficients.get((end, "M3"), MODERATE))
         op.devices["M5"] = fake_bias("M5", current, coefficients.get((end, "M5"), MODERATE))
         ops[NOMINAL, end] = op
@@ -90,7 +100,7 @@ def small_signal(gm, gds, cgg=0.0, cgd=0.0, kind="n"):
 def test_output_current_spread(larger_end, apart, fails):
     smaller = 20e-6
     currents = {end: smaller * (1 + apart) if end == larger_end else smaller for end in ENDS}
-    failures = amplifier.check(fake_ops(currents["high"], currents["low"]), {"output_tolerance": 0.10})
+    failures = amplifier.check(fake_ops(currents["high"], currents["low"]), CHECKED)
     print(f"amplifier: M5 {currents['high'] * 1e6:.4f} uA high, {currents['low'] * 1e6:.4f} uA low, "
           f"{100 * apart:.2f} % apart: {failures or 'no failure'}")
     if fails:
@@ -104,7 +114,7 @@ def test_moderate_load_with_strong_output_fails(end):
     ops = fake_ops(coefficients={(end, "M5"): STRONG})
     assert ops[NOMINAL, end].devices["M5"].region == "strong"
     assert ops[NOMINAL, end].devices["M3"].region == "moderate"
-    failures = amplifier.check(ops, {"output_tolerance": 0.10})
+    failures = amplifier.check(ops, CHECKED)
     print(f"amplifier: M5 strong at the {end} bias: {failures}")
     assert len(failures) == 1
     assert f"{end} bias, M3 is in moderate" in failures[0] and "M5 in strong" in failures[0]
@@ -118,7 +128,26 @@ def test_both_moderate_passes(end):
     print(f"amplifier: at the {end} bias M3 IC {ops[NOMINAL, end].devices['M3'].ic:.2f}, "
           f"M5 IC {ops[NOMINAL, end].devices['M5'].ic:.2f}, both {regions}")
     assert regions == ["moderate", "moderate"]
-    assert amplifier.check(ops, {"output_tolerance": 0.10}) == []
+    assert amplifier.check(ops, CHECKED) == []
+
+
+@pytest.mark.parametrize("end", ENDS)
+@pytest.mark.parametrize("share, fails", [(0.8499, True), (0.8501, False), (0.9499, False), (0.9501, True)])
+def test_share_just_past_its_limits(end, share, fails):
+    failures = amplifier.check(fake_ops(shares={end: share}), CHECKED)
+    print(f"amplifier: share {share} at the {end} bias: {failures or 'no failure'}")
+    if fails:
+        assert len(failures) == 1 and f"{end} bias, M10 carries {share:.3f} of M5's current" in failures[0]
+    else:
+        assert failures == []
+
+
+@pytest.mark.parametrize("shares", [{"high": 0.84, "low": 0.96}, {"high": 0.96, "low": 0.84}])
+def test_share_out_at_both_ends(shares):
+    failures = amplifier.check(fake_ops(shares=shares), CHECKED)
+    print(f"amplifier: shares {shares}: {failures}")
+    assert len(failures) == 2
+    assert any("0.840" in failure for failure in failures) and any("0.960" in failure for failure in failures)
 
 
 # Garbled or missing amplifier sections
@@ -148,8 +177,16 @@ GARBLED = {
     "boolean units": (r"^replica = .*$", "replica = true", r"amplifier_units\.replica must be a whole number"),
     "missing scalar": (r"^rc = .*\n", "", r"amplifier\.rc must be a positive number, not None"),
     "zero scalar": (r"^cc = .*$", "cc = 0", r"amplifier\.cc must be a positive number"),
-    "negative scalar": (r"^sense_resistance = .*$", "sense_resistance = -150e3",
-                        r"amplifier\.sense_resistance must be a positive number"),
+    "negative scalar": (r"^refresh_cap = .*$", "refresh_cap = -100e-15",
+                        r"amplifier\.refresh_cap must be a positive number"),
+    "missing share": (r"^share_max = .*\n", "", r"amplifier\.share_max must be a positive number, not None"),
+    "shares crossed": (r"^share_min = .*$", "share_min = 0.96", r"share_min \(0\.96\) must be below share_max"),
+    "share above 1": (r"^share_max = .*$", "share_max = 1.05", r"which must be at most 1"),
+    "no replica scale": (r"^replica_scale = .*$", "replica_scale = 0",
+                         r"amplifier\.replica_scale must be a whole number"),
+    "half a replica scale": (r"^replica_scale = .*$", "replica_scale = 2.5",
+                             r"amplifier\.replica_scale must be a whole number"),
+    "missing refresh switch": (r"^RS = .*\n", "", r"amplifier_devices\.RS must be \[width um"),
     "boolean scalar": (r"^cm_cap = .*$", "cm_cap = true", r"amplifier\.cm_cap must be a positive number"),
     "infinite scalar": (r"^output_tolerance = .*$", "output_tolerance = inf",
                         r"amplifier\.output_tolerance must be a positive number"),
@@ -216,21 +253,18 @@ def nominal():
 def test_gain_matches_hand_calculation(nominal):
     op = nominal.ops["low"]
     assert op.passives == "typ"
-    values = {name: op.devices[name].values for name in ("M1", "M3", "M5", "M7", "M9", "M10", "MCM")}
+    values = {name: op.devices[name].values for name in ("M1", "M3", "M5", "M7", "M9", "M10", "MCM", "MP")}
     gm = {name: value["gm"] for name, value in values.items()}
     gds = {name: value["gds"] for name, value in values.items()}
 
-    # Take the sense resistor as the netlist draws it
-    width = nominal.amplifier["resistor_width"] * 1e6
-    sense = amplifier.rppd(amplifier.rppd_length(nominal.amplifier["sense_resistance"], width), width, "typ")
-
+    # Load each output with every drain on it; oc holds still for the differential
     first = gm["M1"] / (gds["M1"] + gds["M3"])
     second = ((gm["M5"] + gm["M10"] * gm["M7"] / (gm["M9"] + gds["M9"] + gds["M7"]))
-              / (gds["M5"] + gds["M10"] + gds["MCM"] + 1 / sense))
+              / (gds["M5"] + gds["M10"] + gds["MCM"] + gds["MP"]))
     hand = first * second
     model = amplifier.gain(op, nominal.amplifier)
     print(f"amplifier: gain at {NOMINAL}, low bias: {model:.2f} V/V from the network, {hand:.2f} V/V by hand "
-          f"({first:.2f} times {second:.2f}), sense resistor {sense / 1e3:.2f} kOhm")
+          f"({first:.2f} times {second:.2f})")
     assert model == pytest.approx(hand, rel=0.01)
 
 
@@ -267,6 +301,10 @@ def test_operating_point_matches_the_report(nominal, end):
         "M5 IC": op.devices["M5"].ic,
         "M3 IC": op.devices["M3"].ic,
         "d": op.levels["d"],
+        "share": op.levels["share"],
+        "MCM": op.devices["MCM"].current * 1e6,
+        "oc": op.levels["oc"],
+        "ocr": op.levels["ocr"],
         "out CM": op.levels["output_cm"] * 1e3,
         "gain": 20 * math.log10(amplifier.gain(op, nominal.amplifier)),
     }
@@ -275,6 +313,26 @@ def test_operating_point_matches_the_report(nominal, end):
         assert value == pytest.approx(REPORT[end][name], abs=REPORT_DIGIT[name])
     for name, pair in REPORT_BRANCHES.items():
         assert op.branches[name] * 1e6 == pytest.approx(pair[ENDS.index(end)], abs=0.1)
+
+
+# Copies of the output half
+
+@pytest.mark.parametrize("size, scale, trim, copy", [
+    ((20, 0.45, 4), 4, 1.0, (5.0, 0.45, 1)),     # fingers divide by the scale, finger width kept
+    ((48, 3, 8), 4, 1.0, (12.0, 3, 2)),
+    ((5, 0.45, 1), 4, 1.0, (1.25, 0.45, 1)),     # one finger, narrowed
+    ((2, 0.45, 2), 4, 1.0, (0.5, 0.45, 1)),      # fingers that do not divide
+    ((12, 0.45, 6), 4, 0.95, (2.85, 0.45, 1)),   # a trimmed copy is one finger
+    ((5.44, 0.45, 4), 4, 1.0, (1.36, 0.45, 1)),
+])
+def test_replica_copy(size, scale, trim, copy):
+    print(f"amplifier: {size} at 1/{scale}, trim {trim}: {amplifier.replica_copy(size, scale, trim)}")
+    assert amplifier.replica_copy(size, scale, trim) == pytest.approx(copy)
+
+
+def test_replica_copy_under_the_least_finger_fails():
+    with pytest.raises(AmplifierError, match="under the 0.3 um"):
+        amplifier.replica_copy((1, 0.45, 1), 4)
 
 
 # Nodal solver against hand circuits
@@ -431,11 +489,10 @@ def test_gain_from_the_report_factors(nominal):
     text = amplifier.format_report(ops, nominal.amplifier)
     line = next(line for line in text.splitlines() if line.startswith("gain factors"))
     factors = {name: float(value) * 1e-6 for name, value in re.findall(r"(gm\d+|gds\w+) ([\d.]+)", line)}
-    sense = float(re.search(r"Rs ([\d.]+) kOhm", line).group(1)) * 1e3
     model = float(re.search(r"nodal model ([\d.]+) V/V", text).group(1))
     hand = (factors["gm1"] / (factors["gds1"] + factors["gds3"])
             * (factors["gm5"] + factors["gm10"] * factors["gm7"] / (factors["gm9"] + factors["gds9"] + factors["gds7"]))
-            / (factors["gds5"] + factors["gds10"] + factors["gdsCM"] + 1 / sense))
+            / (factors["gds5"] + factors["gds10"] + factors["gdsCM"] + factors["gdsP"]))
     print(f"amplifier: {hand:.1f} V/V from the printed factors, {model:.1f} V/V printed by the nodal model")
     assert hand == pytest.approx(model, rel=0.005)
 

@@ -31,8 +31,9 @@ CORNERS = {
 
 VCMO = 1.65
 OPENLOOP = {
-    "high_outp": VCMO, "high_outn": VCMO, "high_gain_vv": 1000.0, "high_i5_ua": 40.0, "high_i6_ua": 44.0,
-    "low_outp": VCMO, "low_outn": VCMO, "low_gain_vv": 2000.0, "low_i5_ua": 20.0, "low_i6_ua": 22.0,
+    "high_outp": VCMO, "high_outn": VCMO, "high_oc": 0.6281, "high_gain_vv": 1000.0, "high_i5_ua": 40.0,
+    "high_i6_ua": 44.0, "low_outp": VCMO, "low_outn": VCMO, "low_oc": 0.6279, "low_gain_vv": 2000.0,
+    "low_i5_ua": 20.0, "low_i6_ua": 22.0,
     "vcmo": VCMO,
 }
 
@@ -258,6 +259,8 @@ def test_openloop_prints_its_figures(capsys, tmp_path):
     assert printed(out, "high_iout_ua") == [42.0]
     assert printed(out, "low_iout_ua") == [21.0]
     assert printed(out, "iout_spread_pct") == pytest.approx([100.0])
+    assert "openloop: high end, the servo holds oc at 0.6281 V" in out
+    assert "openloop: low end, the servo holds oc at 0.6279 V" in out
 
 
 @pytest.mark.parametrize("end", bench.ENDS)
@@ -366,11 +369,12 @@ def test_corner_run_needs_its_conditions(capsys, tmp_path):
 # Swing bench
 
 def swing_levels(*levels):
-    """Return the figures of levels given as (target, outp, outn, gain)."""
+    """Return the figures of levels given as (target, outp, outn, gain), with oc 10 mV apart from level to level."""
     values = {"vcmo": VCMO}
     for index, (target, outp, outn, gain) in enumerate(levels, start=1):
         values.update({f"level_{index}_target": target, f"level_{index}_outp": outp,
-                       f"level_{index}_outn": outn, f"level_{index}_gain_vv": gain})
+                       f"level_{index}_outn": outn, f"level_{index}_oc": 0.6 + 0.01 * index,
+                       f"level_{index}_gain_vv": gain})
     return values
 
 
@@ -381,6 +385,7 @@ def test_swing_prints_its_figures(capsys, tmp_path):
     assert printed(out, "gain_db") == pytest.approx([20 * math.log10(gain) for gain in (300, 3000, 200)])
     assert printed(out, "swing_levels") == [3]
     assert printed(out, "swing_least_db") == pytest.approx([20 * math.log10(200)])
+    assert "common mode 1.6500 V, oc 0.6200 V, gain 3000 V/V" in out
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -437,7 +442,7 @@ def test_swing_with_no_level_passing(capsys, tmp_path):
 
 def test_swing_with_a_missing_level(capsys, tmp_path):
     values = swing_levels((0.4, 0.4, 2.9, 300.0), (1.65, 1.65, 1.65, 3000.0), (2.9, 2.9, 0.4, 200.0))
-    for name in ("target", "outp", "outn", "gain_vv"):
+    for name in ("target", "outp", "outn", "oc", "gain_vv"):
         del values[f"level_2_{name}"]
     code, out, err = run(capsys, tmp_path, "swing", values)
     assert code == 1
@@ -472,7 +477,7 @@ def test_openloop_missing_figure_fails(capsys, tmp_path, name):
     assert printed(out, "gain_db") == []
 
 
-@pytest.mark.parametrize("name", ["level_1_outn", "level_2_gain_vv", "vcmo"])
+@pytest.mark.parametrize("name", ["level_1_outn", "level_2_oc", "level_2_gain_vv", "vcmo"])
 def test_swing_missing_figure_fails(capsys, tmp_path, name):
     values = swing_levels((0.4, 0.4, 2.9, 300.0), (2.9, 2.9, 0.4, 200.0))
     del values[name]

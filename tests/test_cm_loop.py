@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 STANDIN = CASES / "cm_loop_standin.spice"
 BENCH = (CASES / "cm_loop_standin_bench.spice.j2").read_text()
 CELL = "cm_standin"
-PORTS = ["cm_sense", "cm_gate", "ocm_sense", "ocm_gate", "phics", "phics_b", "vcmo", "vdd", "vss"]
+PORTS = ["outp", "outn", "vcmo", "phics", "phics_b", "vdd", "vss", "oc", "cm_sense", "cm_gate", "oc_gate"]
 
 # The deck's grid, 40 points a decade from 1 kHz to 10 GHz
 FREQUENCY = np.logspace(3, 10, 281)
@@ -50,18 +50,42 @@ def pole(resistance, capacitance):
     return 1 / (2 * math.pi * resistance * capacitance)
 
 
-# Hand figures of the stand-in: transconductor on R and C, a second stage on R
-# in parallel with the 40 kOhm divider, and the divider's one half
-HAND = {
-    ("first", "high"): hand(1e-3 * 10e3 * 1e-3 * 20e3 * 0.5, pole(10e3, 100e-12), pole(20e3, 0.5e-12)),
-    ("first", "low"): hand(0.5e-3 * 10e3 * 1e-3 * 20e3 * 0.5, pole(10e3, 100e-12), pole(20e3, 0.5e-12)),
-    ("output", "high"): hand(0.2e-3 * 20e3 * 1e-3 * 20e3 * 0.5, pole(20e3, 8e-12), pole(20e3, 0.2e-12)),
-    ("output", "low"): hand(0.2e-3 * 20e3 * 1e-3 * 20e3 * 0.5, pole(20e3, 8e-12), pole(20e3, 0.2e-12)),
+def series(first, second):
+    return first * second / (first + second)
+
+
+# Hand figures of the stand-in's first loop: transconductor on R and C, a
+# second stage on R in parallel with the 40 kOhm divider, and the divider's one half
+FIRST = {
+    "high": hand(1e-3 * 10e3 * 1e-3 * 20e3 * 0.5, pole(10e3, 100e-12), pole(20e3, 0.5e-12)),
+    "low": hand(0.5e-3 * 10e3 * 1e-3 * 20e3 * 0.5, pole(10e3, 100e-12), pole(20e3, 0.5e-12)),
 }
+
+# Hand figures of its output loop: transconductor on R and C, a second stage on
+# 20 kOhm loaded by the two 100 fF banks in series with the 200 fF plate, and
+# the banks' capacitive divider onto oc
+BANKS, PLATE = 2 * 100e-15, 200e-15
+OUTPUT = hand(0.2e-3 * 20e3 * 1e-3 * 20e3 * BANKS / (BANKS + PLATE), pole(20e3, 8e-12),
+              pole(20e3, 0.1e-12 + series(BANKS, PLATE)))
+
+HAND = {
+    ("first", "high"): FIRST["high"],
+    ("first", "low"): FIRST["low"],
+    ("output", "high"): OUTPUT,
+    ("output", "low"): OUTPUT,
+}
+
+# Operating point of the stand-in: the servo holds oc_gate at the 0.66 V
+# threshold and the outputs 82.5 mV either side of vcmo
+THRESHOLD, SPLIT, VCMO = 0.2 * 3.3, 0.025 * 3.3, 1.65
 
 
 def result(degrees, corner="tt", end="high"):
-    return cm_loop.Result("first", corner, end, cm_loop.Margin(degrees, 1e6, None))
+    return cm_loop.Result("first", corner, end, cm_loop.Margin(degrees, 1e6, None), {}, None)
+
+
+def levels(offset, split=0.08):
+    return {"outp": VCMO + offset + split, "outn": VCMO + offset - split, "vcmo": VCMO}
 
 
 # Margin of synthetic loops
@@ -171,6 +195,73 @@ def test_worst_of_nothing_fails():
         cm_loop.worst([])
 
 
+# Outputs' common mode at the operating point
+
+@pytest.mark.parametrize("offset, passes", [
+    (0.0499, True), (-0.0499, True), (0.0501, False), (-0.0501, False), (0.0, True),
+])
+def test_hold_just_past_the_limit(offset, passes):
+    reason = cm_loop.judge_hold(levels(offset))
+    print(f"cm_loop: common mode {1e3 * offset:+.1f} mV from vcmo, outputs 80 mV apart: {reason or 'passes'}")
+    assert (reason is None) == passes
+    if not passes:
+        assert "from vcmo" in reason and "oc_gate" in reason
+
+
+def test_hold_judges_the_average_not_each_output():
+    reason = cm_loop.judge_hold(levels(0.0, split=0.5))
+    print(f"cm_loop: outputs 0.5 V either side of vcmo: {reason or 'passes'}")
+    assert reason is None
+
+
+@pytest.mark.parametrize("change, missing", [
+    ({"outn": None}, "outn"),
+    ({"vcmo": None}, "vcmo"),
+    ({"outp": math.nan}, "outp"),
+    ({"outp": math.inf, "outn": -math.inf}, "outp, outn"),
+])
+def test_hold_that_cannot_be_judged_fails(change, missing):
+    values = levels(0.0)
+    for node, value in change.items():
+        if value is None:
+            del values[node]
+        else:
+            values[node] = value
+    reason = cm_loop.judge_hold(values)
+    print(f"cm_loop: levels {values}: {reason}")
+    assert reason is not None and f"no DC level of {missing}," in reason and "cannot be judged" in reason
+
+
+def test_result_without_a_judged_hold_fails():
+    item = cm_loop.Result("output", "tt", "high", cm_loop.Margin(60.0, 1e6, None))
+    print(f"cm_loop: unjudged result: {item.reasons}")
+    assert item.reasons == ["no operating point was read"]
+
+
+NODES = ["oc", "oc_gate", "outp", "outn", "vcmo"]
+PRINTED = "dc_oc = 6.600000e-01\ndc_oc_gate = 6.600000e-01\ndc_outp = 1.732400e+00\n" \
+          "dc_outn = 1.567400e+00\ndc_vcmo = 1.650000e+00\n"
+
+
+def test_printed_levels_read_back():
+    values = cm_loop.read_levels("No. of Data Rows : 1\n" + PRINTED, NODES)
+    print(f"cm_loop: printed levels read {values}")
+    assert values == {"oc": 0.66, "oc_gate": 0.66, "outp": 1.7324, "outn": 1.5674, "vcmo": 1.65}
+
+
+@pytest.mark.parametrize("text, missing", [
+    ("", "oc"),
+    (PRINTED.replace("dc_outn = 1.567400e+00\n", ""), "outn"),
+    (PRINTED.replace("dc_outp = 1.732400e+00", "dc_outp = oops"), "outp"),
+    (PRINTED.replace("dc_vcmo = 1.650000e+00", "dc_vcmo = nan"), "vcmo"),
+    (PRINTED.replace("dc_oc_gate = 6.600000e-01", "v(oc_gate) = 6.600000e-01"), "oc_gate"),
+])
+def test_missing_or_garbled_levels_fail(text, missing):
+    print(f"cm_loop: garbled levels, expecting no level of {missing}")
+    with pytest.raises(cm_loop.CheckError, match=f"no DC level of {missing},"):
+        cm_loop.read_levels(text, NODES)
+
+
 # Output file of the deck
 
 def write_loop(path, frequency, loop, gate=0.8 - 0.3j):
@@ -231,10 +322,13 @@ def run(tmp_path, netlist=STANDIN, cell=CELL, ports=PORTS, bench=BENCH, **option
     ({"cell": "dynamp_cm_break"}, "holds no subcircuit"),
     ({"ports": PORTS[1::-1] + PORTS[2:]}, "has the ports"),
     ({"loops": {"first": ("cm_sense", "cm_probe")}}, "no break port cm_probe"),
+    ({"servo": cm_loop.Servo("oc_gate", "outp", "outn", "vref")}, "no port vref for the DC servo"),
     ({"bench": BENCH.replace("xdut", "* xdut")}, "0 instances"),
     ({"bench": BENCH + "xdut2 {{ ports | join(' ') }} {{ cell }}\n"}, "2 instances"),
-    ({"bench": BENCH.replace("{{ ports | join(' ') }}", "ocm_sense cm_gate cm_sense ocm_gate phics phics_b "
-                             "vcmo vdd vss")}, "puts the break port cm_sense on node ocm_sense"),
+    ({"bench": BENCH.replace("{{ ports | join(' ') }}", "outp outn vcmo phics phics_b vdd vss cm_sense oc "
+                             "cm_gate oc_gate")}, "puts the port cm_sense on node oc"),
+    ({"bench": BENCH.replace("{{ ports | join(' ') }}", "outn outp vcmo phics phics_b vdd vss oc cm_sense "
+                             "cm_gate oc_gate")}, "puts the port outp on node outn"),
     ({"bench": BENCH.replace("{{ ports | join(' ') }}", "cm_sense cm_gate")}, "has 2 nodes"),
     ({"bench": BENCH + "vbias bias 0 {{ bias }}\n"}, "does not render"),
     ({"corners": ["tt", "ss_cold"]}, "unknown corners ss_cold"),
@@ -279,16 +373,78 @@ def test_missing_output_fails_despite_an_old_one(tmp_path):
 
 # Stand-in in ngspice
 
+def standin(tmp_path, old, new):
+    """Write a copy of the stand-in with one line changed and return its path."""
+    text = STANDIN.read_text()
+    assert old in text
+    path = tmp_path / "cm_loop_standin.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def test_standin_at_tt_matches_the_hand_figures(tmp_path):
     results = run(tmp_path, corners=["tt"])
     assert [(item.loop, item.end) for item in results] == list(HAND)
     for item in results:
         degrees, unity = HAND[item.loop, item.end]
+        print(cm_loop.level_line(item))
         print(f"{cm_loop.line(item)}; measured {item.margin.degrees:.3f} deg, by hand {degrees:.3f} deg at "
               f"{unity / 1e6:.4f} MHz")
-        assert item.margin.reason is None
+        assert item.reasons == []
         assert item.margin.degrees == pytest.approx(degrees, abs=0.02)
         assert item.margin.unity == pytest.approx(unity, rel=1e-3)
+
+
+def test_standin_operating_point_under_the_servo(tmp_path):
+    results = run(tmp_path, corners=["tt"], selected=["output"], ends={"high": cm_loop.ENDS["high"]})
+    values = results[0].levels
+    print(cm_loop.level_line(results[0]))
+    assert results[0].hold is None
+    assert values["oc"] == pytest.approx(THRESHOLD, abs=1e-3)
+    assert values["oc_gate"] == pytest.approx(values["oc"], abs=1e-9)
+    assert values["outp"] - values["outn"] == pytest.approx(2 * SPLIT, abs=1e-6)
+    assert (values["outp"] + values["outn"]) / 2 == pytest.approx(VCMO, abs=1e-3)
+
+
+def test_no_operating_point_without_the_servo(tmp_path):
+    deck = tmp_path / "deck.spice.j2"
+    deck.write_text("\n".join(line for line in cm_loop.DECK.read_text().splitlines()
+                              if not line.startswith(("bservo", "lservo"))))
+    results = run(tmp_path, corners=["tt"], selected=["output"], ends={"high": cm_loop.ENDS["high"]}, deck=deck)
+    print(cm_loop.level_line(results[0]))
+    print(cm_loop.line(results[0]))
+    assert "ngspice failed" in results[0].margin.reason
+    assert results[0].hold is not None and not results[0].levels
+
+
+def test_servo_out_of_range_fails_the_hold(tmp_path):
+    # Raise the threshold to 1.32 V, above the servo's reach of 1.1 V
+    netlist = standin(tmp_path, "eth th vss vdd vss 0.2", "eth th vss vdd vss 0.4")
+    results = run(tmp_path, netlist=netlist, corners=["tt"], selected=["output"],
+                  ends={"high": cm_loop.ENDS["high"]})
+    print(cm_loop.level_line(results[0]))
+    print(cm_loop.line(results[0]))
+    assert results[0].margin.reason is None
+    assert results[0].hold is not None and "from vcmo" in results[0].hold
+    assert results[0].levels["oc_gate"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_output_loop_of_the_wrong_sign_fails(tmp_path):
+    netlist = standin(tmp_path, "g3 x2 vss oc_gate th 0.2m", "g3 x2 vss th oc_gate 0.2m")
+    results = run(tmp_path, netlist=netlist, corners=["tt"], selected=["output"],
+                  ends={"high": cm_loop.ENDS["high"]})
+    print(cm_loop.line(results[0]))
+    assert results[0].margin.reason is not None and "negative feedback" in results[0].margin.reason
+    assert math.isnan(results[0].margin.degrees)
+
+
+def test_output_loop_without_a_unity_crossing_fails(tmp_path):
+    netlist = standin(tmp_path, "g3 x2 vss oc_gate th 0.2m", "g3 x2 vss oc_gate th 2u")
+    results = run(tmp_path, netlist=netlist, corners=["tt"], selected=["output"],
+                  ends={"high": cm_loop.ENDS["high"]})
+    print(cm_loop.line(results[0]))
+    assert results[0].margin.reason is not None and "no unity crossing" in results[0].margin.reason
+    assert math.isnan(results[0].margin.degrees)
 
 
 def test_one_loop_runs_with_the_other_break_closed(tmp_path):
@@ -305,7 +461,19 @@ def test_command_on_the_standin_at_every_corner(tmp_path, capsys):
         print(output)
     assert code == 0
     assert sum(" tail: margin " in line for line in output.splitlines()) == 12
+    assert sum(" tail: DC " in line and "from vcmo" in line for line in output.splitlines()) == 12
     assert "first loop worst margin 52.6 deg" in output and output.rstrip().endswith("cm_loop: PASS")
+
+
+def test_command_fails_on_the_hold_alone(tmp_path, capsys):
+    netlist = standin(tmp_path, "eth th vss vdd vss 0.2", "eth th vss vdd vss 0.4")
+    code = cm_loop.main(["--netlist", str(netlist), "--cell", CELL, "--bench",
+                         str(CASES / "cm_loop_standin_bench.spice.j2"), "--folder", str(tmp_path),
+                         "--loops", "output", "--corners", "tt", "--ends", "high"])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    assert " tail: margin " in output and "FAIL 1 of 1 runs" in output
 
 
 @pytest.mark.parametrize("change, words", [

@@ -19,12 +19,19 @@ STANDIN = CASES / "integrator_standin.spice"
 START, END, HELD = 5e-7, 1.4985e-6, 1.5985e-6
 
 
-def write_run(folder, settle_ns=(40.0, 50.0), hold_mv=(0.2, -0.4), kick_mv=(30.0, 60.0), step=1.0, supply_ua=150.0):
+# Ends of the two settled amplifying phases in the fixture log (s)
+FIRST, SECOND = 1.985e-7, 3.985e-7
+
+
+def write_run(folder, settle_ns=(40.0, 50.0), hold_mv=(0.2, -0.4), kick_mv=(30.0, 60.0), step=1.0, supply_ua=150.0,
+              cm_change_mv=0.0, cm_offset_mv=0.0):
     """Write the fixture log and synthetic settle waveforms into folder, with the given figure of each output.
 
     Each output rises exponentially from the start of the stepped phase, so that
     it leaves the 1 mV band exactly settle_ns after it, and after the phase a
     bump of kick_mv decays to a hold of hold_mv by the end of the sampling phase.
+    Both outputs carry a common term that sits cm_offset_mv off vcmo from the
+    middle of the two settled periods on, and cm_change_mv lower before.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -39,16 +46,17 @@ def write_run(folder, settle_ns=(40.0, 50.0), hold_mv=(0.2, -0.4), kick_mv=(30.0
         after = np.clip((time - END) / (HELD - END), 0, 1)
         bump = np.where(time > END, 4 * after * (1 - after), 0.0)
         wave = np.where(time > END, final + sign * (1e-3 * kick * bump + 1e-3 * hold * after), wave)
-        columns.append(wave)
+        common = np.where(time < (FIRST + SECOND) / 2, cm_offset_mv - cm_change_mv, cm_offset_mv)
+        columns.append(wave + 1e-3 * common)
     columns.append(np.full_like(time, 1e-6 * supply_ua))
     lines = [" ".join(bench.COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in np.array(columns).T]
     (folder / bench.WAVEFORMS).write_text("\n".join(lines) + "\n")
     return folder
 
 
-def figures(settle_ns=(40.0, 50.0), hold_mv=(0.2, 0.4), kick_mv=(30.0, 60.0)):
+def figures(settle_ns=(40.0, 50.0), hold_mv=(0.2, 0.4), kick_mv=(30.0, 60.0), cm_change_mv=0.1, cm_offset_mv=-2.0):
     return settle_check.Figures(dict(zip(bench.SIDES, settle_ns)), dict(zip(bench.SIDES, hold_mv)),
-                                dict(zip(bench.SIDES, kick_mv)), 150.0)
+                                dict(zip(bench.SIDES, kick_mv)), 150.0, cm_change_mv, cm_offset_mv)
 
 
 # Corners
@@ -147,13 +155,14 @@ def test_empty_deck_fails():
 
 # Planning
 
-def test_default_plan_runs_ten_decks(tmp_path):
+def test_default_plan_runs_twelve_decks(tmp_path):
     print("settle check: the default settings and their corners")
     tasks = settle_check.plan(settle_check.DEFAULT, deck=DECK, limits=LIMITS, folder=tmp_path,
                               netlists={None: [STANDIN]})
     assert [(task.setting, task.corner) for task in tasks] == [
-        (setting, corner) for setting in ("switched", "cm_high", "cm_low") for corner in ("tt", "ss_hot", "ff_cold")
-    ] + [("locked", "tt")]
+        (setting, corner) for setting in ("switched", "cm_high", "cm_low", "locked")
+        for corner in ("tt", "ss_hot", "ff_cold")
+    ]
     assert len({task.folder for task in tasks}) == len(tasks)
 
 
@@ -162,7 +171,7 @@ def test_ccon_brings_the_clean_run(tmp_path):
     tasks = settle_check.plan(["ccon"], deck=DECK, limits=LIMITS, folder=tmp_path,
                               netlists={None: [STANDIN], "ccon": [STANDIN]})
     assert [(task.setting, task.corner) for task in tasks] == [("ccon", "tt"), ("locked", "tt")]
-    tasks = settle_check.plan(["locked", "ccon"], deck=DECK, limits=LIMITS, folder=tmp_path,
+    tasks = settle_check.plan(["locked", "ccon"], ["tt"], deck=DECK, limits=LIMITS, folder=tmp_path,
                               netlists={None: [STANDIN], "ccon": [STANDIN]})
     assert [(task.setting, task.corner) for task in tasks] == [("locked", "tt"), ("ccon", "tt")]
 
@@ -170,7 +179,7 @@ def test_ccon_brings_the_clean_run(tmp_path):
 @pytest.mark.parametrize("settings, corners, words", [
     (["loose"], None, "unknown settings loose"),
     (["switched"], ["nokit_hot"], "unknown corners nokit_hot"),
-    (["locked"], ["ss_hot"], "no run left"),
+    (["ccon"], ["ss_hot"], "no run left"),
 ])
 def test_unknown_setting_or_corner_fails(tmp_path, settings, corners, words):
     print(f"settle check: {settings} at {corners}")
@@ -232,10 +241,35 @@ def test_worst_output_in_either_order(pair, side):
     assert settle_check.worst(figures(settle_ns=pair), "settle_ns") == (70.0, side)
 
 
-def test_locked_judges_only_the_hold():
+def test_locked_judges_the_hold_and_the_common_mode():
     print("settle check: the locked setting ignores settling")
     assert settle_check.judge(figures(settle_ns=(145.0, 150.0)), settle_check.SETTINGS["locked"].limits) == []
     assert settle_check.judge(figures(hold_mv=(0.5, 1.5)), settle_check.SETTINGS["locked"].limits)
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("cm_change_mv", 0.999, True), ("cm_change_mv", -0.999, True),
+    ("cm_change_mv", 1.001, False), ("cm_change_mv", -1.001, False),
+    ("cm_offset_mv", 9.99, True), ("cm_offset_mv", -9.99, True),
+    ("cm_offset_mv", 10.01, False), ("cm_offset_mv", -10.01, False),
+    ("cm_change_mv", math.nan, False), ("cm_offset_mv", math.nan, False),
+])
+def test_common_mode_near_its_limit(name, value, passes):
+    print(f"settle check: {name} = {value} in the locked setting")
+    failures = settle_check.judge(figures(**{name: value}), settle_check.SETTINGS["locked"].limits)
+    assert (failures == []) == passes, failures
+
+
+@pytest.mark.parametrize("setting", ["switched", "cm_high", "cm_low", "locked"])
+def test_every_judged_setting_holds_the_change(setting):
+    print(f"settle check: {setting} fails a common mode that still moves")
+    assert settle_check.judge(figures(cm_change_mv=1.2), settle_check.SETTINGS[setting].limits)
+    assert "cm_offset_mv" not in settle_check.SETTINGS["switched"].limits
+
+
+def test_review_run_is_not_judged():
+    print("settle check: ccon is not judged, not even on its common mode")
+    assert settle_check.judge(figures(cm_change_mv=5.0, cm_offset_mv=50.0), settle_check.SETTINGS["ccon"].limits) == []
 
 
 # Measuring
@@ -249,6 +283,17 @@ def test_measure_reads_the_hand_figures(tmp_path):
     assert result.kick_mv["outp"] == pytest.approx(30.0, rel=0.02)
     assert result.kick_mv["outn"] == pytest.approx(60.0, rel=0.02)
     assert result.supply_ua == pytest.approx(150.0)
+    assert result.cm_change_mv == pytest.approx(0.0, abs=1e-9)
+    assert result.cm_offset_mv == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, offset", [(0.6, -4.0), (-0.6, 4.0)])
+def test_measure_reads_the_common_mode(tmp_path, change, offset):
+    print(f"settle check: a common mode that moves {change} mV and settles {offset} mV off vcmo")
+    result = settle_check.measure(write_run(tmp_path / "run", cm_change_mv=change, cm_offset_mv=offset))
+    assert result.cm_change_mv == pytest.approx(change, abs=1e-6)
+    assert result.cm_offset_mv == pytest.approx(offset, abs=1e-6)
+    assert result.settle_ns["outp"] == pytest.approx(40.0, abs=0.3)
 
 
 def test_measure_agrees_with_the_post_script(tmp_path, capsys):
@@ -266,6 +311,20 @@ def test_measure_agrees_with_the_post_script(tmp_path, capsys):
         assert values == pytest.approx([getattr(result, name)[side] for side in bench.SIDES], rel=1e-5)
     supply = [float(value) for key, value in lines if key.strip() == "supply_ua"]
     assert supply == pytest.approx([result.supply_ua], rel=1e-5)
+    for name in ("cm_change_mv", "cm_offset_mv"):
+        values = [float(value) for key, value in lines if key.strip() == name]
+        assert values == pytest.approx([getattr(result, name)], abs=1e-6)
+
+
+@pytest.mark.parametrize("change, code", [(0.999, 0), (-0.999, 0), (1.001, 1), (-1.001, 1)])
+def test_post_script_fails_a_moving_common_mode(tmp_path, capsys, change, code):
+    print(f"settle check: the post script on a common mode that moves {change} mV between the settled periods")
+    folder = write_run(tmp_path / "run", cm_change_mv=change)
+    assert bench.main(["settle"], {"SIGNOFF_SEED": "1", "SIGNOFF_DIR": str(folder)}) == code
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    if code:
+        assert "the refresh has not reached its periodic level" in output.err
 
 
 @pytest.mark.parametrize("missing", [f"{settle_check.LOG}.log", bench.WAVEFORMS])
@@ -279,6 +338,8 @@ def test_missing_output_fails(tmp_path, missing):
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("time_amplify        =  5.00000e-07\n", ""), "no line 'time_amplify = number'"),
+    (lambda text: text.replace("level_vcmo          =  1.65000e+00\n", ""), "no line 'level_vcmo = number'"),
+    (lambda text: text.replace("3.98500e-07", "1.98400e-07"), "in order"),
     (lambda text: text.replace("5.00000e-07", "five"), "cannot be read"),
     (lambda text: text.replace("5.00000e-07", "1.60000e-06"), "out of order"),
 ])
@@ -375,7 +436,8 @@ def test_ngspice_error_fails_the_run(tmp_path):
     print("settle check: a stand-in with a broken line")
     broken = tmp_path / "broken.spice"
     broken.write_text(STANDIN.read_text().replace(".ends integrator", "xbroken tp bp standin_missing\n.ends integrator"))
-    tasks = settle_check.plan(["locked"], deck=DECK, limits=LIMITS, folder=tmp_path, netlists={None: [broken]})
+    tasks = settle_check.plan(["locked"], ["tt"], deck=DECK, limits=LIMITS, folder=tmp_path,
+                              netlists={None: [broken]})
     result, = settle_check.run(tasks, 1)
     print(settle_check.line(result))
     assert result.figures is None and "ngspice failed" in result.failures[0]

@@ -1,7 +1,7 @@
 * integrator stand-in: ideal switches, C1, C2 and a one-pole amplifier on the integrator's ports
 * Written by hand for the settle check's tests; it needs no device model.
 
-.subckt integrator inp inn refp refn outp outn fbp fbn sump sumn phi1 phi1_b phi2 phi2_b phics phics_b iref vcmi vcmo vdd vss
+.subckt integrator inp inn refp refn outp outn fbp fbn sump sumn phi1 phi1_b phi2 phi2_b phics phics_b iref vcmi vcmo vdd vss oc
 .model standin_switch sw vt=1.65 vh=0.1 ron=250 roff=1e12
 
 * Positive half
@@ -26,6 +26,13 @@ csn sumn vss 50f
 ban an vss v = v(vcmo) + 1e4 * (v(vcmi) - v(sumn))
 ron an outn 200k
 
-* Bias pins that the stand-in leaves unused
+* Bias pins that the stand-in leaves unused, and the refresh level that the
+* bench reads inside the amplifier instance xamp to start oc
 riref iref vss 100k
+xamp oc vss standin_level
 .ends integrator
+
+.subckt standin_level oc vss
+vocr ocr vss 0.7
+coc oc vss 100f
+.ends standin_level

@@ -184,84 +184,99 @@ The mirror units are placed in two rows inside the matched group `varsource_matc
 
 ## The amplifier
 
-The amplifier `dynamp` follows sections II.B to II.E of the reference paper and keeps its device names. It instances the input pair and the variable current source as cells, and adds the loads M3 and M4, the class-AB output stage, both common-mode loops, the Miller networks and a bias network. embsizer/topology.py describes it once, and templates/dynamp.spice.j2 renders it into build/netlist/dynamp.spice. It is simulated on the schematic only, because its layout is not drawn yet.
+The amplifier `dynamp` follows sections II.B to II.E of the reference paper and keeps its device names. It instances the input pair and the variable current source as cells, and adds the loads M3 and M4, the class-AB output stage with its trim sources, both common-mode loops, the Miller networks and a bias network. embsizer/topology.py describes it once, and templates/dynamp.spice.j2 renders it into build/netlist/dynamp.spice. It is simulated on the schematic only, because its layout is not drawn yet.
 
 | pin | function |
 |---|---|
 | inp, inn | inputs, the gates of M1 and M2 (the integrator's summing nodes) |
 | outp, outn | outputs |
-| vcmo | output common-mode reference, 1.65 V, and the hold level of the Miller capacitors' output plates |
+| vcmo | output common-mode reference, 1.65 V, the charge level of the refresh banks and the hold level of the Miller capacitors' output plates |
 | iref | reference current input, 10 uA into the chip |
 | phics, phics_b | bias switch clock of the variable current source, high for the low tail |
-| phi1, phi1_b | sampling phase and its complement; the Miller networks are connected while phi1 is high |
-| phi2, phi2_b | amplifying phase and its complement; both plates of each Miller capacitor are held while phi2 is high |
+| phi1, phi1_b | sampling phase and its complement; the Miller networks and refresh bank A are connected while phi1 is high |
+| phi2, phi2_b | amplifying phase and its complement; both plates of each Miller capacitor are held and refresh bank B is connected while phi2 is high |
 | vdd, vss | 3.3 V and ground |
+| oc | gate of the output common-mode pull-downs, labelled on the existing net; only testbenches connect to it |
 
 ### Operation
 
-The first-stage outputs d1 and d2 drive the PMOS output devices M5 and M6. Each output is also pulled down by a mirror fed from the opposite branch: M7, driven by d2, feeds the diode M9, and M10 copies it onto outp, so that outp is pushed by M5 and pulled by M10 in opposite sense to the same input. M8, M11 and M12 do the same for outn. In the quiescent state M10 carries about half of M5's current and the output common-mode loop's pull-down MCM1 the rest.
+The first-stage outputs d1 and d2 drive the PMOS output devices M5 and M6. Each output is also pulled down by a mirror fed from the opposite branch: M7, driven by d2, feeds the diode M9, and M10 copies it onto outp, so that outp is pushed by M5 and pulled by M10 in opposite sense to the same input. M8, M11 and M12 do the same for outn. M10 and M12 carry 0.86 to 0.95 of the opposite pull-up's current, so that when both pull-ups move together (in slewing and at every tail step) the output stage keeps most of its common mode by itself. The PMOS trim sources MP1 and MP2 feed each output about 10.5 uA from the bias line, and the output common-mode pull-downs MCM1 and MCM2 take what M10 and M12 leave of the pull-ups and the trim sources, about 12.8 uA each.
 
 The output stage's quiescent current does not follow the tail. A replica M5R, a quarter of M5, carries a fixed 5 uA from iref, and the first-stage common-mode loop holds the common mode of d1 and d2 at the replica's gate level, so that M5 and M6 carry about 21 uA at both tail levels. Each of d1, d2 and the replica's gate goes through a buffer made of an NMOS follower and a PMOS follower. The buffered d1 and d2 are averaged by two rppd resistors of 20 kOhm into node cm, and an NMOS-input amplifier compares cm with the buffered replica level and drives the load gates lg. The replica's own buffer takes the followers' level shift, so only the followers' mismatch offsets the loop. A 50 fF cap_cmim from lg to each of d1 and d2 compensates the loop.
 
-The output common-mode loop senses the outputs through two rppd resistors of 150 kOhm into node ocm. A PMOS-input amplifier compares ocm with vcmo and drives the gates of MCM1 and MCM2, which sit beside M10 and M12. A 100 fF cap_cmim from those gates to each output compensates it.
+The output common-mode loop is switched-capacitor. Each output has two refresh banks of 100 fF (cap_cmim) that take turns. Bank A sits between its output and oc while phi1 is high and is charged to vcmo and the refresh level ocr while phi2 is high, and bank B the other way round. The bank that enters carries exactly vcmo less ocr, so the loop resets in every phase and needs no error amplifier. The outputs settle at oc plus vcmo less ocr. ocr therefore has to equal the gate level that MCM needs, and it comes from a copy of one output half scaled down four times (copies of M5 and M7 on rg, of MP on the bias line, of M9 and M10, and of MCM). An NMOS follower holds the copy's drains near vcmo, because with the copy of MCM diode-connected they sat 0.9 V lower and the outputs settled 40 mV low. The copy of MCM is narrowed to 0.95 of its share to centre the settled common mode on vcmo. Each switch on oc has a dummy of half its width in antiphase, which takes back the charge that the switch leaves on oc in the gap between the phases. oc has no DC path, so the static testbenches hold it with a servo (see benches).
 
-Each Miller network runs from a first-stage output through a PMOS switch, the capacitor Cc (0.8 pF, cap_cmim), the resistor Rc (2.6 kOhm, rppd) and a transmission gate to its output, all closed while phi1 is high. While phi2 is high the first-stage plate of Cc is held at the replica's gate level, which is the quiescent level of d1 and d2, and the other plate at vcmo. The networks therefore never load the outputs while they settle and never float.
+Each Miller network runs from a first-stage output through a PMOS switch, the capacitor Cc (0.8 pF, cap_cmim), the resistor Rc (2.6 kOhm, rppd) and a transmission gate to its output, all closed while phi1 is high. While phi2 is high the first-stage plate of Cc is held at the quiescent level of d1 and d2 by a second replica of M5 (M5H), and the other plate at vcmo. The networks therefore never load the outputs while they settle and never float.
 
 The bias network mirrors iref from an NMOS diode into every NMOS sink, and through a PMOS diode into every PMOS source. One PMOS source feeds the variable current source's iref, because the voltage at that pin moves with phics and cannot bias anything else. Every bias device is made of units of 3 um by 3 um (NMOS) or 6 um by 3 um (PMOS).
 
 ### Sizing
 
-The devices outside the first stage and the current source are sized by hand in the [amplifier], [amplifier_devices] and [amplifier_units] sections of design/integrator.toml. `embsizer size` copies them into the sizing file and evaluates the whole amplifier from the tables at both bias ends of every table point. It chains the bias network, the fed current source, the replica, the pair at its own tail level, the loads, the output stage and the pull-down into one operating point, and reports the tail, M5's current, the regions of M3 and M5, the level of d1 and d2, the offset of the output common mode and the predicted gain.
+The devices outside the first stage and the current source are sized by hand in the [amplifier], [amplifier_devices] and [amplifier_units] sections of design/integrator.toml. `embsizer size` copies them into the sizing file and evaluates the whole amplifier from the tables at both bias ends of every table point. It chains the bias network, the fed current source, the replica, the pair at its own tail level, the loads, the output stage, the pull-down, the trim source and the copy of the output half into one operating point, and reports the tail, M5's current, the regions of M3 and M5, the level of d1 and d2, the pull-down share, MCM's current, the gate level oc that MCM needs, the refresh level ocr, the estimated offset of the output common mode (oc less ocr) and the predicted gain.
 
-`make size` fails when M5's current differs between the two bias ends by more than 10 % at any point, or when M3 and M5 are not in the same region at either end. At every point and both ends both are in moderate inversion (M5 at IC 3.1 to 6.9, M3 at IC 2.4 to 9.6), and M5's current changes by at most 0.5 % between the ends.
+`make size` fails when M5's current differs between the two bias ends by more than 10 % at any point, when M3 and M5 are not in the same region at either end, or when the pull-down share (M10's current over M5's) leaves 0.85 to 0.95 (share_min and share_max of the design file). At every point and both ends both M3 and M5 are in moderate inversion (M5 at IC 3.1 to 6.9, M3 at IC 2.4 to 9.6), and M5's current changes by at most 0.5 % between the ends.
+
+| point | share | MCM | oc | ocr | estimated offset |
+|---|---|---|---|---|---|
+| tt_27 | 0.897 | 12.74 uA | 0.660 V | 0.669 V | -9.0 mV |
+| ss_85 | 0.859 | 13.48 uA | 0.700 V | 0.706 V | -6.4 mV |
+| ss_m40 | 0.895 | 12.77 uA | 0.764 V | 0.763 V | +1.2 mV |
+| ff_m40 | 0.948 | 11.74 uA | 0.617 V | 0.630 V | -12.1 mV |
+| ff_85 | 0.900 | 12.72 uA | 0.552 V | 0.572 V | -19.5 mV |
+| sf_27 | 0.886 | 12.99 uA | 0.696 V | 0.702 V | -5.8 mV |
+| fs_27 | 0.909 | 12.50 uA | 0.623 V | 0.635 V | -12.3 mV |
+
+The figures are those of the low bias, from which the high bias differs by at most 0.1 mV in the offset and 0.001 in the share. The share is set at ss_85 and ff_m40, at the two ends of the range. The estimated offset leaves out the charge of the switches and the outputs' move in the settle bench, which measures -3.3, -3.6 and -1.6 mV at tt, ss_hot and ff_cold (see the integrator).
 
 | branch at tt_27 | high tail | low tail | average | plan |
 |---|---|---|---|---|
 | tail (M13) | 152.2 uA | 76.6 uA | 91.7 uA | 140, 70 and 84 uA |
 | output stage, both sides | 43.9 uA | 43.7 uA | 43.7 uA | 40 uA |
+| trim sources MP1 and MP2 | 21.0 uA | 21.0 uA | 21.0 uA | 20 uA |
 | class-AB mirrors | 11.5 uA | 11.4 uA | 11.4 uA | 10 and 5 uA |
 | followers | 7.8 uA | 7.8 uA | 7.8 uA | 8 uA |
-| common-mode amplifiers | 6.5 uA | 6.5 uA | 6.5 uA | 10 uA |
-| iref and bias | 31.0 uA | 31.0 uA | 31.0 uA | 10 uA |
-| total | 252.8 uA | 176.9 uA | 192.1 uA | about 160 uA |
+| first-stage common-mode amplifier | 3.8 uA | 3.8 uA | 3.8 uA | |
+| copy of the output half and its follower | 10.9 uA | 10.9 uA | 10.9 uA | 3 uA |
+| iref and bias | 36.3 uA | 36.3 uA | 36.3 uA | 10 uA |
+| total | 287.3 uA | 211.4 uA | 226.6 uA | about 170 uA |
 
-The average takes the tail high for 20 % of the period and leaves out the switches' charge. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replica (5 uA). The average stays 58 uA under the 250 uA of the specification. These figures are those that `make size` printed at commit 571fe46.
+The average takes the tail high for 20 % of the period and leaves out the switches' charge. The settle bench measures 226.3 uA at tt. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replicas (5 uA each), and the copy of the output half draws 10.9 uA against the plan's 3 uA. The sizing search is to win this current back. The figures of this section are those that `make size` printed on the working tree of this change, before its commit.
 
 ### Gain prediction
 
-`embsizer predict amplifier` (part of `make predict`) takes the operating point of each specification corner at both bias ends and solves a small nodal model of the differential half circuit, with every device's gm, gds, cgg and cgd from the tables and the sense resistors at the corner's rppd sheet resistance. The pair's cgd is stamped between the summing node and the first-stage output. The predicted gains (V/V) go to build/predict/schematic, one file per set of conditions (process, temperature, supply and the resistor and capacitor corners), for example tt_27C_3.3V_res-typ_cap-typ.toml with the keys gain_high and gain_low of section [openloop]. The prediction of the extracted netlist will go to build/predict/extracted.
+`embsizer predict amplifier` (part of `make predict`) takes the operating point of each specification corner at both bias ends and solves a small nodal model of the differential half circuit, with every device's gm, gds, cgg and cgd from the tables. The pair's cgd is stamped between the summing node and the first-stage output. oc holds still for a differential signal, so MCM and MP load the output with their gds alone. The predicted gains (V/V) go to build/predict/schematic, one file per set of conditions (process, temperature, supply and the resistor and capacitor corners), for example tt_27C_3.3V_res-typ_cap-typ.toml with the keys gain_high and gain_low of section [openloop]. The prediction of the extracted netlist will go to build/predict/extracted.
 
 ### Benches
 
-Both testbenches drive dynamp from ideal sources (vdd, iref, vcmo, the clocks) with the Miller networks in their amplifying-phase state, and load each output with cload. Each output is fed back to the opposite input through 1 GH, taking only the differential output, so the inputs sit at vcmi (1.2 V) and the outputs at their own common mode for the operating point, while the ac run sees the open loop. The post script embsizer/bench.py reads what each run printed, judges the DC levels and prints the figures.
+Both testbenches drive dynamp from ideal sources (vdd, iref, vcmo, the clocks) with the Miller networks in their amplifying-phase state, and load each output with cload. Each output is fed back to the opposite input through 1 GH, taking only the differential output, so the inputs sit at vcmi (1.2 V) and the outputs at their own common mode for the operating point, while the ac run sees the open loop. Because oc has no DC path, a noiseless source drives oc through 1 GH as a servo, 0.7 V plus 0.4 V times tanh(1000 (output common mode less vcmo)), which holds the output common mode at vcmo at DC and leaves oc to the banks from 1 kHz up. A linear servo of gain 1000 left ngspice without an operating point at some swing levels, and the bounded form converges. The operating point starts from oc at 0.7 V and the outputs at vcmo (.nodeset), because from zero ngspice found none at ff_cold and in some mismatch samples. The post script embsizer/bench.py reads what each run printed, prints the servo's level of oc, judges the DC levels and prints the figures.
 
 | bench | setting | figures |
 |---|---|---|
-| openloop | phics open (high tail), then closed (low tail) | gain_db at each end, the outputs' DC levels, high_iout_ua and low_iout_ua (mean quiescent current of M5 and M6), iout_spread_pct, and gain_error_pct against the prediction for the run's conditions at a corner run |
-| swing | low tail, the differential output set so that outp takes every 0.25 V from 0.4 V to 2.9 V | gain_db at each level, swing_least_db |
+| openloop | phics open (high tail), then closed (low tail) | gain_db at each end, the outputs' and oc's DC levels, high_iout_ua and low_iout_ua (mean quiescent current of M5 and M6), iout_spread_pct, and gain_error_pct against the prediction for the run's conditions at a corner run |
+| swing | low tail, the differential output set so that outp takes every 0.25 V from 0.4 V to 2.9 V | gain_db and the level of oc at each level, swing_least_db |
 
 A run whose outputs stray more than 50 mV from vcmo (openloop) or from their target level (swing) prints no gain for that end or level and exits with an error, so that the whole run gives no value. A run with no matching prediction fails in the same way.
 
-| corner | gain, high / low tail | outp at the low tail | output current, high / low | gain error, high / low | least swing gain |
+| corner | gain, high / low tail | oc, high / low tail | output current, high / low | gain error, high / low | least swing gain |
 |---|---|---|---|---|---|
-| tt | 58.67 / 58.71 dB | 1.6501 V | 21.11 / 20.96 uA | 5.8 / 6.1 % | 56.03 dB |
-| ss_hot | 58.67 / 58.71 dB | 1.6512 V | 21.11 / 20.96 uA | 3.7 / 3.9 % | 55.90 dB |
-| ff_cold | 58.55 / 58.59 dB | 1.6488 V | 21.12 / 20.97 uA | 10.0 / 10.2 % | 55.84 dB |
+| tt | 62.62 / 62.66 dB | 0.6280 / 0.6279 V | 21.11 / 20.96 uA | 7.7 / 7.5 % | 60.73 dB |
+| ss_hot | 62.76 / 62.81 dB | 0.6754 / 0.6753 V | 21.11 / 20.96 uA | 5.4 / 5.2 % | 60.34 dB |
+| ff_cold | 62.30 / 62.35 dB | 0.5734 / 0.5733 V | 21.12 / 20.97 uA | 12.5 / 12.4 % | 60.92 dB |
 
-Over the 30 mismatch samples at tt the gain lies between 58.11 and 59.13 dB and the least swing gain is 55.02 dB. The figures are those of the `signoff run` of commit 8704dfb, on the schematic. The predicted gains of the same commit are 59.16 and 59.22 dB at tt, 58.98 and 59.04 dB at ss_hot and 59.38 and 59.43 dB at ff_cold.
+Over the 30 mismatch samples at tt the gain is at least 61.77 dB and the least swing gain 60.02 dB. These figures are those of `signoff sim` runs of each bench on the schematic, on the working tree of this change before its commit. The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
 
 ### Common-mode loops
 
-`make check-cm-loop` renders the test variant dynamp_cmbreak from the same template. In it the gates of the first-stage and output common-mode amplifiers (MC1 and MO2) are cut from their sensing nodes, which come out as the ports cm_sense and ocm_sense beside the cut gates cm_gate and ocm_gate. For each loop, corner and bias end, `embsizer check cm-loop` closes the cut for DC through 1 GH, drives the gate side through 1 F, closes the other cut with 1 mOhm, and takes the loop gain L = -v(sense)/v(gate) from an ac run. The margin is 180 degrees plus the continuous phase of L at its unity crossing. A loop whose gain is not positive at 1 kHz, that has no single unity crossing, or whose margin exceeds 180 degrees fails. Each margin must be at least 45 degrees.
+`make check-cm-loop` renders the test variant dynamp_cmbreak from the same template. In it the gate of the first-stage common-mode amplifier MC1 is cut from the averaging node, which comes out as the port cm_sense beside the cut gate cm_gate, and the gates of MCM1 and MCM2 are cut from oc and come out as oc_gate. For each loop, corner and bias end, `embsizer check cm-loop` closes the cut for DC through 1 GH, drives the gate side through 1 F, closes the other cut with 1 mOhm, and takes the loop gain L = -v(sense)/v(gate) from an ac run, with oc as the output loop's sense node. The bench's servo holds oc_gate at DC through 1 GH, as the static benches hold oc, and starts its operating point at 0.7 V (.nodeset), without which ngspice found none at ff_cold. The margin is 180 degrees plus the continuous phase of L at its unity crossing. A loop whose gain is not positive at 1 kHz, that has no single unity crossing, or whose margin exceeds 180 degrees fails, and so does a run whose output common mode lies more than 50 mV from vcmo. Each margin must be at least 45 degrees.
 
 | loop | tt, high / low | ss_hot, high / low | ff_cold, high / low | unity crossing |
 |---|---|---|---|---|
-| first stage | 55.0 / 52.6 deg | 58.5 / 56.2 deg | 51.3 / 48.6 deg | 16 to 26 MHz |
-| output | 69.7 / 69.6 deg | 71.4 / 71.4 deg | 67.5 / 67.5 deg | 3.4 to 5.5 MHz |
+| first stage | 55.2 / 52.7 deg | 58.6 / 56.3 deg | 51.5 / 48.8 deg | 16 to 26 MHz |
+| output | 93.0 / 92.9 deg | 92.7 / 92.7 deg | 93.4 / 93.4 deg | 28 to 34 MHz |
 
-These margins are those that `make check-cm-loop` printed at commit 571fe46. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
+The output loop is a single pole. Its gain at 1 kHz is only 16 to 19 (the gm of MCM into the outputs' own conductance), so the loop crosses with its output pole alone. The outputs' common mode lies within 0.33 mV of vcmo in every run, with oc at 0.628 V, 0.675 V and 0.573 V at tt, ss_hot and ff_cold. These margins are those that `make check-cm-loop` printed on the working tree of this change. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
 
-The first-stage loop holds d1 and d2 only in the static state. A transient of dynamp alone at tt, run once outside CI with the Miller networks connected, the tail switched as the design file sets phics and the outputs fed back to the inputs by ideal sources, shows the loop lagging each tail step. When the tail falls the common mode of d1 and d2 rises by about 0.11 V and M5's current falls to about 5 uA, and when the tail rises again the common mode falls by about 0.1 V and M5's current rises to about 49 uA. Both settle back to 2.55 V and 21 uA within about 40 ns. The settle bench will show what this costs. The probe's deck is not part of the project, so these figures are not checked by CI.
+The first-stage loop holds d1 and d2 only in the static state. In the settle bench the common mode of d1 and d2 rises by about 0.2 V when the tail falls 20 ns into the amplifying phase and falls by about 55 mV when it rises 20 ns before the next, and it takes 40 to 60 ns to come back. This sets the last millivolts of the outputs' settling at ss_hot and the hold (see the integrator).
 
 ## The integrator
 
@@ -273,63 +288,88 @@ The Miller plates are held during phi2 by a replica of M5 of their own (M5H, fed
 
 ### Settle bench
 
-benches/settle.spice runs the clocks for two periods with the input equal to the reference and the outputs starting at vcmo less and plus 0.5 V. In the second amplifying phase the input moves by 62.5 mV per side, C1 samples it in the third period, and that period's amplifying phase is stretched to 1 us so that its end gives the settled value of each output. A normal sampling phase follows for the hold. Each period begins with phi1, and phi1 is high at the start so that C1 has a DC path. The summing nodes have none, so the deck starts them with .ic at vcmi plus the reference common mode less the input common mode. The 1 pF load stays connected, as the locked rows have it, and a .param setting connects it in phi1 only. The post script reads the waveforms that the deck writes and prints, for each output:
+benches/settle.spice runs the clocks for two periods with the input equal to the reference and the outputs starting at vcmo less and plus 0.5 V. In the second amplifying phase the input moves by 62.5 mV per side, C1 samples it in the third period, and that period's amplifying phase is stretched to 1 us so that its end gives the settled value of each output. A normal sampling phase follows for the hold. Each period begins with phi1, and phi1 is high at the start so that C1 has a DC path. The summing nodes have none, so the deck starts them with .ic at vcmi plus the reference common mode less the input common mode. oc has none either. At the operating point oc meets the refresh level only through the off switch of the bank being charged, and ngspice finds no operating point on a node that leakage alone holds, so a switch that opens as the run starts ties oc to ocr for the operating point. The bank across the outputs then holds the charge of the periodic state. The .param oc_start sets another start (0 V or more) for the start-up check. The 1 pF load stays connected, as the locked rows have it, and a .param setting connects it in phi1 only. The post script reads the waveforms that the deck writes and prints these figures:
 
 | figure | meaning |
 |---|---|
-| settle_ns | time from the start of the stretched amplifying phase until the output stays within 1 mV of its value at the end of that phase |
-| hold_mv | the output at the end of the following sampling phase less its settled value, as a magnitude |
-| kick_mv | the greatest distance from the settled value during that sampling phase |
+| settle_ns | time from the start of the stretched amplifying phase until the output stays within 1 mV of its value at the end of that phase, for each output |
+| hold_mv | the output at the end of the following sampling phase less its settled value, as a magnitude, for each output |
+| kick_mv | the greatest distance from the settled value during that sampling phase, for each output |
 | supply_ua | the vdd current, iref included, averaged over the second period |
+| cm_change_mv | the output common mode at the end of the second settled amplifying phase less that at the end of the first |
+| cm_offset_mv | the settled output common mode less vcmo |
 | settle_error_pct | the settling model's time against the slower output, at a corner run |
 
-A run in which an output does not move by 1 V within 10 % prints its figures and exits with an error, so that the run gives no value.
+A run in which an output does not move by 1 V within 10 %, or whose output common mode changes by more than 1 mV between the two settled periods, prints its figures and exits with an error, so that the run gives no value. The second rule holds the refresh to its periodic level before the step is judged.
 
-### Common-mode recovery
+| run | worse output | supply | cm_change_mv | cm_offset_mv | hold, worse output |
+|---|---|---|---|---|---|
+| tt | 65.35 ns | 226.3 uA | -0.117 | -3.29 | 11.39 mV |
+| ss_hot | 77.37 ns | 224.9 uA | -0.077 | -3.59 | 8.94 mV |
+| ff_cold | 55.65 ns | 228.3 uA | -0.206 | -1.55 | 14.43 mV |
+| 30 samples at tt | 58.75 to 69.36 ns | 213.0 to 235.6 uA | -0.89 to +0.43 | -43.7 to +87.3 | up to 17.6 mV |
 
-The differential part of the step settles in time at every corner, but the single-ended outputs do not, because the output common mode is thrown off by the slewing of the class-AB stage and by the tail's steps, and the two common-mode loops take over 100 ns to bring it back within 1 mV. The figures below come from transients of the settle bench run once outside CI at commit d0a31f5, on its netlists with the change of each row made by hand, so CI does not check them. The differential figure is that of (outp - outn)/2.
+These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), on the working tree of this change before its commit. Over the 40 samples the slower output settles within 70.54 ns, so the settling_mc40 stretch row is met on the schematic. The settled common mode spreads by 31 mV (sigma) over the samples because the copy of the output half is a quarter of its size, and the samples furthest off vcmo start furthest from their periodic state, which leaves the change between the settled periods at 0.89 mV in the worst sample.
 
-| run | settle_ns, worse output | differential settle_ns | hold_mv, worse output | supply_ua |
-|---|---|---|---|---|
-| as built, tt | 145.6 | 54.2 | 44.4 | 197.3 |
-| as built, ss_hot | 170.9 | 70.6 | 45.1 | 196.1 |
-| as built, ff_cold | 120.6 | 44.0 | 41.7 | 199.1 |
-| phics opened 60 ns before phi2, tt | 142.1 | 52.8 | 19.8 | 212.5 |
-| M10 and M12 at 0.6 of M5's current, tt | 210.7 | 55.0 | 19.9 | 197.1 |
-| the same with three times the output loop's tail, tt | 222.9 | 53.9 | 21.8 | 202.3 |
-| C_CS of 1 pF, phics opened 60 ns before phi2, tt | 151.2 | 55.6 | 6.5 | 208.6 |
-| output loop's tail tripled, phics at 60 ns, tt | 158.6 | 51.9 | 23.9 | 217.6 |
-| output loop's Miller caps at 50 fF, phics at 60 ns, tt | 193.4 | 50.9 | 26.7 | 212.5 |
-| both of the last two, tt | 259.9 | 60.5 | 29.6 | 217.5 |
-| first-stage loop's caps at 100 fF, phics at 60 ns, tt | 155.9 | 71.1 | 13.0 | 211.8 |
-| output loop's Miller caps at 200 fF, phics at 60 ns, tt | 190.0 | 55.0 | 12.3 | 212.6 |
-| both caps raised (100 fF and 200 fF), phics at 60 ns, tt | 101.9 | 69.4 | 5.4 | 211.9 |
+### Output common mode
 
-Two more changes failed outright. With M10 and M12 at 0.8 of M5's current, the output loop ran out of range and the outputs moved 0.86 and 1.13 V. A load split into a part on the loop's gate and five sixths on a diode fed by a copy of the tail (a feedforward of the tail) left the first-stage loop swinging slowly by about 0.1 V. No change brought the outputs within 1 mV in 80 ns, so settling stays open in signoff/pending. A faster output loop rings with the first-stage loop, and a slower one leaves a longer tail. The likely ways out are a switched-capacitor common-mode feedback on the outputs, which the plan does not have, or a first-stage load that follows the tail with a loop of its own, and either needs a design review.
+Before this change each output took 120 to 171 ns to settle within 1 mV while the differential part took 44 to 71 ns. The output common mode was thrown off by the class-AB slewing and by the tail's steps, and the error amplifier of the old loop, with its rppd sense resistors, needed 35 to 40 ns per time constant. The output stage now keeps most of its common mode by itself (pull-downs at 0.86 to 0.95 of the opposite pull-up), and the switched-capacitor loop has the gm of MCM into the outputs alone, which crosses unity at 28 to 34 MHz.
+
+A single refresh bank with a refresh capacitor of a third of the sense capacitor left the common mode moving by 13 to 32 mV from one settled period to the next. The two banks that take turns reset the loop in each phase. What remains is the share of the bank's error that the capacitance of oc itself (mostly the gates of MCM) keeps from one phase to the next, 2 to 4 %, which is why the bench starts oc at the refresh level. Started at 0.70 V instead of the 0.63 V of the refresh level at tt, the common mode still moved 2.6 mV between the settled periods.
+
+The hold is not met. It is set by the difference of output common mode between the end of phi1 and the end of phi2. With the tail held at its low value through the whole run the hold is 0.30 mV at tt, so the charge of the banks' switches is not the cause. The cause is the tail's return 20 ns before phi2. The first stage's common mode falls by about 55 mV as the tail rises and rings back over 40 to 60 ns, M5 and M6 follow it, and MCM carries the part of that change that M10 and M12 do not, so the outputs end phi1 up to 19 mV off the level of phi2. Three attempts were made on the causes, in scratch runs of the settle bench outside CI, at tt unless named, on netlists of this change with each variation made by hand.
+
+| attempt | hold, worse output | supply | what it shows |
+|---|---|---|---|
+| as built, phics 20 ns before phi2 | 11.4 mV (8.9 and 14.4 at ss_hot and ff_cold) | 226 uA | |
+| pull-down share raised from 0.87 to 0.95 (M10 of 5.5 um) | 12.0 mV | 219 uA | the share cuts the output's part of the disturbance but not the mirror's lag |
+| phics opened 55, 65 and 75 ns before phi2, so the first stage recovers before phi1 ends | 1.2, 0.63 and 0.99 mV at tt, 7.6, 3.0 and 1.5 mV at ss_hot | 231 to 242 uA | the first stage recovers too slowly at ss_hot, and the current nears the limit |
+| phics opened at the end of phi1 (open_lead 0 and 3 ns) | 0.15 to 0.32 mV and 0.25 to 0.48 mV at three corners | 211 to 216 uA | no tail step falls in phi1, settling is unchanged (66.0, 78.1 and 56.6 ns), but the tail is then not back within 1 % when phi2 starts, which `make size` requires |
+
+The first-stage loop's speed is therefore what the hold needs, and the sizing search (phics edges, the high tail and the output stage) comes next. The attempts' figures are from scratch runs on two earlier prototypes of this change (refresh level from a copy of MCM alone, no dummies), so they are not checked by CI.
+
+The switched load puts a common-mode step of about 0.2 V on the outputs in the gap between the phases, when neither bank holds oc and the outputs carry no load. Without the dummies on oc, outp then moved only 0.8996 V in the stepped phase at ss_hot, counted from the first instant of the phase, and the settle check could not judge the run. With them it moves 0.918 to 0.930 V in the switched setting, and 0.98 V from the end of the sampling phase before.
 
 ### Settle check
 
-`embsizer check settle` (`make check-settle`, part of `make`) runs benches/settle.spice in ngspice in the project's own settings. It changes the deck's .param lines for each setting and fails when a line is not there. It puts the corner's models, temperature and parameters from the locked limits file in front of the deck, and judges each run with the functions of the settle bench's post script. Each output must settle within 80 ns of the start of the stepped amplifying phase, and at the end of the sampling phase after it must lie within 1 mV of its settled value. A run that ngspice fails, whose step is not 1 V within 10 %, or whose log or waveforms are missing fails the check.
+`embsizer check settle` (`make check-settle`, part of `make`) runs benches/settle.spice in ngspice in the project's own settings. It changes the deck's .param lines for each setting and fails when a line is not there. It puts the corner's models, temperature and parameters from the locked limits file in front of the deck, and judges each run with the functions of the settle bench's post script. Each output must settle within 80 ns of the start of the stepped amplifying phase, and at the end of the sampling phase after it must lie within 1 mV of its settled value. In every judged setting the output common mode must change by at most 1 mV between the settled periods, and in the locked setting it must settle within 10 mV of vcmo. A run that ngspice fails, whose step is not 1 V within 10 %, or whose log or waveforms are missing fails the check.
 
 | setting | change to the deck | corners | rows |
 |---|---|---|---|
-| switched | load_switched = 1, so the load is connected in phi1 only and returns with the charge of its last sample | tt, ss_hot, ff_cold | settle_ns, hold_mv |
-| cm_high | incm = 1.75 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv |
-| cm_low | incm = 1.55 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv |
-| locked | none, the load stays connected | tt | hold_mv (the settling of this setting is the sign-off row) |
+| switched | load_switched = 1, so the load is connected in phi1 only and returns with the charge of its last sample | tt, ss_hot, ff_cold | settle_ns, hold_mv, cm_change_mv |
+| cm_high | incm = 1.75 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv, cm_change_mv |
+| cm_low | incm = 1.55 V, refcm = 1.65 V | tt, ss_hot, ff_cold | settle_ns, hold_mv, cm_change_mv |
+| locked | none, the load stays connected | tt, ss_hot, ff_cold | hold_mv, cm_change_mv, cm_offset_mv (the settling of this setting is the sign-off row) |
 
-Each run has its own folder under build/check/settle, and two run at a time with one ngspice thread each. The check prints settle_ns, hold_mv and kick_mv of both outputs and supply_ua for every run, and its last line is PASS or FAIL. The ten runs took 175 s on two cores at commit c927446, with the same figures as below.
+Each run has its own folder under build/check/settle, and two run at a time with one ngspice thread each. The check prints settle_ns, hold_mv and kick_mv of both outputs, supply_ua, cm_change_mv and cm_offset_mv for every run, and its last line is PASS or FAIL. The twelve runs took 95 s on two workers.
 
-| setting | tt, settle / hold | ss_hot, settle / hold | ff_cold, settle / hold | largest kick |
-|---|---|---|---|---|
-| switched | 121 ns / 46.09 mV | 149.2 ns / 38.78 mV | 85.6 ns / 48.8 mV | 855.6 mV |
-| cm_high | 145.8 ns / 43.8 mV | 170.8 ns / 44.09 mV | 120.9 ns / 41.4 mV | 215.8 mV |
-| cm_low | 145.4 ns / 44.77 mV | 170.8 ns / 45.66 mV | 120.4 ns / 41.89 mV | 205.6 mV |
-| locked | 145.6 ns / 44.42 mV | | | 188.9 mV |
+| setting | tt, settle / hold | ss_hot, settle / hold | ff_cold, settle / hold | largest kick | common mode off vcmo |
+|---|---|---|---|---|---|
+| switched | 68.22 ns / 14.48 mV | 78.48 ns / 11.52 mV | 58.99 ns / 18.98 mV | 908.4 mV | -3.59 to -1.08 mV |
+| cm_high | 65.02 ns / 11.17 mV | 76.68 ns / 8.687 mV | 55.52 ns / 14.05 mV | 224.4 mV | -3.63 to -1.41 mV |
+| cm_low | 65.71 ns / 11.58 mV | 78.07 ns / 9.176 mV | 55.8 ns / 14.8 mV | 214.9 mV | -3.62 to -1.54 mV |
+| locked | 65.35 ns / 11.39 mV | 77.37 ns / 8.936 mV | 55.65 ns / 14.43 mV | 219.6 mV | -3.59 to -1.55 mV |
 
-Each figure is the worse of the two outputs, as `make check-settle` printed it at commit 406dc47. No setting passes, and all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
+Each figure is the worse of the two outputs, as `make check-settle` printed it on the working tree of this change, and the change between the settled periods is at most 0.21 mV in every run. Every setting settles in time, but none holds within 1 mV, so all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
 
-`make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. At commit 91a1f74 the ccon variant settled in 276.2 ns and the clean integrator in 145.6 ns. The two runs take about 35 s on two cores, so the target is part of `make`.
+`make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. The ccon variant settles in 165.1 ns and the clean integrator in 65.35 ns. The two runs take about 15 s on two cores, so the target is part of `make`.
+
+### Start-up and the servo's level
+
+`embsizer check startup` (`make check-startup`, part of `make`) runs sim/startup.spice, the integrator for 20 periods with the input equal to the reference and both outputs started at vcmo, at tt, ss_hot and ff_cold. One run starts oc at the refresh level, as the settle bench does, and two more start it at 0 V and at vdd. The check also runs benches/openloop.spice at each corner. Two rows of the project's own are judged at every corner:
+
+| item | rule |
+|---|---|
+| oc_level | oc at the end of the 20th amplifying phase of the run from the refresh level lies within 5 mV of the servo's level in the openloop bench with the tail low |
+| start_low, start_high | the output common mode at the end of the 20th amplifying phase lies within 1 mV of the run from the refresh level, and no output leaves 0 V to 3.3 V |
+
+| corner | servo's oc | transient's oc | difference | from 0 V, within 1 mV from | from vdd, within 1 mV from | lowest output from vdd |
+|---|---|---|---|---|---|---|
+| tt | 0.62789 V | 0.62786 V | -0.022 mV | period 2 | period 5 | -2.7 mV |
+| ss_hot | 0.67525 V | 0.67532 V | +0.076 mV | period 2 | period 5 | -2.0 mV |
+| ff_cold | 0.57331 V | 0.57308 V | -0.232 mV | period 2 | period 6 | -1.3 mV |
+
+The level of the servo is that of the circuit itself, and from either rail the loop reaches its periodic level well within 20 periods. From vdd, though, the outputs, which oc at vdd first holds at ground, dip by 1.3 to 2.7 mV below vss for about 0.5 ns at the first phi1 edge, and the check counts that as leaving the supply, so the three start_high items stand in signoff/pending. A failing item passes the check only while signoff/pending lists it as embsizer:startup:ITEM:CORNER, and a listed item that passes fails the check. The twelve runs took 175 s on two workers. The check's figures are held against a stand-in of ideal elements (tests/cases/startup) whose periods and levels tests/test_startup.py works out by hand.
 
 ## Integrator pins
 
@@ -341,6 +381,7 @@ The integrator's inputs must keep this rule, because the summing nodes settle at
 | refp, refn | reference (DAC) input, connected to C1 in phi2 | common mode equal to that of inp and inn within 0.1 V |
 | vcmi | summing-node common mode | 1.2 V |
 | vcmo | output common mode | 1.65 V |
+| oc | gate of the amplifier's output common-mode pull-downs, labelled on the existing net | left open in use, and only static testbenches drive it |
 
 The input and reference full scale is 1 V differential peak (0.5 V per side) about a common mode of 1.65 V (vcm_input in the design file). With C1/C2 = 16, the outputs stay inside 0.4 V to 2.9 V only while the input less the reference stays under about 78 mV per side in each amplifying phase, which the modulator below ensures.
 
@@ -353,9 +394,9 @@ The input and reference full scale is 1 V differential peak (0.5 V per side) abo
 | tail current | the trajectory of `embsizer predict varsource` at the same point, time 0 at the start of the amplifying phase, held at its low value after phics would open |
 | input pair | a tanh of the summing node with the tail of each instant, so the pair can steer its whole tail |
 | gm1, gds1, Cs, M1's cgd, the first-stage and output capacitances | the amplifier's operating points at both bias ends, interpolated linearly in tail current |
-| loads M3 and M4, output devices M5 and M6, class-AB mirrors M7 to M12, output common-mode pull-downs | large-signal currents from the tables at their own gate and drain levels, which also set the output current limit |
+| loads M3 and M4, output devices M5 and M6, class-AB mirrors M7 to M12, trim sources MP1 and MP2, output common-mode pull-downs | large-signal currents from the tables at their own gate and drain levels, which also set the output current limit |
 | R | the bottom-plate transmission gate and the top-plate NMOS in triode at the tables' least vds (50 mV), with sources at the reference (1.65 V) and the summing node (1.2 V), plus the rppd at the corner's sheet resistance |
-| C1, C2, the 50 fF and 100 fF compensation capacitors | cap_cmim at the corner's capacitor corner |
+| C1, C2, the 50 fF first-stage compensation capacitors and the sensing refresh bank of 100 fF on each output | cap_cmim at the corner's capacitor corner; oc holds still for the differential, so the bank loads the output to ground |
 | load | cload (1 pF) on each output throughout, as the locked benches connect it |
 
 Cs is M1's cgg less its cgd plus the summing-node wiring of the design file. The cgd is placed between the summing node and the first-stage output, and M5's cgd between the first-stage output and the output. The Miller networks are left out, because both their plates are held during phi2. The phi2 switches close at once 1.25 ns into the phase, at the middle of the settle bench's phi2 edge. The tables stop at a vsb of 1.6 V, so the transmission gate, whose source sits 1.65 V from both bulks, is read at 1.6 V.
@@ -364,13 +405,13 @@ The model runs to 1 us, and settle_ns is the time from the start of the amplifyi
 
 | corner | R | R C1 | largest share of the tail steered | settle_ns | ideal amplifier | ln(1000) R C1 |
 |---|---|---|---|---|---|---|
-| tt | 1885 Ohm | 7.55 ns | 52.7 % | 57.5 ns | 53.4 ns | 52.1 ns |
-| ss_hot | 2173 Ohm | 9.56 ns | 46.6 % | 72.1 ns | 67.3 ns | 66.0 ns |
-| ff_cold | 1624 Ohm | 5.86 ns | 60.2 % | 45.6 ns | 41.7 ns | 40.5 ns |
+| tt | 1885 Ohm | 7.55 ns | 51.9 % | 56.8 ns | 53.4 ns | 52.1 ns |
+| ss_hot | 2173 Ohm | 9.56 ns | 45.8 % | 71.3 ns | 67.3 ns | 66.0 ns |
+| ff_cold | 1624 Ohm | 5.86 ns | 59.4 % | 44.9 ns | 41.7 ns | 40.5 ns |
 
-These figures are those that `embsizer predict settle` printed at commit 26b20f9. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.8 to 4.8 ns to the ideal time. The rppd provides 76 to 84 % of R.
+These figures are those that `embsizer predict settle` printed on the working tree of this change. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.2 to 4.0 ns to the ideal time. The rppd provides 76 to 84 % of R. Against the slower output of the settle bench the model is 13.1 %, 7.9 % and 19.35 % short at tt, ss_hot and ff_cold, so settling_prediction is met on the schematic, with little to spare at ff_cold.
 
-The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. Compare settle_ns with the differential part of the bench's outputs, not with either output alone. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
+The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. The slower output takes 2.8 to 12.3 ns longer than the differential part, which is most of the model's shortfall. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
 
 tests/test_settling.py holds the model against three figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
 
@@ -414,7 +455,7 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
     make          # netlist, layout and own checks on the bundled design file
     make test     # own checks, unit tests and the whole sign-off
 
-`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail, gain and settling predictions, the tail's transient check, the common-mode loop check, the settle check and the review run of the Miller network held on in phi2. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail, gain and settling predictions, the tail's transient check, the common-mode loop check, the settle check, the start-up check and the review run of the Miller network held on in phi2. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
@@ -429,12 +470,29 @@ The project's own checks are:
 | tail return | `embsizer size`, `embsizer predict varsource` | the predicted tail is back within 1 % of its high value before the amplifying phase at tt_27, ss_85 and ff_m40 |
 | tail transient | `embsizer check tanh` | the predicted tail current lies within 5 % of the high current of a transient of varsource over its last period, at the same three points |
 | common-mode loops | `embsizer check cm-loop` | both common-mode loops of dynamp have at least 45 degrees of margin at tt, ss_hot and ff_cold and both bias ends |
-| settle | `embsizer check settle` | each output settles within 80 ns and holds within 1 mV with the switched load and at both ends of the common-mode tolerance at tt, ss_hot and ff_cold, and holds within 1 mV in the locked setting at tt |
-| bench levels | `embsizer.bench`, the post script of the openloop and swing benches | the outputs lie within 50 mV of vcmo, or of their target level, before a gain is printed, and a prediction for the run's conditions exists |
+| settle | `embsizer check settle` | each output settles within 80 ns and holds within 1 mV with the switched load and at both ends of the common-mode tolerance at tt, ss_hot and ff_cold, and holds within 1 mV in the locked setting at the same corners, where the output common mode must also settle within 10 mV of vcmo; in every setting the output common mode changes by at most 1 mV between the settled periods |
+| start-up | `embsizer check startup` | oc of a 20-period transient lies within 5 mV of the level that the static benches' servo gives, and from oc at 0 V and at vdd the output common mode comes within 1 mV of the periodic run by the 20th period without an output leaving the supply, at tt, ss_hot and ff_cold |
+| bench levels | `embsizer.bench`, the post script of the openloop, swing and settle benches | the outputs lie within 50 mV of vcmo, or of their target level, before a gain is printed, and a prediction for the run's conditions exists; in the settle bench each output moves by 1 V within 10 % and the output common mode changes by at most 1 mV between the settled periods |
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
-A matched group is a subcell whose name contains `_match_`. Three faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file.
+A matched group is a subcell whose name contains `_match_`. Three faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` on the working tree of this change.
+
+## Binding rows on the schematic
+
+No cell of the amplifier or the integrator is drawn yet, so signoff judges every row on the schematic only, and each row stays in signoff/pending until it holds after extraction. The worst figure of each binding row on the schematic:
+
+| row | limit | worst at the corners | worst over 30 samples at tt | run |
+|---|---|---|---|---|
+| dc_gain | at least 50 dB | 62.30 dB (ff_cold, high tail) | 61.77 dB | `signoff sim ... openloop --schematic` |
+| settling | at most 80 ns | 77.37 ns (ss_hot) | 69.36 ns | `signoff sim ... settle --schematic` |
+| noise | at most 80 uV | not built | not built | |
+| supply_current | at most 250 uA | 228.35 uA (ff_cold) | 235.61 uA | `signoff sim ... settle --schematic` |
+| output_swing | at least 40 dB | 60.34 dB (ss_hot, at 0.4 V and 2.9 V) | 60.02 dB | `signoff sim ... swing --schematic` |
+| pm_amplify | at least 55 deg | not built | not built | |
+| pm_sample | at least 55 deg | not built | not built | |
+
+The runs were made on the working tree of this change before its commit, and the CI run of the commit repeats them. gain_prediction is met within 12.5 % (ff_cold) and settling_prediction within 19.35 % (ff_cold) on the schematic.
 
 ## Specification
 
