@@ -473,8 +473,8 @@ Output common-mode change
 The integrator as built settled differentially in time but not per output,
 so the plan replaced the output common-mode loop with a switched-capacitor
 feedback on the gates of MCM1 and MCM2, raised the pull-down share to 0.85
-to 0.95 and added the trim sources MP1 and MP2. This change was reviewed by
-reading and hand calculation, with no circuit simulated for the review.
+to 0.95 and added the trim sources MP1 and MP2. The findings on this change
+came from reading and hand calculation, with no circuit simulated for them.
 The findings are written up in *Design review of the integrator plan*,
 section Review of the output common-mode change. Findings C1 to C3 are kept
 here. C4, the DC path of the static integrator benches, comes with the loop
