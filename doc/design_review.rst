@@ -250,7 +250,7 @@ Minor findings
        until the output common-mode change met it. On that change the
        faulted copy's settling row fails at 98.2 ns (ss_hot) against
        77.4 ns clean, in ``signoff run signoff/integrator.toml --only
-       faults`` on the working tree before its commit.
+       faults`` at commit 1fabed1.
    * - M6
      - After a full build the schematic check would read extracted
        predictions from the shared folder.

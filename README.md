@@ -240,7 +240,7 @@ The figures are those of the low bias, from which the high bias differs by at mo
 | iref and bias | 36.3 uA | 36.3 uA | 36.3 uA | 10 uA |
 | total | 287.3 uA | 211.4 uA | 226.6 uA | about 170 uA |
 
-The average takes the tail high for 20 % of the period and leaves out the switches' charge. The settle bench measures 226.3 uA at tt. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replicas (5 uA each), and the copy of the output half draws 10.9 uA against the plan's 3 uA. The sizing search is to win this current back. The figures of this section are those that `make size` printed on the working tree of this change, before its commit.
+The average takes the tail high for 20 % of the period and leaves out the switches' charge. The settle bench measures 226.3 uA at tt. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replicas (5 uA each), and the copy of the output half draws 10.9 uA against the plan's 3 uA. The sizing search is to win this current back. The figures of this section are those that `make size` printed at commit 1fabed1, before its commit.
 
 ### Gain prediction
 
@@ -263,7 +263,7 @@ A run whose outputs stray more than 50 mV from vcmo (openloop) or from their tar
 | ss_hot | 62.76 / 62.81 dB | 0.6754 / 0.6753 V | 21.11 / 20.96 uA | 5.4 / 5.2 % | 60.34 dB |
 | ff_cold | 62.30 / 62.35 dB | 0.5734 / 0.5733 V | 21.12 / 20.97 uA | 12.5 / 12.4 % | 60.92 dB |
 
-Over the 30 mismatch samples at tt the gain is at least 61.77 dB and the least swing gain 60.02 dB. These figures are those of `signoff sim` runs of each bench on the schematic, on the working tree of this change before its commit. The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
+Over the 30 mismatch samples at tt the gain is at least 61.77 dB and the least swing gain 60.02 dB. These figures are those of `signoff sim` runs of each bench on the schematic at commit 1fabed1, and the CI run of commit 6bda86a gave the same. The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
 
 ### Common-mode loops
 
@@ -274,7 +274,7 @@ Over the 30 mismatch samples at tt the gain is at least 61.77 dB and the least s
 | first stage | 55.2 / 52.7 deg | 58.6 / 56.3 deg | 51.5 / 48.8 deg | 16 to 26 MHz |
 | output | 93.0 / 92.9 deg | 92.7 / 92.7 deg | 93.4 / 93.4 deg | 28 to 34 MHz |
 
-The output loop is a single pole. Its gain at 1 kHz is only 16 to 19 (the gm of MCM into the outputs' own conductance), so the loop crosses with its output pole alone. The outputs' common mode lies within 0.33 mV of vcmo in every run, with oc at 0.628 V, 0.675 V and 0.573 V at tt, ss_hot and ff_cold. These margins are those that `make check-cm-loop` printed on the working tree of this change. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
+The output loop is a single pole. Its gain at 1 kHz is only 16 to 19 (the gm of MCM into the outputs' own conductance), so the loop crosses with its output pole alone. The outputs' common mode lies within 0.33 mV of vcmo in every run, with oc at 0.628 V, 0.675 V and 0.573 V at tt, ss_hot and ff_cold. These margins are those that `make check-cm-loop` printed at commit 1fabed1. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
 
 The first-stage loop holds d1 and d2 only in the static state. In the settle bench the common mode of d1 and d2 rises by about 0.2 V when the tail falls 20 ns into the amplifying phase and falls by about 55 mV when it rises 20 ns before the next, and it takes 40 to 60 ns to come back. This sets the last millivolts of the outputs' settling at ss_hot and the hold (see the integrator).
 
@@ -309,7 +309,7 @@ A run in which an output does not move by 1 V within 10 %, or whose output commo
 | ff_cold | 55.65 ns | 228.3 uA | -0.206 | -1.55 | 14.43 mV |
 | 30 samples at tt | 58.75 to 69.36 ns | 213.0 to 235.6 uA | -0.89 to +0.43 | -43.7 to +87.3 | up to 17.6 mV |
 
-These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), on the working tree of this change before its commit. Over the 40 samples the slower output settles within 70.54 ns, so the settling_mc40 stretch row is met on the schematic. The settled common mode spreads by 31 mV (sigma) over the samples because the copy of the output half is a quarter of its size, and the samples furthest off vcmo start furthest from their periodic state, which leaves the change between the settled periods at 0.89 mV in the worst sample.
+These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), at commit 1fabed1, and the CI run of commit 6bda86a gave the same. Over the 40 samples the slower output settles within 70.54 ns, so the settling_mc40 stretch row is met on the schematic. The settled common mode spreads by 31 mV (sigma) over the samples because the copy of the output half is a quarter of its size, and the samples furthest off vcmo start furthest from their periodic state, which leaves the change between the settled periods at 0.89 mV in the worst sample.
 
 ### Output common mode
 
@@ -350,7 +350,7 @@ Each run has its own folder under build/check/settle, and two run at a time with
 | cm_low | 65.71 ns / 11.58 mV | 78.07 ns / 9.176 mV | 55.8 ns / 14.8 mV | 214.9 mV | -3.62 to -1.54 mV |
 | locked | 65.35 ns / 11.39 mV | 77.37 ns / 8.936 mV | 55.65 ns / 14.43 mV | 219.6 mV | -3.59 to -1.55 mV |
 
-Each figure is the worse of the two outputs, as `make check-settle` printed it on the working tree of this change, and the change between the settled periods is at most 0.21 mV in every run. Every setting settles in time, but none holds within 1 mV, so all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
+Each figure is the worse of the two outputs, as `make check-settle` printed it at commit 1fabed1, and the change between the settled periods is at most 0.21 mV in every run. Every setting settles in time, but none holds within 1 mV, so all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
 
 `make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. The ccon variant settles in 165.1 ns and the clean integrator in 65.35 ns. The two runs take about 15 s on two cores, so the target is part of `make`.
 
@@ -409,7 +409,7 @@ The model runs to 1 us, and settle_ns is the time from the start of the amplifyi
 | ss_hot | 2173 Ohm | 9.56 ns | 45.8 % | 71.3 ns | 67.3 ns | 66.0 ns |
 | ff_cold | 1624 Ohm | 5.86 ns | 59.4 % | 44.9 ns | 41.7 ns | 40.5 ns |
 
-These figures are those that `embsizer predict settle` printed on the working tree of this change. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.2 to 4.0 ns to the ideal time. The rppd provides 76 to 84 % of R. Against the slower output of the settle bench the model is 13.1 %, 7.9 % and 19.35 % short at tt, ss_hot and ff_cold, so settling_prediction is met on the schematic, with little to spare at ff_cold.
+These figures are those that `embsizer predict settle` printed at commit 1fabed1. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.2 to 4.0 ns to the ideal time. The rppd provides 76 to 84 % of R. Against the slower output of the settle bench the model is 13.1 %, 7.9 % and 19.35 % short at tt, ss_hot and ff_cold, so settling_prediction is met on the schematic, with little to spare at ff_cold.
 
 The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. The slower output takes 2.8 to 12.3 ns longer than the differential part, which is most of the model's shortfall. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
 
@@ -476,7 +476,7 @@ The project's own checks are:
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
-A matched group is a subcell whose name contains `_match_`. Three faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` on the working tree of this change.
+A matched group is a subcell whose name contains `_match_`. Three faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap_split.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` at commit 1fabed1.
 
 ## Binding rows on the schematic
 
@@ -492,7 +492,7 @@ No cell of the amplifier or the integrator is drawn yet, so signoff judges every
 | pm_amplify | at least 55 deg | not built | not built | |
 | pm_sample | at least 55 deg | not built | not built | |
 
-The runs were made on the working tree of this change before its commit, and the CI run of the commit repeats them. gain_prediction is met within 12.5 % (ff_cold) and settling_prediction within 19.35 % (ff_cold) on the schematic.
+The runs were made at commit 1fabed1, and the CI run of commit 6bda86a gave the same figures. gain_prediction is met within 12.5 % (ff_cold) and settling_prediction within 19.35 % (ff_cold) on the schematic.
 
 ## Specification
 
