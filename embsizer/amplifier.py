@@ -383,20 +383,23 @@ def refresh_level(n, p, amplifier, vdd, vsg_replica, vsg_pb, sink):
     vgs9 = settle(mirror_level, 0.7)
     feed = p.at(l7, vsg_replica, vdd - vgs9, 0.0, width=w7)["ids"]
 
-    # Gate of the MCM copy, with its drain one follower VGS above it
-    def gate_level(level):
+    # Drain of the copy, one follower VGS above ocr; the follower's drain is on vdd
+    def follower_and_drain(level):
         follower = sink(units["replica_follower"], level)["ids"]
-        drain = level + n.bias(follower, wf, lf, vdd - level - 0.5, min(level, VSB_TOP))["vgs"]
+        return follower, level + n.bias(follower, wf, lf, vdd - level, min(level, VSB_TOP))["vgs"]
+
+    # Gate of the MCM copy
+    def gate_level(level):
+        _, drain = follower_and_drain(level)
         current = (p.at(l5, vsg_replica, vdd - drain, 0.0, width=w5)["ids"]
                    + p.at(lp, vsg_pb, vdd - drain, 0.0, width=wp)["ids"]
                    - n.at(l10, vgs9, drain, 0.0, width=w10)["ids"])
         if not current > 0:
-            raise AmplifierError(f"the copy of M10 sinks more than the copies of M5 and MP feed, so the refresh "
-                                 f"level is undecided")
+            raise AmplifierError("the copy of M10 sinks more than the copies of M5 and MP feed, so the refresh "
+                                 "level is undecided")
         return n.bias(current, wcm, lcm, drain, 0.0)["vgs"]
     level = settle(gate_level, 0.7)
-    follower = sink(units["replica_follower"], level)["ids"]
-    drain = level + n.bias(follower, wf, lf, vdd - level - 0.5, min(level, VSB_TOP))["vgs"]
+    follower, drain = follower_and_drain(level)
     supply = (p.at(l5, vsg_replica, vdd - drain, 0.0, width=w5)["ids"]
               + p.at(lp, vsg_pb, vdd - drain, 0.0, width=wp)["ids"] + feed + follower)
     return level, supply

@@ -26,9 +26,9 @@ LIMIT = 25.0   # S/A
 # Figures of the sizing report at tt_27 as `make size` prints them, with one unit of the last digit
 REPORT = {
     "high": {"tail": 152.2, "M5": 21.94, "M5 IC": 4.33, "M3 IC": 6.31, "d": 2.543, "share": 0.897, "MCM": 12.76,
-             "oc": 0.660, "ocr": 0.669, "out CM": -8.9, "gain": 63.2},
+             "oc": 0.660, "ocr": 0.669, "out CM": -9.1, "gain": 63.2},
     "low": {"tail": 76.6, "M5": 21.84, "M5 IC": 4.32, "M3 IC": 3.18, "d": 2.544, "share": 0.897, "MCM": 12.74,
-            "oc": 0.660, "ocr": 0.669, "out CM": -9.0, "gain": 63.3},
+            "oc": 0.660, "ocr": 0.669, "out CM": -9.2, "gain": 63.3},
 }
 REPORT_DIGIT = {"tail": 0.1, "M5": 0.01, "M5 IC": 0.01, "M3 IC": 0.01, "d": 0.001, "share": 0.001, "MCM": 0.01,
                 "oc": 0.001, "ocr": 0.001, "out CM": 0.1, "gain": 0.1}

@@ -218,13 +218,13 @@ The devices outside the first stage and the current source are sized by hand in 
 
 | point | share | MCM | oc | ocr | estimated offset |
 |---|---|---|---|---|---|
-| tt_27 | 0.897 | 12.74 uA | 0.660 V | 0.669 V | -9.0 mV |
-| ss_85 | 0.859 | 13.48 uA | 0.700 V | 0.706 V | -6.4 mV |
-| ss_m40 | 0.895 | 12.77 uA | 0.764 V | 0.763 V | +1.2 mV |
-| ff_m40 | 0.948 | 11.74 uA | 0.617 V | 0.630 V | -12.1 mV |
-| ff_85 | 0.900 | 12.72 uA | 0.552 V | 0.572 V | -19.5 mV |
-| sf_27 | 0.886 | 12.99 uA | 0.696 V | 0.702 V | -5.8 mV |
-| fs_27 | 0.909 | 12.50 uA | 0.623 V | 0.635 V | -12.3 mV |
+| tt_27 | 0.897 | 12.74 uA | 0.660 V | 0.669 V | -9.2 mV |
+| ss_85 | 0.859 | 13.48 uA | 0.700 V | 0.706 V | -6.5 mV |
+| ss_m40 | 0.895 | 12.77 uA | 0.764 V | 0.763 V | +1.0 mV |
+| ff_m40 | 0.948 | 11.74 uA | 0.617 V | 0.630 V | -12.3 mV |
+| ff_85 | 0.900 | 12.72 uA | 0.552 V | 0.572 V | -19.7 mV |
+| sf_27 | 0.886 | 12.99 uA | 0.696 V | 0.702 V | -6.0 mV |
+| fs_27 | 0.909 | 12.50 uA | 0.623 V | 0.635 V | -12.5 mV |
 
 The figures are those of the low bias, from which the high bias differs by at most 0.1 mV in the offset and 0.001 in the share. The share is set at ss_85 and ff_m40, at the two ends of the range. The estimated offset leaves out the charge of the switches and the outputs' move in the settle bench, which measures -3.3, -3.6 and -1.6 mV at tt, ss_hot and ff_cold (see the integrator).
 
