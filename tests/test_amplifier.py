@@ -11,7 +11,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from embsizer import amplifier, predictions, sizing, spice, tables, varsource
+from embsizer import amplifier, netlist, predictions, sizing, spice, tables, varsource
 from embsizer.amplifier import AmplifierError, Bias, Network, OperatingPoint
 
 DESIGN = "design/integrator.toml"
@@ -63,6 +63,49 @@ echo "current = $&v1#branch"
 
 .end
 """, undefined=jinja2.StrictUndefined)
+
+
+OUTPUT_STAGE_DECK = jinja2.Template("""\
+* dynamp at tt with the tail low, the outputs' common mode held at vcmo by a servo on oc
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+{% for netlist in netlists %}.include {{ netlist }}
+{% endfor %}
+* Supplies, references and the phases held static, phi2 high
+vdd vdd 0 3.3
+iref 0 iref 10u
+vcmo vcmo 0 {{ vcmo }}
+vcmi vcmi 0 {{ vcmi }}
+vphics phics 0 3.3
+vphics_b phics_b 0 0
+vphi1 phi1 0 0
+vphi1_b phi1_b 0 3.3
+vphi2 phi2 0 3.3
+vphi2_b phi2_b 0 0
+
+* Inputs at vcmi less half the differential output, oc from the servo
+bfeedp inp 0 v = v(vcmi) + 0.5*(v(outn) - v(outp))
+bfeedn inn 0 v = v(vcmi) - 0.5*(v(outn) - v(outp))
+boc oc 0 v = 0.7 + 0.4*tanh(1000*((v(outp) + v(outn))/2 - v(vcmo)))
+.nodeset v(oc)=0.7 v(outp)={{ vcmo }} v(outn)={{ vcmo }}
+xdut inp inn outp outn vcmo iref phics phics_b phi1 phi1_b phi2 phi2_b vdd 0 oc dynamp
+
+.control
+op
+let share = @n.xdut.xm10.nsg13_hv_nmos[ids] / @n.xdut.xm5.nsg13_hv_pmos[ids]
+echo "share = $&share"
+echo "oc_level = $&v(oc)"
+echo "ocr_level = $&v(xdut.ocr)"
+echo "common_mode = $&v(outp)"
+.endc
+
+.end
+""", undefined=jinja2.StrictUndefined)
+
+# The table model against that operating point, a share, and the levels of oc and ocr
+OUTPUT_STAGE_AGREEMENT = 0.10
 
 
 # Fake operating points
@@ -333,6 +376,26 @@ def test_replica_copy(size, scale, trim, copy):
 def test_replica_copy_under_the_least_finger_fails():
     with pytest.raises(AmplifierError, match="under the 0.3 um"):
         amplifier.replica_copy((1, 0.45, 1), 4)
+
+
+# Output stage against ngspice
+
+def test_output_stage_against_ngspice(nominal, tmp_path):
+    netlists = [netlist.write(cell, SIZING, tmp_path / f"{cell}.spice").resolve()
+                for cell in ("dynamp", "inpair", "varsource")]
+    deck = OUTPUT_STAGE_DECK.render(netlists=netlists, vcmo=nominal.conditions["vcmo"],
+                                    vcmi=nominal.conditions["vcmi"])
+    print(f"amplifier: dynamp's operating point at {NOMINAL}, low bias, in ngspice in {tmp_path}")
+    run = spice.figures(spice.run(deck, tmp_path, "output_stage"))
+    assert run["common_mode"] == pytest.approx(nominal.conditions["vcmo"], abs=1e-3)
+    op = nominal.ops["low"]
+    pairs = {"share": (op.levels["share"], run["share"]), "oc": (op.levels["oc"], run["oc_level"]),
+             "ocr": (op.levels["ocr"], run["ocr_level"])}
+    for name, (model, simulated) in pairs.items():
+        print(f"amplifier: {name} {model:.4f} from the tables, {simulated:.4f} from ngspice, "
+              f"{100 * (model / simulated - 1):+.1f} %")
+    for name, (model, simulated) in pairs.items():
+        assert model == pytest.approx(simulated, rel=OUTPUT_STAGE_AGREEMENT), name
 
 
 # Nodal solver against hand circuits

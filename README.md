@@ -200,7 +200,7 @@ The amplifier `dynamp` follows sections II.B to II.E of the reference paper and 
 
 ### Operation
 
-The first-stage outputs d1 and d2 drive the PMOS output devices M5 and M6. Each output is also pulled down by a mirror fed from the opposite branch: M7, driven by d2, feeds the diode M9, and M10 copies it onto outp, so that outp is pushed by M5 and pulled by M10 in opposite sense to the same input. M8, M11 and M12 do the same for outn. M10 and M12 carry 0.86 to 0.95 of the opposite pull-up's current, so that when both pull-ups move together (in slewing and at every tail step) the output stage keeps most of its common mode by itself. The PMOS trim sources MP1 and MP2 feed each output about 10.5 uA from the bias line, and the output common-mode pull-downs MCM1 and MCM2 take what M10 and M12 leave of the pull-ups and the trim sources, about 12.8 uA each.
+The first-stage outputs d1 and d2 drive the PMOS output devices M5 and M6. Each output is also pulled down by a mirror fed from the opposite branch: M7, driven by d2, feeds the diode M9, and M10 copies it onto outp, so that outp is pushed by M5 and pulled by M10 in opposite sense to the same input. M8, M11 and M12 do the same for outn. M10 and M12 are sized from the tables to carry 0.86 to 0.95 of the opposite pull-up's current (0.90 to 1.08 in ngspice, see sizing), so that when both pull-ups move together (in slewing and at every tail step) the output stage keeps most of its common mode by itself. The PMOS trim sources MP1 and MP2 feed each output about 10.5 uA from the bias line, and the output common-mode pull-downs MCM1 and MCM2 take what M10 and M12 leave of the pull-ups and the trim sources, about 12.8 uA each.
 
 The output stage's quiescent current does not follow the tail. A replica M5R, a quarter of M5, carries a fixed 5 uA from iref, and the first-stage common-mode loop holds the common mode of d1 and d2 at the replica's gate level, so that M5 and M6 carry about 21 uA at both tail levels. Each of d1, d2 and the replica's gate goes through a buffer made of an NMOS follower and a PMOS follower. The buffered d1 and d2 are averaged by two rppd resistors of 20 kOhm into node cm, and an NMOS-input amplifier compares cm with the buffered replica level and drives the load gates lg. The replica's own buffer takes the followers' level shift, so only the followers' mismatch offsets the loop. A 50 fF cap_cmim from lg to each of d1 and d2 compensates the loop.
 
@@ -226,7 +226,7 @@ The devices outside the first stage and the current source are sized by hand in 
 | sf_27 | 0.886 | 12.99 uA | 0.696 V | 0.702 V | -6.0 mV |
 | fs_27 | 0.909 | 12.50 uA | 0.623 V | 0.635 V | -12.5 mV |
 
-The figures are those of the low bias, from which the high bias differs by at most 0.1 mV in the offset and 0.001 in the share. The share is set at ss_85 and ff_m40, at the two ends of the range. The estimated offset leaves out the charge of the switches and the outputs' move in the settle bench, which measures -3.3, -3.6 and -1.6 mV at tt, ss_hot and ff_cold (see the integrator).
+The figures are those of the low bias, from which the high bias differs by at most 0.1 mV in the offset and 0.001 in the share. The share is set at ss_85 and ff_m40, at the two ends of the range. In ngspice the share is higher and spreads further. An .op of dynamp with the tail low and the servo on oc gives 0.902, 0.965 and 1.075 at ss_hot, tt and ff_cold, so the tables read it 5 to 12 % low. That spread (1.19 from the least to the greatest) is more than the range allows (1.12), so no width of M10 alone brings the simulated share within 0.85 to 0.95 (5 um in five fingers gave 0.818 to 0.963, and 4.5 um gave 0.734 to 0.859). The miss stands in signoff/pending. The settling and supply rows are met with the shares that ngspice gives, and above 1 MCM still carries 8.9 uA, because the trim source feeds it. tests/test_amplifier.py holds the tables' share, oc and ocr at tt within 10 % of that .op (7.0, 5.1 and 7.1 % apart). The estimated offset leaves out the charge of the switches and the outputs' move in the settle bench, which measures -3.3, -3.6 and -1.6 mV at tt, ss_hot and ff_cold (see the integrator).
 
 | branch at tt_27 | high tail | low tail | average | plan |
 |---|---|---|---|---|
@@ -313,7 +313,7 @@ These are the figures of `signoff sim signoff/integrator.toml settle --schematic
 
 ### Output common mode
 
-Before this change each output took 120 to 171 ns to settle within 1 mV while the differential part took 44 to 71 ns. The output common mode was thrown off by the class-AB slewing and by the tail's steps, and the error amplifier of the old loop, with its rppd sense resistors, needed 35 to 40 ns per time constant. The output stage now keeps most of its common mode by itself (pull-downs at 0.86 to 0.95 of the opposite pull-up), and the switched-capacitor loop has the gm of MCM into the outputs alone, which crosses unity at 28 to 34 MHz.
+Before this change each output took 120 to 171 ns to settle within 1 mV while the differential part took 44 to 71 ns. The output common mode was thrown off by the class-AB slewing and by the tail's steps, and the error amplifier of the old loop, with its rppd sense resistors, needed 35 to 40 ns per time constant. The output stage now keeps most of its common mode by itself (pull-downs at 0.90 to 1.08 of the opposite pull-up in ngspice), and the switched-capacitor loop has the gm of MCM into the outputs alone, which crosses unity at 28 to 34 MHz.
 
 A single refresh bank with a refresh capacitor of a third of the sense capacitor left the common mode moving by 13 to 32 mV from one settled period to the next. The two banks that take turns reset the loop in each phase. What remains is the share of the bank's error that the capacitance of oc itself (mostly the gates of MCM) keeps from one phase to the next, 2 to 4 %, which is why the bench starts oc at the refresh level. Started at 0.70 V instead of the 0.63 V of the refresh level at tt, the common mode still moved 2.6 mV between the settled periods.
 
