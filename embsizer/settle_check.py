@@ -460,19 +460,26 @@ def verdict(ran, failed, listed, pending="signoff/pending", check="settle"):
     return 0, lines + [f"{check} check: PASS"]
 
 
-def listed_settings(path):
-    """Return the settings whose misses signoff/pending lists as embsizer:settle:SETTING."""
+def listed_rows(path, check):
+    """Return the items that the pending file lists as embsizer:CHECK:ITEM; fail when it cannot be read."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} does not exist, so the listed misses cannot be read")
-    settings = set()
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("embsizer:settle:"):
-            setting = fields[0].split(":", 2)[2]
-            if setting not in SETTINGS:
-                raise CheckError(f"{path} lists embsizer:settle:{setting}, which is no setting of the check")
-            settings.add(setting)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from None
+    prefix = f"embsizer:{check}:"
+    return {fields[0][len(prefix):] for fields in (line.split() for line in text.splitlines())
+            if fields and fields[0].startswith(prefix)}
+
+
+def listed_settings(path):
+    """Return the settings whose misses signoff/pending lists as embsizer:settle:SETTING."""
+    settings = listed_rows(path, "settle")
+    for setting in sorted(settings):
+        if setting not in SETTINGS:
+            raise CheckError(f"{path} lists embsizer:settle:{setting}, which is no setting of the check")
     return settings
 
 

@@ -334,24 +334,12 @@ def verdict(ran, failed, listed, pending=PENDING):
 
 def listed_items(path, corners):
     """Return the items whose misses the pending file lists as embsizer:startup:KIND:CORNER."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist, so the listed misses cannot be read")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path} cannot be read: {error}") from None
-    items = set()
-    for row in text.splitlines():
-        words = row.split()
-        if not words or not words[0].startswith("embsizer:startup:"):
-            continue
-        item = words[0].split(":", 2)[2]
+    items = settle_check.listed_rows(path, "startup")
+    for item in sorted(items):
         kind, _, corner = item.partition(":")
         if kind not in ITEMS or corner not in corners:
             raise CheckError(f"{path} lists embsizer:startup:{item}, which is no item of the check "
                              f"(items {', '.join(ITEMS)} at the corners {', '.join(corners)})")
-        items.add(item)
     return items
 
 
