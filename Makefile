@@ -8,7 +8,7 @@ EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp integrator
 DRAWN := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split check-modulator predict predict-noise check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle check-startup check-static review-v2 inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split check-modulator predict predict-noise check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle check-startup check-static review-v2 search search-twin inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -99,6 +99,14 @@ review-v2: netlist
 	$(EMBSIZER) check settle --setting ccon
 
 checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle check-startup check-static review-v2
+
+# Search the sizing with the benches in the loop and write the choice into the design file; developers
+# only, CI evaluates the committed design
+search: $(LUT)
+	$(EMBSIZER) search
+
+search-twin: $(LUT)
+	$(EMBSIZER) search --twin
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)

@@ -141,6 +141,8 @@ def openloop(log, environ, options):
     # Compare the gain with its prediction at a corner run
     if seed is not None:
         print(f"openloop: mismatch sample {seed}, so no gain prediction is compared")
+    elif options.predictions is None:
+        print("openloop: no prediction store, so no gain prediction is compared")
     else:
         conditions, view, predicted = prediction(environ, options, "openloop")
         print(f"openloop: {conditions.describe()}, {view}, prediction from {predicted.path}")
@@ -358,6 +360,8 @@ def settle(log, environ, options):
     # Compare the slower output with the prediction at a corner run
     if seed is not None:
         print(f"settle: mismatch sample {seed}, so no settling prediction is compared")
+    elif options.predictions is None:
+        print("settle: no prediction store, so no settling prediction is compared")
     elif not rejected:
         conditions, view, predicted = prediction(environ, options, "settle")
         expected, measured = predicted["settle_ns"], 1e9 * max(times.values())
@@ -429,6 +433,9 @@ def loop(log, environ, options):
     if seed is not None:
         print(f"loop: mismatch sample {seed}, so no margin prediction is compared")
         return 0
+    if options.predictions is None:
+        print("loop: no prediction store, so no margin prediction is compared")
+        return 0
     conditions, view, predicted = prediction(environ, options, "loop")
     print(f"loop: {conditions.describe()}, {view}, prediction from {predicted.path}")
     for state, measured in margins.items():
@@ -489,6 +496,8 @@ def noise(log, environ, options):
     # Compare the total and the amplifying phase with the model at a corner run
     if seed is not None:
         print(f"noise: mismatch sample {seed}, so no noise prediction is compared")
+    elif options.predictions is None:
+        print("noise: no prediction store, so no noise prediction is compared")
     elif not rejected:
         conditions, view, predicted = prediction(environ, options, "noise")
         print(f"noise: {conditions.describe()}, {view}, prediction from {predicted.path}")

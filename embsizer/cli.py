@@ -29,6 +29,7 @@ OWN_PARSERS = {
     "predict settle": ("embsizer.settling", "predict the settling time of the amplifying phase at the three corners"),
     "predict loop": ("embsizer.loop_model", "predict the integrator's loop-gain margin in both phases at the three corners"),
     "predict noise": ("embsizer.integrator_noise", "predict the integrator's noise held on C1 at the three corners"),
+    "search": ("embsizer.search", "search the output stage, the feedback, the high tail and the phics edges with the benches in the loop"),
 }
 
 

@@ -164,7 +164,7 @@ def header(corner):
     ]) + "\n"
 
 
-def render(deck, corner, values, netlists, cell=CELL):
+def render(deck, corner, values, netlists, cell=CELL, writer="embsizer check settle"):
     """Return the deck of one setting at one corner: title, corner lines, netlists, then the deck's own lines."""
     if not deck.strip():
         raise CheckError("the settle deck is empty")
@@ -173,7 +173,7 @@ def render(deck, corner, values, netlists, cell=CELL):
         text = rename_instance(text, cell)
     title, _, body = text.partition("\n")
     includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
-    return f"{title}\n* Corner {corner.name}, written by embsizer check settle\n{header(corner)}{includes}{body}"
+    return f"{title}\n* Corner {corner.name}, written by {writer}\n{header(corner)}{includes}{body}"
 
 
 # Figures of one run

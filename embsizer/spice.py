@@ -15,13 +15,15 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="run", kit="ihp-sg13g2"):
+def run(deck_text, folder, name="run", kit="ihp-sg13g2", warnings_fail=True):
     """Run one deck in batch mode in its own folder and return its output.
 
     The folder gets the kit's .spiceinit and PDK set to the kit, because the
     machine's PDK points at another kit. One thread per run: ngspice takes its
     thread count from num_threads, not from OMP_NUM_THREADS, and several runs
     that each spread over every core allowed slow down many times over.
+    With warnings_fail False, a singular-matrix warning that ngspice recovered
+    from leaves the run to its post script, as signoff does.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,7 +51,8 @@ def run(deck_text, folder, name="run", kit="ihp-sg13g2"):
     text = result.stdout + result.stderr
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|could not find|no convergence|singular matrix|timestep too small",
-                        line, re.IGNORECASE)]
+                        line, re.IGNORECASE)
+           and (warnings_fail or not re.match(r"^\s*warning: singular matrix", line, re.IGNORECASE))]
     if result.returncode != 0 or bad:
         first = bad[0] if bad else f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {deck} ({first}); see {log}")
