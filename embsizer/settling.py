@@ -217,6 +217,13 @@ class End:
     vsg_trim: float      # VSG of the trim sources MP1 and MP2
     gm_out: float        # small-signal gm5 plus the class-AB path, for the report
     r_first: float       # first-stage output resistance, for the report
+    bank: float          # the sensing refresh bank, output to oc
+    cout_common: float   # output to ground for the common mode, bank left out, M5's cgd included
+    cs_common: float     # summing node to ground for the common mode
+    cgd_common: float    # MCM's cgd, output to oc
+    coc: float           # oc to ground, per output
+    gm_common: float     # MCM's gm
+    gds_common: float    # conductance of one output to ground at a common-mode move
 
 
 def bias_end(op, amplifier_size, conditions, wiring, capacitor):
@@ -239,10 +246,18 @@ def bias_end(op, amplifier_size, conditions, wiring, capacitor):
     # M10's cgd is taken to ground at both its nodes; it is under 1 fF
     cm = m7["cdd"] + (m9["cgg"] - m9["cgd"] + m9["cdd"] - m9["cdg"]) + m10["cgg"]
     gm_out = m5["gm"] + m10["gm"] * m7["gm"] / (m9["gm"] + m9["gds"] + m7["gds"])
+
+    # Common mode: the bank leads to oc, the first-stage outputs hold still, and the
+    # pair's sources follow its gates, which leaves M1's cgd on the summing node
+    bank = varsource.cmim(bank_side, bank_side, capacitor)
+    cout_common = cout - bank + m5["cgd"] - common["cgd"]
     return End(
         tail=op.branches["tail"], gm1=m1["gm"], gds1=m1["gds"], cs=m1["cgg"] - m1["cgd"] + wiring, cgd1=m1["cgd"],
         cd=cd, cgd5=m5["cgd"], cout=cout, cm=cm, first=op.levels["d"], vsg5=m5["vgs"], vsg3=m3["vgs"],
         gate_cm=common["vgs"], vsg_trim=values["MP"]["vgs"], gm_out=gm_out, r_first=1 / (m1["gds"] + m3["gds"]),
+        bank=bank, cout_common=cout_common, cs_common=m1["cgd"] + wiring, cgd_common=common["cgd"],
+        coc=common["cgg"] - common["cgd"], gm_common=common["gm"],
+        gds_common=m5["gds"] + m10["gds"] + common["gds"] + values["MP"]["gds"],
     )
 
 
@@ -298,11 +313,14 @@ def stamp(matrix, a, b, sign, value):
 
 @dataclass
 class Transistors:
-    """The differential half of the integrator with dynamp from the tables.
+    """The integrator with dynamp from the tables, as a differential and a common-mode half.
 
-    Nodes are differential halves, (p - n)/2, except the two class-AB mirror
+    The differential nodes are halves, (p - n)/2, except the two class-AB mirror
     nodes, which are kept whole. The summing node s drives M2; M1's cgd ties it to
-    the first-stage output of the other half, which is minus this half's.
+    the first-stage output of the other half, which is minus this half's. The
+    common-mode nodes are the average of the two halves, taken from their quiescent
+    levels, except oc, which is the gate level of MCM1 and MCM2. The first-stage
+    outputs' common mode follows the operating points between the two bias ends.
     """
     resistance: float
     c1: float
@@ -311,15 +329,15 @@ class Transistors:
     devices: Devices
     vdd: float
     vcmo: float
-    nodes: tuple = ("bottom", "sum", "first", "mirror_p", "mirror_n", "out")
+    nodes: tuple = ("bottom", "sum", "first", "mirror_p", "mirror_n", "out", "bottom_cm", "sum_cm", "out_cm", "oc")
 
     def __post_init__(self):
         high, low = self.ends
         self.matrices = [self._matrix(end) for end in (low, high)]
 
     def _matrix(self, end):
-        b, s, d, mp, mn, o = range(6)
-        matrix = np.zeros((6, 6))
+        b, s, d, mp, mn, o, bc, sc, oc_, gate = range(10)
+        matrix = np.zeros((10, 10))
         stamp(matrix, b, s, 1, self.c1)
         stamp(matrix, s, None, 1, end.cs)
         stamp(matrix, s, d, -1, end.cgd1)
@@ -329,6 +347,14 @@ class Transistors:
         stamp(matrix, mp, None, 1, end.cm)
         stamp(matrix, mn, None, 1, end.cm)
         stamp(matrix, o, None, 1, end.cout)
+
+        # Common mode
+        stamp(matrix, bc, sc, 1, self.c1)
+        stamp(matrix, sc, None, 1, end.cs_common)
+        stamp(matrix, sc, oc_, 1, self.c2)
+        stamp(matrix, oc_, None, 1, end.cout_common)
+        stamp(matrix, oc_, gate, 1, end.bank + end.cgd_common)
+        stamp(matrix, gate, None, 1, end.coc)
         return matrix
 
     def weight(self, tail):
@@ -348,30 +374,35 @@ class Transistors:
         gm1 = self.blend("gm1", weight)
         return tail / 2 * math.tanh(2 * gm1 * sum_level / tail)
 
-    def currents(self, state, tail, weight):
-        bottom, sum_level, first, mirror_p, mirror_n, out = state
+    def sides(self, state, weight):
+        """Return the currents into the first stage, both mirror nodes and both outputs."""
+        sum_level, first, mirror_p, mirror_n, out, common, gate = (state[index] for index in (1, 2, 3, 4, 5, 8, 9))
         devices, vdd, vcmo = self.devices, self.vdd, self.vcmo
         vsg5, vsg3 = self.blend("vsg5", weight), self.blend("vsg3", weight)
         load_drop = vdd - self.blend("first", weight)
-        gate_cm = self.blend("gate_cm", weight)
         vsg_trim = self.blend("vsg_trim", weight)
 
         # First stage, the loads of both halves from the tables
         loads = (devices.load(vsg3, load_drop - first) - devices.load(vsg3, load_drop + first)) / 2
-        into_first = self.pair(sum_level, tail, weight) + loads - self.blend("gds1", weight) * first
 
         # Class-AB mirrors, M7 on the other half's first-stage output
         into_mirror_p = devices.feed(vsg5 + first, vdd - mirror_p) - devices.diode(mirror_p, mirror_p)
         into_mirror_n = devices.feed(vsg5 - first, vdd - mirror_n) - devices.diode(mirror_n, mirror_n)
 
-        # Output stage of both halves
-        level_p, level_n = vcmo + out, vcmo - out
+        # Output stage of both halves, MCM on oc
+        level_p, level_n = vcmo + common + out, vcmo + common - out
         into_p = (devices.output(vsg5 - first, vdd - level_p) + devices.trim(vsg_trim, vdd - level_p)
-                  - devices.pull(mirror_p, level_p) - devices.common(gate_cm, level_p))
+                  - devices.pull(mirror_p, level_p) - devices.common(gate, level_p))
         into_n = (devices.output(vsg5 + first, vdd - level_n) + devices.trim(vsg_trim, vdd - level_n)
-                  - devices.pull(mirror_n, level_n) - devices.common(gate_cm, level_n))
-        into_out = (into_p - into_n) / 2
-        return np.array([-bottom / self.resistance, 0.0, into_first, into_mirror_p, into_mirror_n, into_out])
+                  - devices.pull(mirror_n, level_n) - devices.common(gate, level_n))
+        return loads, into_mirror_p, into_mirror_n, into_p, into_n
+
+    def currents(self, state, tail, weight):
+        loads, into_mirror_p, into_mirror_n, into_p, into_n = self.sides(state, weight)
+        first = state[2]
+        into_first = self.pair(state[1], tail, weight) + loads - self.blend("gds1", weight) * first
+        return np.array([-state[0] / self.resistance, 0.0, into_first, into_mirror_p, into_mirror_n,
+                         (into_p - into_n) / 2, -state[6] / self.resistance, 0.0, (into_p + into_n) / 2, 0.0])
 
     def matrix(self, weight):
         low, high = self.matrices
@@ -380,31 +411,85 @@ class Transistors:
     def output(self, states):
         return states[5]
 
+    def common(self, states):
+        return states[8]
+
+    def mirror(self, first, sign, weight):
+        devices, vdd = self.devices, self.vdd
+        vsg5 = self.blend("vsg5", weight)
+        return brentq(lambda level: devices.feed(vsg5 + sign * first, vdd - level) - devices.diode(level, level),
+                      0.2, 1.6, xtol=1e-12)
+
+    def gate(self, state, weight):
+        """Return the level of oc at which MCM1 and MCM2 hold the outputs' common mode."""
+        def excess(level):
+            trial = state.copy()
+            trial[9] = level
+            _, _, _, into_p, into_n = self.sides(trial, weight)
+            return into_p + into_n
+        quiescent = self.blend("gate_cm", weight)
+        try:
+            return brentq(excess, quiescent - 0.3, quiescent + 0.3, xtol=1e-12)
+        except ValueError:
+            raise SettlingError(f"no level of oc within 0.3 V of {quiescent:.3f} V holds the outputs' common mode "
+                                f"with the differential half at {state[5]:+.3f} V") from None
+
     def held(self, out, tail):
         """Return the state that holds the output at a level in the sampling phase, C1 off."""
         weight = self.weight(tail)
-        devices, vdd = self.devices, self.vdd
         vsg5 = self.blend("vsg5", weight)
+        state = np.zeros(10)
+        state[5] = out
+        state[9] = self.blend("gate_cm", weight)
 
-        def mirror(first, sign):
-            return brentq(lambda level: devices.feed(vsg5 + sign * first, vdd - level) - devices.diode(level, level),
-                          0.2, 1.6, xtol=1e-12)
-
-        def excess(first):
-            state = [0.0, 0.0, first, mirror(first, 1), mirror(first, -1), out]
-            return self.currents(state, tail, weight)[5]
-        limit = 0.5 * min(vsg5, vdd - self.blend("first", weight))
-        first = brentq(excess, -limit, limit, xtol=1e-12)
+        # Alternate the first-stage output and oc, which barely depend on each other
+        for _ in range(4):
+            def excess(first):
+                trial = state.copy()
+                trial[2:5] = first, self.mirror(first, 1, weight), self.mirror(first, -1, weight)
+                return self.currents(trial, tail, weight)[5]
+            limit = 0.5 * min(vsg5, self.vdd - self.blend("first", weight))
+            first = brentq(excess, -limit, limit, xtol=1e-12)
+            state[2:5] = first, self.mirror(first, 1, weight), self.mirror(first, -1, weight)
+            state[9] = self.gate(state, weight)
 
         # The summing node that makes the pair carry the first stage's own current
-        state = [0.0, 0.0, first, mirror(first, 1), mirror(first, -1), out]
         needed = -self.currents(state, tail, weight)[2]
         gm1 = self.blend("gm1", weight)
         share = 2 * needed / tail
         if not abs(share) < 1:
             raise SettlingError(f"the pair cannot hold the output at {out:+.3f} V in the sampling phase")
         state[1] = tail / (2 * gm1) * math.atanh(share)
-        return np.array(state)
+        return state
+
+
+def common_mode_loop(circuit, end):
+    """Return the output common-mode loop's time constant (s), gain and capacitance at one bias end.
+
+    oc follows a common-mode move of the outputs by the division of the bank and
+    MCM's cgd against oc's own capacitance. C2 reaches the reference through
+    C1, in series. The conductance is the model's own current at the quiescent
+    state, taken across a move of 1 mV.
+    """
+    high, low = circuit.ends
+    values = low if end == "low" else high
+    weight = 0.0 if end == "low" else 1.0
+    sense = values.bank + values.cgd_common
+    division = sense / (sense + values.coc)
+    feedback = circuit.c2 * (circuit.c1 + values.cs_common) / (circuit.c1 + circuit.c2 + values.cs_common)
+    capacitance = values.cout_common + feedback + sense * (1 - division)
+
+    # Conductance of a common-mode move about the quiescent state
+    tail = values.tail
+    state = circuit.held(0.0, tail)
+    moved = state.copy()
+    moved[8] += 1e-3
+    moved[9] += division * 1e-3
+    conductance = -(circuit.currents(moved, tail, weight)[8] - circuit.currents(state, tail, weight)[8]) / 1e-3
+    if not conductance > 0:
+        raise SettlingError(f"the output common-mode loop has no restoring conductance at the {end} bias "
+                            f"({conductance * 1e6:.3g} uS), so the common mode is undecided")
+    return capacitance / conductance, conductance, capacitance
 
 
 @dataclass
@@ -435,6 +520,9 @@ class Ideal:
     def output(self, states):
         return -self.gain * states[1]
 
+    def common(self, states):
+        return np.zeros(states.shape[1])
+
     def held(self, out, tail):
         return np.array([0.0, -out / self.gain])
 
@@ -445,11 +533,14 @@ class Ideal:
 class Run:
     time: np.ndarray       # s from the start of the amplifying phase
     output: np.ndarray     # V, differential half of the outputs
+    common: np.ndarray     # V, common mode of the outputs from its level at the start
     states: np.ndarray
     steering: np.ndarray   # share of the tail that the pair steers
-    settle: float = 0.0    # s
+    settle: float = 0.0    # s, the slower output
+    differential: float = 0.0   # s, the differential half alone
     slewing: float = 0.0   # s
     final: float = 0.0
+    common_peak: float = 0.0    # V, the common mode's largest move from its settled level
 
 
 def settling_time(time, wave, end, band=BAND):
@@ -492,18 +583,23 @@ def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, dela
     time, states = solution.t, solution.y
     if delay > 0:
         time, states = np.concatenate([[0.0], time]), np.column_stack([state, states])
-    output = circuit.output(states)
-    if not np.all(np.isfinite(output)):
+    output, common = circuit.output(states), circuit.common(states)
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(common))):
         raise SettlingError("the model's output is not finite")
+    common = common - common[0]
 
     steering = np.zeros_like(time)
     if isinstance(circuit, Transistors):
         for index, moment in enumerate(time):
             tail = trajectory(moment)
             steering[index] = abs(circuit.pair(states[1, index], tail, circuit.weight(tail))) / (tail / 2)
-    run = Run(time, output, states, steering)
+    run = Run(time, output, common, states, steering)
     run.final = float(output[-1])
-    run.settle = settling_time(time, output, time[-1])
+    run.common_peak = float(np.max(np.abs(common - common[-1])))
+
+    # Each output is the differential half plus or minus, and the common mode
+    run.differential = settling_time(time, output, time[-1])
+    run.settle = max(settling_time(time, common + output, time[-1]), settling_time(time, common - output, time[-1]))
     slewing = np.flatnonzero(steering >= SLEWING)
     run.slewing = float(time[slewing[-1]]) if slewing.size else 0.0
     return run
@@ -521,6 +617,7 @@ class Corner:
     ends: tuple
     run: Run
     ideal: Run
+    loop: tuple = ()       # common_mode_loop at the low bias: time constant, conductance, capacitance
 
     @property
     def resistance(self):
@@ -548,7 +645,7 @@ def predict_point(point, sizing, design, folder="build/lut", store="build/predic
     circuit, ideal, trajectory, path = build(point, sizing, design, folder, store)
     key = amplifier.point_conditions(point, design["conditions"]["vdd"])
     return Corner(point, key, path, circuit.c1, circuit.c2, circuit.ends,
-                  simulate(circuit, trajectory), simulate(ideal, trajectory))
+                  simulate(circuit, trajectory), simulate(ideal, trajectory), common_mode_loop(circuit, "low"))
 
 
 def average_supply(high, low, trajectory, period):
@@ -559,18 +656,42 @@ def average_supply(high, low, trajectory, period):
 
 def format_corners(corners):
     lines = [f"{'point':8s} {'R Ohm':>7s} {'R C1 ns':>7s} {'steer %':>7s} {'slew ns':>7s} {'settle ns':>9s} "
-             f"{'ideal ns':>8s} {'ln(1000) R C1':>13s} {'final V':>8s}"]
+             f"{'diff ns':>7s} {'CM ns':>6s} {'CM peak mV':>10s} {'tau CM ns':>9s} {'ideal ns':>8s} "
+             f"{'ln(1000) R C1':>13s} {'final V':>8s}"]
     for corner in corners:
         rc1 = corner.resistance * corner.c1
+        run = corner.run
         lines.append(f"{corner.point:8s} {corner.resistance:7.1f} {rc1 * 1e9:7.3f} "
-                     f"{100 * corner.run.steering.max():7.1f} {corner.run.slewing * 1e9:7.2f} "
-                     f"{corner.run.settle * 1e9:9.2f} {corner.ideal.settle * 1e9:8.2f} "
-                     f"{math.log(1000) * rc1 * 1e9:13.2f} {corner.run.final:8.5f}")
-    lines += ["", "settle ns: from the start of the amplifying phase until the differential half of the outputs "
-              f"stays within {BAND * 1e3:g} mV of its value at {STRETCH * 1e9:g} ns; the phi2 switches close at "
-              f"{SWITCH_DELAY * 1e9:g} ns. slew ns: the last time the pair steers {100 * SLEWING:g} % of its tail "
-              "or more, and steer % the largest share it steers. ideal ns: the same network around an ideal amplifier. "
-              "final V: the settled differential half, which starts at -0.5 V.", ""]
+                     f"{100 * run.steering.max():7.1f} {run.slewing * 1e9:7.2f} "
+                     f"{run.settle * 1e9:9.2f} {run.differential * 1e9:7.2f} "
+                     f"{(run.settle - run.differential) * 1e9:6.2f} {run.common_peak * 1e3:10.2f} "
+                     f"{corner.loop[0] * 1e9:9.3f} {corner.ideal.settle * 1e9:8.2f} "
+                     f"{math.log(1000) * rc1 * 1e9:13.2f} {run.final:8.5f}")
+    lines += ["", "settle ns: from the start of the amplifying phase until the slower output stays within "
+              f"{BAND * 1e3:g} mV of its value at {STRETCH * 1e9:g} ns; the phi2 switches close at "
+              f"{SWITCH_DELAY * 1e9:g} ns. diff ns: the same for the differential half alone, and CM ns the "
+              "common mode's share of settle ns. CM peak mV: the common mode's largest move from its settled level. "
+              "tau CM ns: the output common-mode loop's time constant at the low bias. slew ns: the last time the "
+              f"pair steers {100 * SLEWING:g} % of its tail or more, and steer % the largest share it steers. "
+              "ideal ns: the same network around an ideal amplifier. final V: the settled differential half, which "
+              "starts at -0.5 V.", ""]
+
+    lines.append("output common-mode loop per output at the low bias (capacitances in fF, conductances in uS)")
+    lines.append(f"{'point':8s} {'bank':>6s} {'oc':>6s} {'division':>8s} {'C out':>7s} {'C2 path':>7s} "
+                 f"{'C total':>7s} {'gm MCM':>7s} {'gds':>6s} {'G':>7s} {'tau ns':>7s}")
+    for corner in corners:
+        low = corner.ends[1]
+        sense = low.bank + low.cgd_common
+        division = sense / (sense + low.coc)
+        feedback = corner.c2 * (corner.c1 + low.cs_common) / (corner.c1 + corner.c2 + low.cs_common)
+        tau, conductance, capacitance = corner.loop
+        lines.append(f"{corner.point:8s} {sense * 1e15:6.1f} {low.coc * 1e15:6.1f} {division:8.3f} "
+                     f"{low.cout_common * 1e15:7.1f} {feedback * 1e15:7.1f} {capacitance * 1e15:7.1f} "
+                     f"{low.gm_common * 1e6:7.1f} {low.gds_common * 1e6:6.2f} {conductance * 1e6:7.1f} "
+                     f"{tau * 1e9:7.3f}")
+    lines += ["", "bank: the sensing bank and MCM's cgd, output to oc. C total: C out, the C2 path and the bank "
+              "in series with oc. G: the model's restoring current per volt of common mode, with oc following by "
+              "the division.", ""]
 
     lines.append("components per side (R parts in Ohm, capacitances in fF, gm in uS; high bias / low bias)")
     lines.append(f"{'point':8s} {'gate':>6s} {'rppd':>6s} {'top':>6s} {'C1':>7s} {'C2':>6s} {'Cs':>11s} "
@@ -590,8 +711,10 @@ def format_corners(corners):
 def write_corners(corners, store="build/predict"):
     written = []
     for corner in corners:
-        values = {"settle_ns": corner.run.settle * 1e9, "ideal_ns": corner.ideal.settle * 1e9,
-                  "rc1_ns": corner.resistance * corner.c1 * 1e9, "slew_ns": corner.run.slewing * 1e9}
+        values = {"settle_ns": corner.run.settle * 1e9, "differential_ns": corner.run.differential * 1e9,
+                  "ideal_ns": corner.ideal.settle * 1e9, "rc1_ns": corner.resistance * corner.c1 * 1e9,
+                  "slew_ns": corner.run.slewing * 1e9, "common_tau_ns": corner.loop[0] * 1e9,
+                  "common_peak_mv": corner.run.common_peak * 1e3}
         written.append(predictions.write("schematic", corner.conditions, "settle", values, folder=store))
     return written
 

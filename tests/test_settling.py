@@ -1,5 +1,6 @@
 # Settling model tests
 
+import dataclasses
 import math
 import re
 import shutil
@@ -8,6 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 from embsizer import amplifier, bench, netlist, predictions, settling, spice, varsource
 from embsizer import sizing as sizing_file
@@ -25,6 +27,7 @@ TT = predictions.Conditions("tt", 27, 3.3, "typ", "typ")
 IDEAL_AGREEMENT = 0.10
 SUPPLY_AGREEMENT = 0.15
 HAND_AGREEMENT = 0.02
+CM_AGREEMENT = 0.05
 
 
 @pytest.fixture(scope="module")
@@ -189,6 +192,105 @@ def test_settled_move_follows_the_amplifier_gain(tt, design, sizing):
     print(f"settling: the model moves {moved:.5f} V; a gain of {gain:.1f} V/V with a feedback factor of "
           f"{feedback:.5f} gives {expected:.5f} V; the model settles in {run.settle * 1e9:.2f} ns")
     assert 1 - moved == pytest.approx(1 - expected, rel=0.15)
+
+
+# Output common mode
+
+def decay_time(circuit, tail, move=5e-3, stop=60e-9):
+    """Return the time (s) in which a common-mode move of the outputs falls to 1/e, the tail held."""
+    state = circuit.held(0.0, tail)
+    weight = circuit.weight(tail)
+    matrix = circuit.matrix(weight)
+
+    # Move the outputs' common mode with the charge that the capacitors carry with it
+    kick = np.zeros(len(state))
+    kick[8] = 1.0
+    free = [7, 9]
+    kick[free] = np.linalg.solve(matrix[np.ix_(free, free)], -matrix[np.ix_(free, [8])] @ [1.0])
+    start = state + move * kick
+    solution = solve_ivp(lambda time, values: np.linalg.solve(matrix, circuit.currents(values, tail, weight)),
+                         (0.0, stop), start, method="LSODA", t_eval=np.linspace(0.0, stop, 6001), rtol=1e-9,
+                         atol=1e-12)
+    common = solution.y[8] - solution.y[8, -1]
+    below = np.flatnonzero(np.abs(common) < abs(common[0]) / math.e)
+    return float(solution.t[below[0]])
+
+
+def test_common_mode_time_constant_against_hand(tt, design, sizing):
+    circuit = dataclasses.replace(tt[0], resistance=1.0)
+    op = amplifier.operating_point(sizing, sizing["amplifier"], design["conditions"], "tt_27", "low")
+    values = {name: op.devices[name].values for name in ("M5", "M10", "MCM", "MP")}
+
+    # Capacitors from the sizing at the typical corner, devices from the tables
+    unit = sizing["integrator"]["unit_capacitance"]
+    c1, c2 = sizing["integrator"]["c1_units"] * unit, sizing["integrator"]["c2_units"] * unit
+    side = varsource.cmim_side(sizing["amplifier"]["refresh_cap"])
+    bank = varsource.cmim(side, side, "typ")
+    sense = bank + values["MCM"]["cgd"]
+    division = sense / (sense + values["MCM"]["cgg"] - values["MCM"]["cgd"])
+    junctions = values["M5"]["cdd"] + values["M10"]["cdd"] + values["MCM"]["cdd"] - values["MCM"]["cgd"] \
+        + values["MP"]["cdd"]
+    capacitance = design["conditions"]["cload"] + c2 * c1 / (c1 + c2) + sense * (1 - division) + junctions
+    conductance = division * values["MCM"]["gm"] + sum(values[name]["gds"] for name in values)
+    hand = capacitance / conductance
+
+    tau, _, _ = settling.common_mode_loop(circuit, "low")
+    decay = decay_time(circuit, circuit.ends[1].tail)
+    print(f"settling: at tt_27, low bias, division {division:.4f}, C {capacitance * 1e15:.1f} fF, "
+          f"G {conductance * 1e6:.1f} uS, hand {hand * 1e9:.3f} ns, model {tau * 1e9:.3f} ns, "
+          f"1/e decay of a 5 mV move {decay * 1e9:.3f} ns")
+    assert tau == pytest.approx(hand, rel=CM_AGREEMENT)
+    assert decay == pytest.approx(hand, rel=CM_AGREEMENT)
+
+
+def test_outputs_take_the_common_mode(tt):
+    circuit, _, trajectory, _ = tt
+    run = settling.simulate(circuit, trajectory)
+    slower = max(settling.settling_time(run.time, run.common + sign * run.output, run.time[-1]) for sign in (1, -1))
+    print(f"settling: differential {run.differential * 1e9:.2f} ns, slower output {run.settle * 1e9:.2f} ns, "
+          f"common mode peak {run.common_peak * 1e3:.2f} mV")
+    assert run.settle == slower
+    assert run.settle >= run.differential
+    assert run.common_peak > 0
+
+
+def test_common_mode_without_a_level_of_oc_fails(tt):
+    circuit = tt[0]
+    devices = dataclasses.replace(circuit.devices, common=lambda gate, drain: 0.0)
+    broken = dataclasses.replace(circuit, devices=devices)
+    with pytest.raises(settling.SettlingError, match="no level of oc"):
+        broken.held(-0.5, circuit.ends[1].tail)
+
+
+def test_common_mode_loop_of_the_wrong_sign_fails(tt):
+    circuit = tt[0]
+    quiescent = circuit.ends[1].gate_cm
+    original = circuit.devices.common
+    devices = dataclasses.replace(circuit.devices,
+                                  common=lambda gate, drain: original(2 * quiescent - gate, drain))
+    broken = dataclasses.replace(circuit, devices=devices)
+    with pytest.raises(settling.SettlingError, match="no restoring conductance"):
+        settling.common_mode_loop(broken, "low")
+
+
+@pytest.mark.parametrize("file, line, change, words", [
+    (SIZING, "refresh_cap = 1e-13\n", "", "amplifier.refresh_cap must be a positive number, not None"),
+    (SIZING, "refresh_cap = 1e-13\n", "refresh_cap = -1e-13\n", "amplifier.refresh_cap must be a positive number"),
+    (SIZING, "refresh_cap = 1e-13\n", "refresh_cap = \"100f\"\n", "amplifier.refresh_cap must be a positive number"),
+    (DESIGN, "cload = 1e-12 ", "cload = -1e-12 ", "cload"),
+    (DESIGN, "cload = 1e-12 ", "cload = 'a' ", "cload"),
+])
+def test_missing_or_garbled_common_mode_input_fails(tmp_path, capsys, file, line, change, words):
+    text = Path(file).read_text()
+    assert line in text
+    broken = tmp_path / Path(file).name
+    broken.write_text(text.replace(line, change))
+    option = "--sizing" if file == SIZING else "--design"
+    status = settling.main([option, str(broken), "--store", str(tmp_path / "store"), "--points", "tt_27"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert words in error
 
 
 # Inputs
