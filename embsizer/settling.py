@@ -336,7 +336,7 @@ class Transistors:
         self.matrices = [self._matrix(end) for end in (low, high)]
 
     def _matrix(self, end):
-        b, s, d, mp, mn, o, bc, sc, oc_, gate = range(10)
+        b, s, d, mp, mn, o, bottom, summing, out, oc = range(10)
         matrix = np.zeros((10, 10))
         stamp(matrix, b, s, 1, self.c1)
         stamp(matrix, s, None, 1, end.cs)
@@ -349,12 +349,12 @@ class Transistors:
         stamp(matrix, o, None, 1, end.cout)
 
         # Common mode
-        stamp(matrix, bc, sc, 1, self.c1)
-        stamp(matrix, sc, None, 1, end.cs_common)
-        stamp(matrix, sc, oc_, 1, self.c2)
-        stamp(matrix, oc_, None, 1, end.cout_common)
-        stamp(matrix, oc_, gate, 1, end.bank + end.cgd_common)
-        stamp(matrix, gate, None, 1, end.coc)
+        stamp(matrix, bottom, summing, 1, self.c1)
+        stamp(matrix, summing, None, 1, end.cs_common)
+        stamp(matrix, summing, out, 1, self.c2)
+        stamp(matrix, out, None, 1, end.cout_common)
+        stamp(matrix, out, oc, 1, end.bank + end.cgd_common)
+        stamp(matrix, oc, None, 1, end.coc)
         return matrix
 
     def weight(self, tail):

@@ -387,33 +387,42 @@ The input and reference full scale is 1 V differential peak (0.5 V per side) abo
 
 ## Settling of the amplifying phase
 
-`embsizer predict settle` (the last step of `make predict`) steps the differential half of the integrator through the amplifying phase of the settle bench's step, in which each output moves 1 V from half a step below vcmo to half a step above it. C1 starts with 62.5 mV across it, and its charge reaches C2 only through R, the phi2 path of one C1, so R C1 is a pole of the signal path. The model's nodes are the bottom plate of C1, the summing node, the first-stage output, both class-AB mirror nodes and the output.
+`embsizer predict settle` (the last step of `make predict`) steps the integrator through the amplifying phase of the settle bench's step, in which each output moves 1 V from half a step below vcmo to half a step above it. C1 starts with 62.5 mV across it, and its charge reaches C2 only through R, the phi2 path of one C1, so R C1 is a pole of the signal path. The model solves a differential half and a common-mode half together. The differential nodes are the bottom plate of C1, the summing node, the first-stage output, both class-AB mirror nodes and the output. The common-mode nodes are the bottom plate of C1, the summing node, the output and oc.
 
 | part | taken from |
 |---|---|
 | tail current | the trajectory of `embsizer predict varsource` at the same point, time 0 at the start of the amplifying phase, held at its low value after phics would open |
 | input pair | a tanh of the summing node with the tail of each instant, so the pair can steer its whole tail |
-| gm1, gds1, Cs, M1's cgd, the first-stage and output capacitances | the amplifier's operating points at both bias ends, interpolated linearly in tail current |
-| loads M3 and M4, output devices M5 and M6, class-AB mirrors M7 to M12, trim sources MP1 and MP2, output common-mode pull-downs | large-signal currents from the tables at their own gate and drain levels, which also set the output current limit |
+| gm1, gds1, Cs, M1's cgd, the first-stage and output capacitances, MCM's cgg and cgd | the amplifier's operating points at both bias ends, interpolated linearly in tail current |
+| loads M3 and M4, output devices M5 and M6, class-AB mirrors M7 to M12, trim sources MP1 and MP2, output common-mode pull-downs MCM1 and MCM2 | large-signal currents from the tables at their own gate and drain levels, which also set the output current limit |
+| first-stage outputs' common mode | the level of d1 and d2 at each bias end, interpolated in tail current like the other operating-point values |
 | R | the bottom-plate transmission gate and the top-plate NMOS in triode at the tables' least vds (50 mV), with sources at the reference (1.65 V) and the summing node (1.2 V), plus the rppd at the corner's sheet resistance |
-| C1, C2, the 50 fF first-stage compensation capacitors and the sensing refresh bank of 100 fF on each output | cap_cmim at the corner's capacitor corner; oc holds still for the differential, so the bank loads the output to ground |
+| C1, C2, the 50 fF first-stage compensation capacitors and the sensing refresh bank of 100 fF on each output | cap_cmim at the corner's capacitor corner |
 | load | cload (1 pF) on each output throughout, as the locked benches connect it |
 
-Cs is M1's cgg less its cgd plus the summing-node wiring of the design file. The cgd is placed between the summing node and the first-stage output, and M5's cgd between the first-stage output and the output. The Miller networks are left out, because both their plates are held during phi2. The phi2 switches close at once 1.25 ns into the phase, at the middle of the settle bench's phi2 edge. The tables stop at a vsb of 1.6 V, so the transmission gate, whose source sits 1.65 V from both bulks, is read at 1.6 V.
+Cs is M1's cgg less its cgd plus the summing-node wiring of the design file. The cgd is placed between the summing node and the first-stage output, and M5's cgd between the first-stage output and the output. For the differential half oc holds still, so the sensing bank loads the output to ground. The Miller networks are left out, because both their plates are held during phi2. The phi2 switches close at once 1.25 ns into the phase, at the middle of the settle bench's phi2 edge. The tables stop at a vsb of 1.6 V, so the transmission gate, whose source sits 1.65 V from both bulks, is read at 1.6 V.
 
-The model runs to 1 us, and settle_ns is the time from the start of the amplifying phase until the differential half of the outputs stays within 1 mV of its value at 1 us. It is written as settle_ns of section [settle] in build/predict/schematic/KEY.toml, beside the other sections of that file, and the settle bench's post script compares it with the run's own settling time. The same network around an ideal amplifier gives the ideal time, which must come to ln(1000) R C1 after the switches close.
+The common-mode half carries what the differential half leaves out. The output stage's currents are taken at both outputs, and their average drives the output common mode. It is the part of the change of M5 plus M6 that M10 and M12 do not carry, both while the first stage swings far and at the tail's fall, where the first-stage outputs move from one bias end's level to the other's. The common mode reaches oc through the sensing bank and MCM's cgd, against MCM's own gate capacitance, and MCM1 and MCM2 pull it back from oc's actual level. The first-stage outputs hold still for the common mode, so M5's cgd goes to ground. The pair's sources follow its gates, which leaves only M1's cgd and the wiring on the summing node, and C2 loads the output in series with C1. The loop's time constant is therefore
 
-| corner | R | R C1 | largest share of the tail steered | settle_ns | ideal amplifier | ln(1000) R C1 |
-|---|---|---|---|---|---|---|
-| tt | 1885 Ohm | 7.55 ns | 51.9 % | 56.8 ns | 53.4 ns | 52.1 ns |
-| ss_hot | 2173 Ohm | 9.56 ns | 45.8 % | 71.3 ns | 67.3 ns | 66.0 ns |
-| ff_cold | 1624 Ohm | 5.86 ns | 59.4 % | 44.9 ns | 41.7 ns | 40.5 ns |
+    tau_cm = (C_out + C2 C1/(C1 + C2) + C_bank (1 - k)) / (k gm_MCM + g_out),  k = C_bank/(C_bank + C_oc)
 
-These figures are those that `embsizer predict settle` printed at commit 1fabed1. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.2 to 4.0 ns to the ideal time. The rppd provides 76 to 84 % of R. Against the slower output of the settle bench the model is 13.1 %, 7.9 % and 19.35 % short at tt, ss_hot and ff_cold, so settling_prediction is met on the schematic, with little to spare at ff_cold.
+with C_out the output's capacitance to ground (cload and the drains of M5, M10, MCM and MP), C_bank the sensing bank plus MCM's cgd, C_oc MCM's cgg less its cgd, and g_out the gds of M5, M10, MCM and MP. Each output is the differential half plus or minus the common mode.
 
-The model is a differential half circuit. It holds the common mode of the first-stage outputs and of the outputs at their quiescent levels, so it leaves out the response of both common-mode loops to the tail steps, which the outputs of the settle bench show one by one. The slower output takes 2.8 to 12.3 ns longer than the differential part, which is most of the model's shortfall. It also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C).
+The model runs to 1 us. settle_ns is the time from the start of the amplifying phase until the slower output stays within 1 mV of its value at 1 us, as in the settle bench. It is written as settle_ns of section [settle] in build/predict/schematic/KEY.toml, beside the other sections of that file, with the differential half's own time (differential_ns), the common mode's time constant (common_tau_ns) and its largest move (common_peak_mv), and the settle bench's post script compares settle_ns with the run's slower output. The same network around an ideal amplifier gives the ideal time, which must come to ln(1000) R C1 after the switches close.
 
-tests/test_settling.py holds the model against three figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
+| corner | R | R C1 | largest share of the tail steered | differential | settle_ns | common-mode peak | tau_cm | ideal amplifier | ln(1000) R C1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1885 Ohm | 7.55 ns | 51.9 % | 57.14 ns | 61.80 ns | 50.2 mV | 6.55 ns | 53.4 ns | 52.1 ns |
+| ss_hot | 2173 Ohm | 9.56 ns | 45.8 % | 71.43 ns | 73.90 ns | 44.1 mV | 7.31 ns | 67.3 ns | 66.0 ns |
+| ff_cold | 1624 Ohm | 5.86 ns | 59.4 % | 45.70 ns | 53.06 ns | 55.9 mV | 5.91 ns | 41.7 ns | 40.5 ns |
+
+These figures are those that `embsizer predict settle` printed at commit 9952fbc. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.7 to 4.1 ns to the ideal time in the differential half. The rppd provides 76 to 84 % of R. The common mode rises by 44 to 56 mV while the first-stage outputs swing apart, because M5 and M6 together carry more than the mirrors hand to M10 and M12, and it comes back as the swing dies away, not at tau_cm alone. It adds 2.5 to 7.4 ns to the differential time.
+
+The settle bench (`signoff sim signoff/integrator.toml settle --schematic --samples 0`, run at each corner at commit 9952fbc) measures the slower output at 65.35, 77.37 and 55.65 ns at tt, ss_hot and ff_cold. The model is 5.4 %, 4.5 % and 4.6 % short, where the differential model alone (commit 131e2f4) was 13.1 %, 7.9 % and 19.35 % short.
+
+The model leaves out the first-stage common-mode loop's own transient. The settle bench shows the common mode of d1 and d2 rising by about 0.2 V at the tail's fall and taking 40 to 60 ns to return, which moves M5 and M6 together. The model moves d1 and d2 only between the operating points' levels of the two ends, which differ by under 1 mV. The model also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C). The tables read the pull-down share 5 to 12 % lower than ngspice does (see the amplifier's sizing), so the model's common-mode current may be too large, which would partly offset the missing transient of the first stage.
+
+tests/test_settling.py holds the model against four figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The output common-mode loop's time constant at tt and the low bias, and the 1/e decay of a 5 mV common-mode move in the model, lie within 5 % of the formula above worked by hand with the devices' values from the tables and the capacitors from the sizing (6.45 ns by hand, 6.55 ns and 6.46 ns in the model). The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
 
 ## Stability and noise of the integrator
 
@@ -579,7 +588,7 @@ No cell of the amplifier or the integrator is drawn yet, so signoff judges every
 | pm_amplify | at least 55 deg | 73.58 deg (ss_hot, low tail) | 72.55 deg | `signoff sim ... loop --schematic` |
 | pm_sample | at least 55 deg | 71.89 deg (ss_hot, high tail) | 72.78 deg | `signoff sim ... loop --schematic` |
 
-The runs of dc_gain, settling, supply_current and output_swing were made at commit 1fabed1, and the CI run of commit 6bda86a gave the same figures. The runs of noise, pm_amplify and pm_sample were made at commit 7659578, and the CI run of commit ec9c1d7 gave the same figures. On the schematic gain_prediction is met within 12.5 % (ff_cold), settling_prediction within 19.35 % (ff_cold), pm_prediction within 4.17 % (ff_cold), noise_prediction within 0.69 % (tt) and amplify_noise_prediction within 1.44 % (ff_cold).
+The runs of dc_gain, settling, supply_current and output_swing were made at commit 1fabed1, and the CI run of commit 6bda86a gave the same figures. The runs of noise, pm_amplify and pm_sample were made at commit 7659578, and the CI run of commit ec9c1d7 gave the same figures. On the schematic gain_prediction is met within 12.5 % (ff_cold), settling_prediction within 5.44 % (tt, with the settling model of commit 9952fbc, whose settle runs gave the same settling figures), pm_prediction within 4.17 % (ff_cold), noise_prediction within 0.69 % (tt) and amplify_noise_prediction within 1.44 % (ff_cold).
 
 ## Specification
 
