@@ -45,7 +45,9 @@ TARGETS = (
 # Unit steps of the design file's devices
 OUTPUT_FINGER = 5.0     # um, M5 and M6
 TRIM_FINGER = 6.0       # um, MP1 and MP2
-TAIL_UNIT = 140e-6 / 30  # A of high tail per M13 unit at tt, from the hand design's 30 units
+TAIL_LOW = 70e-6        # A, held by the first stage's rules on M1
+DIODE_UNITS = 2         # M14; M15 joins it in the low-tail part of the phase
+TAIL_UNIT = 140e-6 / 30  # A of static tail per M13 unit at tt, from the hand design's 30 units
 
 
 class SearchError(RuntimeError):
@@ -75,18 +77,18 @@ VARIABLES = (
     Variable("refresh_switch", 0.6, 2.0, 0.1),            # um, RT
     Variable("oc_switch", 0.6, 1.2, 0.1),                 # um, RS; its dummy RD is half of it
     Variable("replica_trim", 0.90, 1.00, 0.005),
-    Variable("tail_units", 24, 36, 2, True),              # M13 units, even
+    Variable("switched_units", 2, 4, 2, True),            # M15 units, even; the high tail is 140 or 210 uA
     Variable("close_delay", 10, 40, 1),                   # ns
     Variable("open_lead", 10, 40, 1),                     # ns
 )
 TWIN_VARIABLES = tuple(variable for variable in VARIABLES if variable.name not in ("close_delay", "open_lead",
-                                                                                      "tail_units")) + (
-    Variable("tail_units", 16, 36, 2, True),)
+                                                                                      "switched_units")) + (
+    Variable("static_units", 16, 36, 2, True),)          # M13 units, even, of the twin's fixed tail
 
 # The hand design before any search, tried first so that the choice is never worse than it
 BASELINE = {"output_fingers": 4, "pull_down_finger": 1.36, "trim_fingers": 8, "refresh_cap": 100,
-            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "tail_units": 30, "close_delay": 20,
-            "open_lead": 20}
+            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "switched_units": 2, "close_delay": 20,
+            "open_lead": 20, "static_units": 30}
 
 
 def _grid(value, step):
@@ -99,7 +101,6 @@ def design_values(values, period=200e-9):
     trim = int(values["trim_fingers"])
     pull_down = _grid(values["pull_down_finger"], 0.01)
     oc_switch = _grid(values["oc_switch"], 0.01)
-    tail_high = _grid(values["tail_units"] * TAIL_UNIT, 0.1e-6)
     entries = {
         ("amplifier_devices", "M5"): [_grid(fingers * OUTPUT_FINGER, 0.01), 0.45, fingers],
         ("amplifier_devices", "M10"): [_grid(fingers * pull_down, 0.01), 0.45, fingers],
@@ -109,9 +110,15 @@ def design_values(values, period=200e-9):
         ("amplifier_devices", "RD"): [max(0.3, _grid(oc_switch / 2, 0.01)), 0.45, 1],
         ("amplifier", "refresh_cap"): _grid(values["refresh_cap"], 1) * 1e-15,
         ("amplifier", "replica_trim"): _grid(values["replica_trim"], 0.001),
-        ("first_stage", "tail_high"): tail_high,
-        ("first_stage", "tail_low"): _grid(tail_high / 2, 0.1e-6),
     }
+    if "switched_units" in values:
+        units = int(values["switched_units"])
+        entries[("varsource", "switched_units")] = units
+        entries[("first_stage", "tail_high")] = _grid(TAIL_LOW * (DIODE_UNITS + units) / DIODE_UNITS, 0.1e-6)
+    if "static_units" in values:
+        units = int(values["static_units"])
+        entries[("varsource", "static_units")] = units
+        entries[("first_stage", "tail_high")] = _grid(units * TAIL_UNIT, 0.1e-6)
     if "close_delay" in values:
         close, lead = _grid(values["close_delay"], 1) * 1e-9, _grid(values["open_lead"], 1) * 1e-9
         entries[("varsource", "close_delay")] = close
