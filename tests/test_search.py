@@ -29,7 +29,7 @@ def stand_in(values, number):
     if values["trim_fingers"] == 5:
         raise search.TrialFailure("the stand-in's run fails")
     result = search.Evaluation(dict(MET), 150.0 + 20.0 * values["switched_units"] + 5.0 * values["output_fingers"])
-    result.figures[("settle", "settle_ns")] = 100.0 - values["switched_units"] - 2.0 * values["output_fingers"]
+    result.figures[("settle", "settle_ns")] = 80.0 - values["switched_units"] - 2.0 * values["output_fingers"]
     result.figures[("settle", "hold_mv")] = values["open_lead"] / 25.0
     return result
 
