@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import lookup, varsource
+from . import first_stage, lookup, varsource
 from .design import read_toml
 from .layout.kit import KitError, kit_root
 from .tables import POINTS
@@ -178,13 +178,11 @@ class Bias:
 
     @property
     def ic(self):
-        from .sizing import inversion
-        return inversion(self.values["gm_id"], self.limit)
+        return first_stage.inversion(self.values["gm_id"], self.limit)
 
     @property
     def region(self):
-        from .sizing import region
-        return region(self.ic)
+        return first_stage.region(self.ic)
 
 
 @dataclass

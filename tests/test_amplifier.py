@@ -11,7 +11,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from embsizer import amplifier, netlist, predictions, sizing, spice, tables, varsource
+from embsizer import amplifier, first_stage, netlist, predictions, sizing, spice, tables, varsource
 from embsizer.amplifier import AmplifierError, Bias, Network, OperatingPoint
 
 DESIGN = "design/integrator.toml"
@@ -112,7 +112,7 @@ OUTPUT_STAGE_AGREEMENT = 0.10
 
 def fake_bias(name, current, coefficient, kind="p"):
     """Return a bias whose gm/ID gives the inversion coefficient against LIMIT."""
-    return Bias(name, kind, current, {"gm_id": sizing.gm_id_at(coefficient, LIMIT)}, LIMIT)
+    return Bias(name, kind, current, {"gm_id": first_stage.gm_id_at(coefficient, LIMIT)}, LIMIT)
 
 
 def fake_ops(high_current=20e-6, low_current=20e-6, coefficients=None, shares=None):

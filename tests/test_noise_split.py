@@ -2,7 +2,7 @@
 
 import pytest
 
-from embsizer import noise_split, sizing, varsource
+from embsizer import first_stage, noise_split, sizing, varsource
 
 DESIGN = "design/integrator.toml"
 SIZING = "design/integrator.sizing.toml"
@@ -16,7 +16,8 @@ def test_split_matches_equation_two(tmp_path):
     assert noise_split.check(result) == []
 
     # Hold gm3/gm1 of the run to the sizing report's figure at tt
-    rows = sizing.first_stage_report(sizing.load_sizing(SIZING), varsource.load_design(DESIGN), ["tt_27"], "build/lut")
+    rows = first_stage.first_stage_report(sizing.load_sizing(SIZING), varsource.load_design(DESIGN), ["tt_27"],
+                                          "build/lut")
     expected = next(row["gm_ratio"] for row in rows if row["device"] == "M3" and row["end"] == "low")
     print(f"noise split: gm3/gm1 {result['gm_ratio']:.3f} in the run, {expected:.3f} in the sizing report")
     assert result["gm_ratio"] == pytest.approx(expected, rel=0.05)
