@@ -597,32 +597,3 @@ def predict_gain(sizing, amplifier, conditions, folder="build/lut", store="build
         key = point_conditions(point, conditions["vdd"])
         written.append((point, values, predictions.write("schematic", key, "openloop", values, folder=store)))
     return written
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    from . import sizing as sizing_file
-    from .design import DesignError
-    from .predictions import PredictionError
-
-    parser = argparse.ArgumentParser(prog="embsizer predict amplifier",
-                                     description="Predict the open-loop gain of dynamp at the three corners.")
-    parser.add_argument("--design", default="design/integrator.toml")
-    parser.add_argument("--sizing", default="design/integrator.sizing.toml")
-    parser.add_argument("--folder", default="build/lut")
-    parser.add_argument("--store", default="build/predict")
-    arguments = parser.parse_args(argv)
-    print(f"predict: open-loop gain of dynamp from {arguments.sizing} and the tables")
-    try:
-        conditions = varsource.load_design(arguments.design)["conditions"]
-        sizing = sizing_file.load_sizing(arguments.sizing)
-        written = predict_gain(sizing, sizing["amplifier"], conditions, arguments.folder, arguments.store)
-    except (AmplifierError, DesignError, PredictionError, sizing_file.SizingError, lookup.TableError) as error:
-        print(f"predict: error: {error}", file=sys.stderr)
-        return 1
-    for point, values, path in written:
-        print(f"predict: {point} gain {20 * math.log10(values['gain_high']):.2f} dB high, "
-              f"{20 * math.log10(values['gain_low']):.2f} dB low; wrote {path}")
-    return 0

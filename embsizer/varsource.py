@@ -1,9 +1,7 @@
 # Variable current source
 
-import argparse
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -637,34 +635,3 @@ def write_predictions(predictions, folder):
     path = folder / "varsource.toml"
     path.write_text("\n".join(lines))
     return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="embsizer predict varsource",
-                                     description="Predict the tail current of varsource through the clock period.")
-    parser.add_argument("--design", default="design/integrator.toml")
-    parser.add_argument("--sizing", default="design/integrator.sizing.toml")
-    parser.add_argument("--folder", default="build/lut")
-    parser.add_argument("--output", default="build/predict/schematic")
-    parser.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
-    arguments = parser.parse_args(argv)
-
-    # Import here, because the sizing module imports this one
-    from . import sizing as sizing_file
-
-    print(f"predict: varsource from {arguments.sizing} at {', '.join(arguments.points)}")
-    try:
-        design = load_design(arguments.design)
-        size = sizing_file.load_sizing(arguments.sizing)
-        levels = sizing_file.sized_tail_levels(size, design, arguments.folder)
-        predictions = predict_points(arguments.points, design, size["varsource"], levels, arguments.folder)
-    except (SourceError, design_file.DesignError, lookup.TableError, sizing_file.SizingError) as error:
-        print(f"predict: error: {error}", file=sys.stderr)
-        return 1
-    print(format_predictions(predictions))
-    path = write_predictions(predictions, arguments.output)
-    print(f"predict: wrote {path} and one waveform per point beside it")
-    failures = check_return(predictions)
-    for failure in failures:
-        print(f"predict: FAIL {failure}")
-    return 1 if failures else 0
