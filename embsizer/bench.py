@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import predictions, probe
+from . import predictions, probe, waveform
 from .spice import figures
 
 ENDS = ("high", "low")
@@ -247,29 +247,6 @@ def read_waveforms(path, columns=COLUMNS, names=("time", "outp", "outn", "supply
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def settling_time(time, wave, start, end, band=BAND):
-    """Return the time after start at which wave last leaves the band about its value at end.
-
-    The crossing is interpolated between the samples about it. A wave that
-    never leaves the band settles at once and gives zero.
-    """
-    import numpy as np
-
-    final = float(np.interp(end, time, wave))
-    inside = (time > start) & (time < end)
-    times = np.concatenate(([start], time[inside], [end]))
-    errors = np.abs(np.concatenate(([np.interp(start, time, wave)], wave[inside], [final])) - final)
-    outside = np.nonzero(errors > band)[0]
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == len(times) - 1:
-        raise BenchError(f"the wave is outside the band at the end of the window, {end:g} s")
-    before, after = errors[last], errors[last + 1]
-    share = (before - band) / (before - after)
-    return float(times[last] + share * (times[last + 1] - times[last]) - start)
-
-
 def average(time, wave, start, end):
     """Return the mean of wave over start to end by the trapezoid rule on the run's own samples."""
     import numpy as np
@@ -340,7 +317,10 @@ def settle(log, environ, options):
     for side in SIDES:
         wave = waves[side]
         final = float(np.interp(end, time, wave))
-        times[side] = settling_time(time, wave, start, end)
+        try:
+            times[side] = waveform.settling_time(time, wave, start, end, BAND)
+        except waveform.WaveformError as error:
+            raise BenchError(f"{side} does not settle: {error}") from None
         after = (time > end) & (time < held)
         hold = float(np.interp(held, time, wave)) - final
         kick = float(np.max(np.abs(wave[after] - final))) if after.any() else abs(hold)

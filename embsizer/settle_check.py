@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, spice
+from . import bench, spice, waveform
 
 DECK = "benches/settle.spice"
 LIMITS = "signoff/integrator.limits.toml"
@@ -213,7 +213,10 @@ def measure(folder):
 
         settle_ns, hold_mv, kick_mv = {}, {}, {}
         for side in bench.SIDES:
-            settle_ns[side] = 1e9 * bench.settling_time(time, waves[side], start, end)
+            try:
+                settle_ns[side] = 1e9 * waveform.settling_time(time, waves[side], start, end, bench.BAND)
+            except waveform.WaveformError as error:
+                raise CheckError(f"{side} does not settle: {error}") from None
             hold, kick = hold_and_kick(time, waves[side], end, held)
             hold_mv[side], kick_mv[side] = 1e3 * abs(hold), 1e3 * kick
         supply = bench.average(time, waves["supply"], period_start, period_start + period)

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from . import amplifier, lookup, predictions, varsource
+from . import amplifier, lookup, predictions, varsource, waveform
 
 NMOS, PMOS = amplifier.NMOS, amplifier.PMOS
 SPEC_POINTS = amplifier.SPEC_POINTS
@@ -452,26 +452,6 @@ class Run:
     final: float = 0.0
 
 
-def settling_time(time, wave, end, band=BAND):
-    """Return the time at which wave last leaves the band about its value at end, from time 0.
-
-    A wave that re-enters the band and leaves it again settles at the later
-    leaving. The crossing is interpolated between samples.
-    """
-    final = float(np.interp(end, time, wave))
-    errors = np.abs(wave - final)
-    outside = np.flatnonzero(errors[time <= end] > band)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last >= np.count_nonzero(time <= end) - 1:
-        raise SettlingError(f"the output is outside the {band * 1e3:g} mV band at the end of the run, "
-                            f"{end * 1e9:g} ns")
-    before, after = errors[last], errors[last + 1]
-    share = (before - band) / (before - after)
-    return float(time[last] + share * (time[last + 1] - time[last]))
-
-
 def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, delay=SWITCH_DELAY):
     """Run the amplifying phase of the settle bench's step; time 0 is the start of the phase."""
     state = circuit.held(start, trajectory(0.0))
@@ -503,7 +483,10 @@ def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, dela
             steering[index] = abs(circuit.pair(states[1, index], tail, circuit.weight(tail))) / (tail / 2)
     run = Run(time, output, states, steering)
     run.final = float(output[-1])
-    run.settle = settling_time(time, output, time[-1])
+    try:
+        run.settle = waveform.settling_time(time, output, 0.0, time[-1], BAND)
+    except waveform.WaveformError as error:
+        raise SettlingError(f"the output does not settle: {error}") from None
     slewing = np.flatnonzero(steering >= SLEWING)
     run.slewing = float(time[slewing[-1]]) if slewing.size else 0.0
     return run

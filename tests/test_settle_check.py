@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embsizer import bench, settle_check
+from embsizer import bench, settle_check, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/settle"
@@ -361,6 +361,20 @@ def test_garbled_waveforms_fail(tmp_path):
     waves.write_text("\n".join(lines) + "\n")
     with pytest.raises(settle_check.CheckError, match="not numbers"):
         settle_check.measure(folder)
+
+
+def unsettled(time, wave, start, end, band):
+    raise waveform.WaveformError("the wave is outside the 1 mV band at the end of the window")
+
+
+def test_unsettled_output_fails_in_both_callers(tmp_path, monkeypatch, capsys):
+    print("settle check: an output outside the band at the end fails the check and the post script")
+    folder = write_run(tmp_path / "run")
+    monkeypatch.setattr(waveform, "settling_time", unsettled)
+    with pytest.raises(settle_check.CheckError, match="outp does not settle: the wave is outside"):
+        settle_check.measure(folder)
+    assert bench.main(["settle"], {"SIGNOFF_SEED": "1", "SIGNOFF_DIR": str(folder)}) == 1
+    assert "outp does not settle: the wave is outside" in capsys.readouterr().err
 
 
 def test_short_step_fails(tmp_path):

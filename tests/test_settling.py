@@ -9,7 +9,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from embsizer import amplifier, bench, netlist, predictions, settling, spice, varsource
+from embsizer import amplifier, bench, netlist, predictions, settling, spice, varsource, waveform
 from embsizer import sizing as sizing_file
 
 DESIGN = "design/integrator.toml"
@@ -77,7 +77,7 @@ def test_ideal_amplifier_against_ngspice(tmp_path, tt, design):
     after = time > 0
     time = np.concatenate([[0.0], time[after]])
     half = np.concatenate([[np.interp(0.0, data[:, 0] - start, data[:, 1])], half[after]])
-    simulated = settling.settling_time(time, half, time[-1])
+    simulated = waveform.settling_time(time, half, 0.0, time[-1], settling.BAND)
 
     model = settling.simulate(ideal, trajectory)
     print(f"settling: ideal amplifier at tt, ngspice {simulated * 1e9:.2f} ns (from {half[0]:+.4f} V to "
@@ -135,33 +135,15 @@ def test_share_high_of_a_square_tail():
     assert share == pytest.approx(0.25, abs=1e-3)
 
 
-# Settling time
+def test_unsettled_output_fails(tt, monkeypatch):
+    circuit, ideal, trajectory, _ = tt
 
-def wave(points):
-    time = np.arange(0, 1001) * 1e-9
-    return time, np.interp(time, [point[0] * 1e-9 for point in points], [point[1] for point in points])
+    def unsettled(time, wave, start, end, band):
+        raise waveform.WaveformError("the wave is outside the 1 mV band at the end of the window")
 
-
-def test_settling_time_takes_the_later_leaving():
-    time, output = wave([(0, -0.5), (10, 0.4985), (20, 0.4995), (30, 0.4980), (40, 0.5), (1000, 0.5)])
-    result = settling.settling_time(time, output, time[-1])
-    print(f"settling: a wave that re-enters the band at 10 ns and leaves it again settles at {result * 1e9:.2f} ns")
-    assert 30e-9 < result < 40e-9
-    assert result == pytest.approx(35e-9, abs=1e-12)
-
-
-@pytest.mark.parametrize("peak, settles", [(1.0001e-3, True), (0.9999e-3, False)])
-def test_settling_time_just_past_the_band(peak, settles):
-    time, output = wave([(0, 0.0), (50, 0.0), (60, peak), (70, 0.0), (1000, 0.0)])
-    result = settling.settling_time(time, output, time[-1])
-    print(f"settling: a {peak * 1e3:.4f} mV excursion at 60 ns gives {result * 1e9:.4f} ns")
-    assert (result > 60e-9) == settles
-
-
-def test_settling_time_outside_the_band_at_the_end_fails():
-    time, output = wave([(0, 0.0), (999, 0.0), (1000, 0.01)])
-    with pytest.raises(settling.SettlingError, match="outside the 1 mV band at the end"):
-        settling.settling_time(time, output, 999.5e-9)
+    monkeypatch.setattr(waveform, "settling_time", unsettled)
+    with pytest.raises(settling.SettlingError, match="the output does not settle: the wave is outside"):
+        settling.simulate(ideal, trajectory)
 
 
 @pytest.mark.parametrize("weight, passes", [(1.2499, True), (1.2501, False), (-0.2499, True), (-0.2501, False)])
