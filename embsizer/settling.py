@@ -11,7 +11,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from . import amplifier, lookup, predictions, varsource
+from . import amplifier, lookup, predictions, varsource, waveform
 
 NMOS, PMOS = amplifier.NMOS, amplifier.PMOS
 SPEC_POINTS = amplifier.SPEC_POINTS
@@ -543,26 +543,6 @@ class Run:
     common_peak: float = 0.0    # V, the common mode's largest move from its settled level
 
 
-def settling_time(time, wave, end, band=BAND):
-    """Return the time at which wave last leaves the band about its value at end, from time 0.
-
-    A wave that re-enters the band and leaves it again settles at the later
-    leaving. The crossing is interpolated between samples.
-    """
-    final = float(np.interp(end, time, wave))
-    errors = np.abs(wave - final)
-    outside = np.flatnonzero(errors[time <= end] > band)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last >= np.count_nonzero(time <= end) - 1:
-        raise SettlingError(f"the output is outside the {band * 1e3:g} mV band at the end of the run, "
-                            f"{end * 1e9:g} ns")
-    before, after = errors[last], errors[last + 1]
-    share = (before - band) / (before - after)
-    return float(time[last] + share * (time[last + 1] - time[last]))
-
-
 def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, delay=SWITCH_DELAY):
     """Run the amplifying phase of the settle bench's step; time 0 is the start of the phase."""
     state = circuit.held(start, trajectory(0.0))
@@ -598,8 +578,12 @@ def simulate(circuit, trajectory, start=-STEP / 2, step=STEP, stop=STRETCH, dela
     run.common_peak = float(np.max(np.abs(common - common[-1])))
 
     # Each output is the differential half plus or minus, and the common mode
-    run.differential = settling_time(time, output, time[-1])
-    run.settle = max(settling_time(time, common + output, time[-1]), settling_time(time, common - output, time[-1]))
+    try:
+        run.differential = waveform.settling_time(time, output, 0.0, time[-1], BAND)
+        run.settle = max(waveform.settling_time(time, common + output, 0.0, time[-1], BAND),
+                         waveform.settling_time(time, common - output, 0.0, time[-1], BAND))
+    except waveform.WaveformError as error:
+        raise SettlingError(f"the output does not settle: {error}") from None
     slewing = np.flatnonzero(steering >= SLEWING)
     run.slewing = float(time[slewing[-1]]) if slewing.size else 0.0
     return run
