@@ -13,6 +13,10 @@
 .param incm=1.65 refcm=1.65 vcmi=1.2 vcmo=1.65
 .param load_switched=0
 
+* Tail of the static twin: 1 holds phics open and phics_b high for the whole
+* run, so M15 never joins M14 and the tail stays at its high value
+.param static_tail=0
+
 * Start of oc, the output common-mode gate: a negative value starts it at the
 * refresh level ocr, a value of 0 V or more at that voltage
 .param oc_start=-1
@@ -52,6 +56,10 @@ bphi2_b phi2_b 0 v = {vdd} - v(phi2)
 * Bias switch clock: phics closes close_delay into each amplifying phase and
 * opens open_lead before the next; it is closed at the start, as in the
 * periodic state, and stays closed through the stretched phase
+.if (static_tail > 0.5)
+vphics phics 0 0
+vphics_b phics_b 0 {vdd}
+.else
 vphics phics 0 pwl(0 {vdd} {ts-open_lead-phics_edge/2} {vdd} {ts-open_lead+phics_edge/2} 0
 + {ts+close_delay-phics_edge/2} 0 {ts+close_delay+phics_edge/2} {vdd}
 + {tclk+ts-open_lead-phics_edge/2} {vdd} {tclk+ts-open_lead+phics_edge/2} 0
@@ -66,6 +74,7 @@ vphics_b phics_b 0 pwl(0 0 {ts-open_lead+phics_gap-phics_edge/2} 0 {ts-open_lead
 + {ta-open_lead+phics_gap-phics_edge/2} 0 {ta-open_lead+phics_gap+phics_edge/2} {vdd}
 + {ta+close_delay-phics_gap-phics_edge/2} {vdd} {ta+close_delay-phics_gap+phics_edge/2} 0
 + {th-open_lead+phics_gap-phics_edge/2} 0 {th-open_lead+phics_gap+phics_edge/2} {vdd})
+.endif
 
 * Load: connected throughout, or only in phi1 as the next stage samples, when
 * it keeps the charge of its last sample through phi2
