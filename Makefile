@@ -8,7 +8,7 @@ EMBSIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.cli
 CELLS := inpair varsource dynamp integrator
 DRAWN := inpair varsource
 
-.PHONY: all venv tables size charts check-noise-split check-modulator predict predict-noise check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle check-startup check-static review-v2 inpair-op review unit signoff test lock clean
+.PHONY: all venv tables size charts check-noise-split check-modulator predict predict-noise check-tanh netlist layout checks check-rings check-centroid check-cm-loop check-settle check-startup check-static review-v2 twin inpair-op review unit signoff test lock clean
 
 all: checks
 
@@ -98,7 +98,15 @@ review-v2: netlist
 	$(EMBSIZER) netlist integrator --variant ccon --sizing $(SIZING)
 	$(EMBSIZER) check settle --setting ccon
 
-checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle check-startup check-static review-v2
+# Size the static twin from its own design file and render its cells into build/netlist/twin
+TWIN_DESIGN ?= design/twin.toml
+TWIN_SIZING ?= design/twin.sizing.toml
+
+twin: $(LUT)
+	$(EMBSIZER) size --design $(TWIN_DESIGN) --output build/sizing/twin.sizing.toml --report build/sizing/twin.txt
+	@for cell in $(CELLS); do $(EMBSIZER) netlist $$cell --sizing $(TWIN_SIZING) -o build/netlist/twin/$$cell.spice || exit 1; done
+
+checks: size netlist check-rings check-centroid check-noise-split check-modulator predict check-tanh check-cm-loop check-settle check-startup check-static review-v2 twin
 
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)
@@ -106,7 +114,7 @@ inpair-op: venv
 unit: $(LUT)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
-signoff: size netlist layout predict
+signoff: size netlist layout predict twin
 	signoff run signoff/integrator.toml
 
 test: checks unit signoff
