@@ -166,6 +166,12 @@ def header(corner):
 
 def render(deck, corner, values, netlists, cell=CELL):
     """Return the deck of one setting at one corner: title, corner lines, netlists, then the deck's own lines."""
+    return assemble(deck, values, f"* Corner {corner.name}, written by embsizer check settle\n{header(corner)}",
+                    netlists, cell)
+
+
+def assemble(deck, values, preamble, netlists, cell=CELL):
+    """Return the deck with its .params set: title, preamble, an include of each netlist, then the deck's own lines."""
     if not deck.strip():
         raise CheckError("the settle deck is empty")
     text = override(deck, values)
@@ -173,7 +179,7 @@ def render(deck, corner, values, netlists, cell=CELL):
         text = rename_instance(text, cell)
     title, _, body = text.partition("\n")
     includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
-    return f"{title}\n* Corner {corner.name}, written by embsizer check settle\n{header(corner)}{includes}{body}"
+    return f"{title}\n{preamble}{includes}{body}"
 
 
 # Figures of one run
