@@ -415,6 +415,46 @@ The model is a differential half circuit. It holds the common mode of the first-
 
 tests/test_settling.py holds the model against three figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
 
+## Static twin
+
+The static twin is the integrator with its tail fixed at the high value, and the twin_saving row compares the dynamic bias against it. The twin's netlists come from the same templates as the integrator's. Its bench holds phics open for the whole run, so M15 never joins M14 and the tail stays at first_stage.tail_high through every period. The twin has its own design file, design/twin.toml, because the sizing search chooses the twin's tail current and output stage apart from the integrator's. Until the search has chosen them, every value in that file is the dynamic design's.
+
+`make twin` (part of `make` and of `make signoff`) sizes the twin from design/twin.toml into build/sizing/twin.sizing.toml, with its report in build/sizing/twin.txt. It then renders the integrator, dynamp, inpair and varsource netlists of the committed copy, design/twin.sizing.toml, into build/netlist/twin. Sign-off holds the committed copy equal to the rebuilt file, as it does for the integrator. To adopt a new twin sizing, you run `make twin`, copy the file to design/ and run `make twin` again.
+
+### Twin bench
+
+The twin bench is the command `python -m embsizer.twin`, which signoff runs once at each corner. It renders benches/settle.spice twice in the run folder and runs the two decks one after the other, each in a sub-folder of its own with one ngspice thread. Both decks include the corner's header that signoff writes ($SIGNOFF_HEADER, with the models, temperature, seed and parameters).
+
+| run | cells | static_tail |
+|---|---|---|
+| dynamic | the integrator, dynamp, inpair and varsource that signoff hands over ($SIGNOFF_NETLIST) | 0 |
+| twin | the four netlists in build/netlist/twin | 1 |
+
+With static_tail at 1 the deck holds phics at 0 V and phics_b at vdd for the whole run. At 0 the clocked phics is unchanged, and `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` printed the same figures at commit 3ca1324, which added the parameter, as at its parent. The twin's cells carry the same subcircuit names as the integrator's, so the two sets never share a deck. The bench fails when a subcircuit is defined twice in one deck or when a deck's netlists define no integrator.
+
+Each run is measured with the settle check's own measurement. A run whose step is not 1 V within 10 %, or whose output common mode moves by more than 1 mV between the settled periods, fails the bench, as does a failed ngspice run, a missing netlist or a log that cannot be read. The bench prints these figures:
+
+| figure | meaning |
+|---|---|
+| dynamic_supply_ua | the vdd current of the dynamic run, iref included, averaged over the second period |
+| twin_supply_ua | the same for the twin |
+| dynamic_settle_ns | the settling time of the dynamic run's slower output |
+| twin_settle_ns | the settling time of the twin's slower output |
+| twin_hold_mv | the hold of the twin's worse output |
+| saving_pct | 100 (twin_supply_ua - dynamic_supply_ua) / twin_supply_ua, negative when the twin draws less |
+
+Only saving_pct has a row (twin_saving, at least 25 %), and it is a stretch row, which gates nothing. Note that the twin has no layout, so after extraction the dynamic run takes the extracted cells while the twin stays on its schematic.
+
+| corner | dynamic supply | twin supply | saving_pct | dynamic settling | twin settling | twin hold |
+|---|---|---|---|---|---|---|
+| tt | 226.29 uA | 285.56 uA | 20.76 | 65.35 ns | 62.54 ns | 0.20 mV |
+| ss_hot | 224.88 uA | 283.28 uA | 20.62 | 77.37 ns | 77.48 ns | 0.29 mV |
+| ff_cold | 228.35 uA | 288.35 uA | 20.81 | 55.65 ns | 51.07 ns | 0.72 mV |
+
+These figures are those of `signoff sim signoff/integrator.toml twin --corner CORNER --schematic --samples 0` at commit 783e7e5. The dynamic run gives the settle bench's own supply and settling at every corner. One twin run took 12.1 to 14.2 s, and the bench about 28 s per corner. The row is missed at every corner, but this twin is not yet the row's twin. It carries the dynamic design's values, so it settles 2.8 ns faster at tt, 4.6 ns faster at ff_cold and 0.11 ns slower at ss_hot, and its tail and output stage must still be chosen for the same settling. The twin holds within 1 mV at every corner, where the dynamic integrator is 8.9 to 14.4 mV off, which agrees with the tail's return before phi2 as the cause of the hold miss (Output common mode).
+
+tests/test_twin.py checks the bench on the settle fixture and on the integrator stand-in, with a load that phics switches, through ngspice. The stand-in's twin run draws none of that load, which shows that static_tail holds phics open.
+
 ## Stability and noise of the integrator
 
 The loop and noise benches hold the clocks static, so the integrator has the DC path that only a bench gives it. Each adds 1 nS from each summing node to vcmi and a differential conductance across the pair of C2, both as noiseless controlled sources. The differential source drives 0.5 nS times ((fbp - fbn) - (sump - sumn)) into sump and the opposite into sumn, so it sets no common mode. A plain 1 nS from sump to fbp would pull each summing node to 1.425 V, halfway to vcmo. The corner of the path lies near 640 Hz in the sampling phase and near 70 Hz in the amplifying phase, below the 1 kHz start of the noise integral. oc is driven by the same servo as in the openloop bench. Each bench prints the levels of the summing nodes, the outputs and oc in every static state. In the loop bench a state whose summing node lies more than 50 mV from vcmi, or whose output lies more than 50 mV from vcmo, prints a margin of 0 degrees, which fails its row. The noise bench has no failing figure to print for such a state, so it fails the run.
@@ -591,7 +631,7 @@ signoff/integrator.limits.toml is copied from the locked specification with `mak
 |---|---|
 | embsizer/ | the Python package and its command `embsizer` |
 | templates/ | Jinja2 netlist templates |
-| design/ | the design file |
+| design/ | the design files of the integrator and of its static twin, and their committed sizing files |
 | sim/ | ngspice decks of the project's own runs |
 | benches/ | the sign-off testbenches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
