@@ -45,8 +45,6 @@ TARGETS = (
 # Unit steps of the design file's devices
 OUTPUT_FINGER = 5.0     # um, M5 and M6
 TRIM_FINGER = 6.0       # um, MP1 and MP2
-TAIL_LOW = 70e-6        # A, held by the first stage's rules on M1
-DIODE_UNITS = 2         # M14; M15 joins it in the low-tail part of the phase
 TAIL_UNIT = 140e-6 / 30  # A of static tail per M13 unit at tt, from the hand design's 30 units
 
 
@@ -71,23 +69,21 @@ class Variable:
 
 VARIABLES = (
     Variable("output_fingers", 3, 6, 1, True),            # M5, M6 and M10 fingers
-    Variable("pull_down_finger", 1.33, 1.39, 0.01),      # um, each M10 finger
+    Variable("pull_down_finger", 1.35, 1.37, 0.01),      # um, each M10 finger
     Variable("trim_fingers", 4, 12, 1, True),             # MP fingers of 6 um
     Variable("refresh_cap", 50, 200, 10),                 # fF, each refresh bank capacitor
     Variable("refresh_switch", 0.6, 2.0, 0.1),            # um, RT
     Variable("oc_switch", 0.6, 1.2, 0.1),                 # um, RS; its dummy RD is half of it
     Variable("replica_trim", 0.90, 1.00, 0.005),
-    Variable("switched_units", 2, 4, 2, True),            # M15 units, even; the high tail is 140 or 210 uA
     Variable("close_delay", 10, 40, 1),                   # ns
-    Variable("open_lead", 10, 40, 1),                     # ns
+    Variable("open_lead", 16, 40, 1),                     # ns
 )
-TWIN_VARIABLES = tuple(variable for variable in VARIABLES if variable.name not in ("close_delay", "open_lead",
-                                                                                      "switched_units")) + (
+TWIN_VARIABLES = tuple(variable for variable in VARIABLES if variable.name not in ("close_delay", "open_lead")) + (
     Variable("static_units", 16, 36, 2, True),)          # M13 units, even, of the twin's fixed tail
 
 # The hand design before any search, tried first so that the choice is never worse than it
 BASELINE = {"output_fingers": 4, "pull_down_finger": 1.36, "trim_fingers": 8, "refresh_cap": 100,
-            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "switched_units": 2, "close_delay": 20,
+            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "close_delay": 20,
             "open_lead": 20, "static_units": 30}
 
 
@@ -111,10 +107,6 @@ def design_values(values, period=200e-9):
         ("amplifier", "refresh_cap"): _grid(values["refresh_cap"], 1) * 1e-15,
         ("amplifier", "replica_trim"): _grid(values["replica_trim"], 0.001),
     }
-    if "switched_units" in values:
-        units = int(values["switched_units"])
-        entries[("varsource", "switched_units")] = units
-        entries[("first_stage", "tail_high")] = _grid(TAIL_LOW * (DIODE_UNITS + units) / DIODE_UNITS, 0.1e-6)
     if "static_units" in values:
         units = int(values["static_units"])
         entries[("varsource", "static_units")] = units

@@ -157,19 +157,27 @@ def size_source(design, tail_levels, folder="build/lut"):
     level = tail_levels[NOMINAL]
     per_unit = tail_current(table, size, high, level, units=1)
     size["tail_units"] = max(2, 2 * round(stage["tail_high"] / per_unit / 2))
+
+    # A static twin holds phics open, so its M13 count is its own and it has no low tail to check
+    static = source.get("static_units")
+    if static is not None:
+        if isinstance(static, bool) or not isinstance(static, int) or static < 2 or static % 2:
+            raise SourceError(f"varsource.static_units must be an even whole number of at least 2, not {static!r}")
+        size["tail_units"] = static
     figures = {"high": tail_current(table, size, high, level), "low": tail_current(table, size, low, level),
                "vgs_high": high, "vgs_low": low, "level": level}
 
-    return size, figures, check_tails(figures, stage, source["tail_tolerance"])
+    ends = ("high",) if static is not None else ("high", "low")
+    return size, figures, check_tails(figures, stage, source["tail_tolerance"], ends)
 
 
-def check_tails(figures, stage, tolerance):
+def check_tails(figures, stage, tolerance, ends=("high", "low")):
     """Return the failures of the high and low tail at tt against the first stage's targets."""
     failures = []
     for end, target in (("high", stage["tail_high"]), ("low", stage["tail_low"])):
         error = figures[end] / target - 1
         figures[f"{end}_error"] = error
-        if not abs(error) <= tolerance:
+        if end in ends and not abs(error) <= tolerance:
             failures.append(f"the {end} tail at {NOMINAL} is {figures[end] * 1e6:.1f} uA, {100 * error:+.1f} % off "
                             f"{target * 1e6:.0f} uA, beyond {100 * tolerance:g} %")
     return failures

@@ -28,8 +28,8 @@ def trial(number, supply=220.0, state="complete", **changes):
 def stand_in(values, number):
     if values["trim_fingers"] == 5:
         raise search.TrialFailure("the stand-in's run fails")
-    result = search.Evaluation(dict(MET), 150.0 + 20.0 * values["switched_units"] + 5.0 * values["output_fingers"])
-    result.figures[("settle", "settle_ns")] = 80.0 - values["switched_units"] - 2.0 * values["output_fingers"]
+    result = search.Evaluation(dict(MET), 150.0 + 2.0 * values["close_delay"] + 5.0 * values["output_fingers"])
+    result.figures[("settle", "settle_ns")] = 100.0 - values["close_delay"] - 2.0 * values["output_fingers"]
     result.figures[("settle", "hold_mv")] = values["open_lead"] / 25.0
     return result
 
@@ -164,19 +164,11 @@ def test_entry_in_another_section_is_not_taken():
 def test_twin_holds_the_tail():
     print("search: the twin's settle runs hold phics open and have no phics edges to search")
     names = {variable.name for variable in search.TWIN_VARIABLES}
-    assert "close_delay" not in names and "open_lead" not in names and "static_units" in names and "switched_units" not in names
+    assert "close_delay" not in names and "open_lead" not in names and "static_units" in names
     assert search.deck_values({"static_units": 20}) == {"static_tail": 1}
     twin = search.design_values({name: value for name, value in search.BASELINE.items() if name in names})
-    assert ("varsource", "close_delay") not in twin and ("varsource", "switched_units") not in twin
+    assert ("varsource", "close_delay") not in twin
     assert twin[("varsource", "static_units")] == 30 and twin[("first_stage", "tail_high")] == pytest.approx(140e-6)
-
-
-@pytest.mark.parametrize("units, high", [(2, 140e-6), (4, 210e-6)])
-def test_switched_units_set_the_high_tail(units, high):
-    values = {name: value for name, value in search.BASELINE.items() if name != "static_units"}
-    entries = search.design_values(dict(values, switched_units=units))
-    assert entries[("first_stage", "tail_high")] == pytest.approx(high)
-    assert entries[("varsource", "switched_units")] == units and ("first_stage", "tail_low") not in entries
 
 
 def test_deck_without_the_phics_line_fails():
