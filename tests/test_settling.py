@@ -228,7 +228,8 @@ def test_common_mode_time_constant_against_hand(tt, design, sizing):
 def test_outputs_take_the_common_mode(tt):
     circuit, _, trajectory, _ = tt
     run = settling.simulate(circuit, trajectory)
-    slower = max(settling.settling_time(run.time, run.common + sign * run.output, run.time[-1]) for sign in (1, -1))
+    slower = max(waveform.settling_time(run.time, run.common + sign * run.output, 0.0, run.time[-1], settling.BAND)
+                 for sign in (1, -1))
     print(f"settling: differential {run.differential * 1e9:.2f} ns, slower output {run.settle * 1e9:.2f} ns, "
           f"common mode peak {run.common_peak * 1e3:.2f} mV")
     assert run.settle == slower
