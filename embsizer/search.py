@@ -42,6 +42,9 @@ TARGETS = (
     ("noise", "noise_uvrms", "max", 80.0, 80.0),
 )
 
+# The twin is a reference whose current is the figure sought, so the supply row does not bind it
+TWIN_TARGETS = tuple(target for target in TARGETS if target[:2] != ("settle", "supply_ua"))
+
 # Unit steps of the design file's devices
 OUTPUT_FINGER = 5.0     # um, M5 and M6
 TRIM_FINGER = 6.0       # um, MP1 and MP2
@@ -248,6 +251,7 @@ class Evaluation:
     figures: dict = field(default_factory=dict)      # (bench, figure) to its worst value over corners
     supply_ua: float = math.nan                       # average of the corners' supply currents
     skipped: tuple = ()                               # benches not run, because settling already missed its row
+    targets: tuple = TARGETS
 
 
 def worst(outcomes, bench_name, figure, sense):
@@ -268,7 +272,7 @@ def worst(outcomes, bench_name, figure, sense):
 def violations(evaluation):
     """Return each target's shortfall as a share of its target, zero where it is met; a skipped bench counts 1."""
     result = {}
-    for bench_name, figure, sense, target, _ in TARGETS:
+    for bench_name, figure, sense, target, _ in evaluation.targets:
         if bench_name in evaluation.skipped:
             result[f"{bench_name}.{figure}"] = 1.0
             continue
@@ -280,7 +284,7 @@ def violations(evaluation):
 
 def meets_rows(evaluation):
     """Return True when every figure holds the specification's limit of its row (the search's margins aside)."""
-    for bench_name, figure, sense, _, limit in TARGETS:
+    for bench_name, figure, sense, _, limit in evaluation.targets:
         if limit is None:
             continue
         if bench_name in evaluation.skipped:
@@ -328,7 +332,7 @@ def evaluate(values, folder, twin=False, jobs=JOBS, design=None):
         netlists.append(netlist.write(cell, sizing, folder / "netlist" / f"{cell}.spice"))
 
     # Settle at every corner, then the rest when settling meets its row
-    evaluation = Evaluation()
+    evaluation = Evaluation(targets=TWIN_TARGETS if twin else TARGETS)
     runs = render_runs(["settle"], folder, netlists, settle_values=deck_values(values))
     outcomes = run_all(runs, jobs)
     measure(outcomes, evaluation, ("settle",))
@@ -478,7 +482,8 @@ def format_report(trials, chosen, how, variables, seed, count, seconds, cores, t
         f"{', '.join(CORNERS)} in each trial and the openloop, loop and noise benches at the same corners "
         f"when the worse output settled within 80 ns. It took {seconds / 60:.1f} minutes on {cores} cores. "
         "The targets are the specification's binding rows, with settling held to 72 ns and the hold of the own "
-        "row to 1 mV at every corner.",
+        "row to 1 mV at every corner." + (" The supply row does not bind the twin, whose current is the figure "
+                                          "sought." if twin else ""),
         "",
     ]
     if chosen is None:
@@ -489,7 +494,7 @@ def format_report(trials, chosen, how, variables, seed, count, seconds, cores, t
                   "| variable | value |", "|---|---|"]
         lines += [f"| {variable.name} | {chosen.values[variable.name]:g} |" for variable in variables]
         lines += ["", "| figure | worst over the corners | target |", "|---|---|---|"]
-        for bench_name, figure, sense, target, _ in TARGETS:
+        for bench_name, figure, sense, target, _ in chosen.evaluation.targets:
             value = _cell(chosen, f"{bench_name}.{figure}")
             lines.append(f"| {bench_name}.{figure} | {value} | {'at most' if sense == 'max' else 'at least'} "
                          f"{target:g} |")

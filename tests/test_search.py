@@ -174,3 +174,11 @@ def test_twin_holds_the_tail():
 def test_deck_without_the_phics_line_fails():
     with pytest.raises(search.SearchError, match="open_lead"):
         search.set_deck("* deck\n.param close_delay=20n\n", {"close_delay": 1e-8, "open_lead": 1e-8})
+
+
+def test_twin_is_not_bound_by_the_supply_row():
+    print("search: a twin trial at 290 uA meets its targets, and the same figures miss the integrator's")
+    twin = evaluation(290.0, settle__supply_ua=290.0)
+    twin.targets = search.TWIN_TARGETS
+    assert not any(search.violations(twin).values()) and search.meets_rows(twin)
+    assert search.violations(evaluation(290.0, settle__supply_ua=290.0))["settle.supply_ua"] > 0
