@@ -21,7 +21,7 @@ SETTLE_DECK = settle_check.DECK
 FOLDER = "build/search"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SEED = 20261224
-TRIALS = 30
+TRIALS = 40
 TWIN_TRIALS = 20
 JOBS = 2
 CELLS = ("integrator", "dynamp", "inpair", "varsource")
@@ -71,22 +71,23 @@ class Variable:
 
 
 VARIABLES = (
-    Variable("output_fingers", 3, 6, 1, True),            # M5, M6 and M10 fingers
-    Variable("pull_down_finger", 1.35, 1.37, 0.01),      # um, each M10 finger
-    Variable("trim_fingers", 4, 12, 1, True),             # MP fingers of 6 um
-    Variable("refresh_cap", 50, 200, 10),                 # fF, each refresh bank capacitor
-    Variable("refresh_switch", 0.6, 2.0, 0.1),            # um, RT
-    Variable("oc_switch", 0.6, 1.2, 0.1),                 # um, RS; its dummy RD is half of it
-    Variable("replica_trim", 0.90, 1.00, 0.005),
-    Variable("close_delay", 10, 40, 1),                   # ns
-    Variable("open_lead", 16, 40, 1),                     # ns
+    Variable("output_fingers", 3, 5, 1, True),            # M5, M6 and M10 fingers
+    Variable("pull_down_finger", 1.35, 1.36, 0.01),      # um, each M10 finger
+    Variable("trim_fingers", 6, 10, 1, True),             # MP fingers of 6 um
+    Variable("refresh_cap", 70, 150, 10),                 # fF, each refresh bank capacitor
+    Variable("refresh_switch", 0.6, 1.6, 0.1),            # um, RT
+    Variable("oc_switch", 0.6, 1.0, 0.1),                 # um, RS; its dummy RD is half of it
+    Variable("replica_trim", 0.92, 0.98, 0.005),
+    Variable("series_resistance", 1.0, 1.6, 0.05),        # kOhm, rppd of the phi2 path
+    Variable("close_delay", 14, 34, 1),                   # ns
+    Variable("open_lead", 16, 30, 1),                     # ns
 )
 TWIN_VARIABLES = tuple(variable for variable in VARIABLES if variable.name not in ("close_delay", "open_lead")) + (
     Variable("static_units", 16, 36, 2, True),)          # M13 units, even, of the twin's fixed tail
 
 # The hand design before any search, tried first so that the choice is never worse than it
 BASELINE = {"output_fingers": 4, "pull_down_finger": 1.36, "trim_fingers": 8, "refresh_cap": 100,
-            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "close_delay": 20,
+            "refresh_switch": 1.0, "oc_switch": 0.6, "replica_trim": 0.95, "series_resistance": 1.5, "close_delay": 20,
             "open_lead": 20, "static_units": 30}
 
 
@@ -109,6 +110,7 @@ def design_values(values, period=200e-9):
         ("amplifier_devices", "RD"): [max(0.3, _grid(oc_switch / 2, 0.01)), 0.45, 1],
         ("amplifier", "refresh_cap"): _grid(values["refresh_cap"], 1) * 1e-15,
         ("amplifier", "replica_trim"): _grid(values["replica_trim"], 0.001),
+        ("integrator", "series_resistance"): _grid(values["series_resistance"], 0.01) * 1e3,
     }
     if "static_units" in values:
         units = int(values["static_units"])
@@ -135,9 +137,9 @@ def _number(value):
     """Write a number as the design file does, in engineering exponents for small values."""
     if isinstance(value, list):
         return "[" + ", ".join(_number(part) for part in value) + "]"
-    if isinstance(value, int) or float(value).is_integer() and abs(value) >= 1:
-        return f"{int(value)}" if float(value).is_integer() else f"{value:g}"
-    if abs(value) >= 1e-3:
+    if isinstance(value, int) or float(value).is_integer() and 1 <= abs(value) < 1e3:
+        return f"{int(value)}"
+    if 1e-3 <= abs(value) < 1e3:
         return f"{value:g}"
     exponent = 3 * math.floor(math.log10(abs(value)) / 3)
     return f"{round(value / 10 ** exponent, 6):g}e{exponent}"
