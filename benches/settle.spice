@@ -23,7 +23,7 @@
 
 * Clock edges, and the phics times of the sizing file's [varsource]
 .param gap=1n edge=0.5n
-.param close_delay=20n open_lead=20n phics_gap=1n phics_edge=0.5n
+.param close_delay=2.8e-08 open_lead=1.7e-08 phics_gap=1n phics_edge=0.5n
 
 * Times: ts is the sampling phase, ta the start of the stepped amplifying
 * phase, te its end and th the end of the sampling phase after it

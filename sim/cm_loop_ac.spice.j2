@@ -24,9 +24,11 @@ vinject inject 0 dc 0 ac 1
 bservo servo 0 v = 0.7 + 0.4*tanh(1000*((v({{ servo.positive }}) + v({{ servo.negative }}))/2 - v({{ servo.reference }})))
 lservo {{ servo.gate }} servo 1G
 
-* Start {{ servo.gate }} at the servo's midpoint. From the zero start the
-* operating point of the output loop at ff_cold failed every stepping method.
-.nodeset v({{ servo.gate }})=0.7
+* Start {{ servo.gate }} at the servo's midpoint and the outputs at 1.65 V, the level of
+* {{ servo.reference }} in every bench of this check. From the
+* zero start the operating point at ff_cold failed every stepping method, for
+* the output loop and, after the sizing search, for the first loop at the low tail.
+.nodeset v({{ servo.gate }})=0.7 v({{ servo.positive }})=1.65 v({{ servo.negative }})=1.65
 {%- if closed %}
 
 * Close the other breaks with 1 mOhm; a 0 V source there made the ac matrix

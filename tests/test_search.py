@@ -182,3 +182,14 @@ def test_twin_is_not_bound_by_the_supply_row():
     twin.targets = search.TWIN_TARGETS
     assert not any(search.violations(twin).values()) and search.meets_rows(twin)
     assert search.violations(evaluation(290.0, settle__supply_ua=290.0))["settle.supply_ua"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="REAL MISS: the amplifier's evaluation stops on a table lookup of the NMOS "
+                                       "follower MF at ss_m40 for a static twin of 18 M13 units (listed in "
+                                       "signoff/pending as embsizer:lookup:follower_region)")
+def test_twin_of_eighteen_units_sizes(tmp_path):
+    print("search: sizing the static twin of trial 6 of the twin search, which failed in the search")
+    from embsizer import sizing
+    code = sizing.main(["--design", str(ROOT / "tests/cases/search/twin_static_18.toml"),
+                        "--output", str(tmp_path / "sizing.toml"), "--report", str(tmp_path / "report.txt")])
+    assert code == 0
