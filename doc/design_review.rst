@@ -496,7 +496,14 @@ eased.
      - The twin study shows where the high tail pays (slewing) and
        shortens the high windows where it does not. The stretch row stays
        printed whatever it shows.
-     - Not built. The twin study comes with the static twin.
+     - Built, and the case came true. The twin bench of sign-off runs
+       the settle bench on the integrator and on a static twin, both
+       chosen by the sizing search (``make search`` and
+       ``make search-twin``). On the schematic at commit ecf3e37 the
+       twin, with a fixed tail of 75 uA, draws 199.0 to 202.5 uA against
+       208.7 to 212.2 uA and settles 8 to 12 ns sooner, so saving_pct is
+       -4.80 to -4.85 % at three corners. The stretch row stays printed,
+       and its miss is listed as embsizer:twin:saving.
 
 Output common-mode change
 -------------------------

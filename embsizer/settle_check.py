@@ -443,11 +443,22 @@ def main(argv=None):
         print("settle check: FAIL")
         return 1
 
-    code, lines = verdict(ran={result.setting for result in results}, failed=failed, listed=listed,
-                          pending=arguments.pending)
+    code, lines = verdict(ran=complete(results), failed=failed, listed=listed, pending=arguments.pending)
     for text in lines:
         print(text)
     return code
+
+
+def complete(results):
+    """Return the settings that ran at every corner of their own.
+
+    A setting run only beside another, or at fewer corners, may pass where its
+    listed miss lies at a corner that was not run, so it cannot show the row stale.
+    """
+    corners = {}
+    for result in results:
+        corners.setdefault(result.setting, set()).add(result.corner)
+    return {setting for setting, found in corners.items() if set(SETTINGS[setting].corners) <= found}
 
 
 def verdict(ran, failed, listed, pending="signoff/pending", check="settle"):

@@ -492,3 +492,20 @@ def test_pending_with_unknown_setting_or_missing_fails(tmp_path):
         settle_check.listed_settings(pending)
     with pytest.raises(settle_check.CheckError, match="does not exist"):
         settle_check.listed_settings(tmp_path / "absent")
+
+
+def test_setting_run_at_some_corners_is_not_stale():
+    print("settle: locked run at tt only, beside ccon, passes there while its row is listed")
+    passed = settle_check.Result("locked", "tt", None)
+    beside = settle_check.Result("ccon", "tt", None)
+    assert settle_check.complete([passed, beside]) == {"ccon"}
+    code, lines = settle_check.verdict(settle_check.complete([passed, beside]), [], {"locked"})
+    assert code == 0 and lines[-1] == "settle check: PASS"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "tt", "ss_hot")])
+def test_setting_run_at_every_corner_can_be_stale(order):
+    results = [settle_check.Result("locked", corner, None) for corner in order]
+    assert settle_check.complete(results) == {"locked"}
+    code, lines = settle_check.verdict(settle_check.complete(results), [], {"locked"})
+    assert code == 1 and "must leave" in lines[0]

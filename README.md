@@ -259,11 +259,11 @@ A run whose outputs stray more than 50 mV from vcmo (openloop) or from their tar
 
 | corner | gain, high / low tail | oc, high / low tail | output current, high / low | gain error, high / low | least swing gain |
 |---|---|---|---|---|---|
-| tt | 62.62 / 62.66 dB | 0.6280 / 0.6279 V | 21.11 / 20.96 uA | 7.7 / 7.5 % | 60.73 dB |
-| ss_hot | 62.76 / 62.81 dB | 0.6754 / 0.6753 V | 21.11 / 20.96 uA | 5.4 / 5.2 % | 60.34 dB |
-| ff_cold | 62.30 / 62.35 dB | 0.5734 / 0.5733 V | 21.12 / 20.97 uA | 12.5 / 12.4 % | 60.92 dB |
+| tt | 62.34 / 62.38 dB | 0.6140 / 0.6139 V | 15.83 / 15.72 uA | 7.0 to 7.3 % | 60.56 dB |
+| ss_hot | 62.46 / 62.51 dB | 0.6579 / 0.6578 V | 15.83 / 15.72 uA | 4.9 to 5.1 % | 60.16 dB |
+| ff_cold | 62.05 / 62.10 dB | 0.5634 / 0.5633 V | 15.84 / 15.73 uA | 11.4 to 11.5 % | 60.81 dB |
 
-Over the 30 mismatch samples at tt the gain is at least 61.77 dB and the least swing gain 60.02 dB. These figures are those of `signoff sim` runs of each bench on the schematic at commit 1fabed1, and the CI run of commit 6bda86a gave the same. The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
+Over the 30 mismatch samples at tt the gain is at least 61.47 dB and the least swing gain 59.79 dB. These figures are those of `signoff sim` runs of each bench on the schematic of the searched design at commit ecf3e37, whose output stage has three fingers in place of the hand design's four (21 uA per side, 62.30 dB at worst, commit 1fabed1). The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
 
 ### Common-mode loops
 
@@ -304,12 +304,12 @@ A run in which an output does not move by 1 V within 10 %, or whose output commo
 
 | run | worse output | supply | cm_change_mv | cm_offset_mv | hold, worse output |
 |---|---|---|---|---|---|
-| tt | 65.35 ns | 226.3 uA | -0.117 | -3.29 | 11.39 mV |
-| ss_hot | 77.37 ns | 224.9 uA | -0.077 | -3.59 | 8.94 mV |
-| ff_cold | 55.65 ns | 228.3 uA | -0.206 | -1.55 | 14.43 mV |
-| 30 samples at tt | 58.75 to 69.36 ns | 213.0 to 235.6 uA | -0.89 to +0.43 | -43.7 to +87.3 | up to 17.6 mV |
+| tt | 69.31 ns | 210.1 uA | -0.059 | -7.02 | 0.81 mV |
+| ss_hot | 77.81 ns | 208.7 uA | -0.040 | -6.79 | 3.74 mV |
+| ff_cold | 61.95 ns | 212.2 uA | -0.135 | -6.91 | 3.87 mV |
+| 40 samples at tt | 67.18 to 76.14 ns | 198.2 to 219.4 uA | -0.59 to +0.42 | -46.0 to +61.5 | up to 10.2 mV |
 
-These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), at commit 1fabed1, and the CI run of commit 6bda86a gave the same. Over the 40 samples the slower output settles within 70.54 ns, so the settling_mc40 stretch row is met on the schematic. The settled common mode spreads by 31 mV (sigma) over the samples because the copy of the output half is a quarter of its size, and the samples furthest off vcmo start furthest from their periodic state, which leaves the change between the settled periods at 0.89 mV in the worst sample.
+These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), on the searched design at commit ecf3e37. The slower output settles within 76.14 ns over the 40 samples, so the settling_mc40 stretch row is met on the schematic. The hand design (commit 1fabed1) settled in 65.35, 77.37 and 55.65 ns at 224.9 to 228.3 uA and held within 8.9 to 14.4 mV. The settled common mode spreads over the samples because the copy of the output half is a quarter of its size.
 
 ### Output common mode
 
@@ -325,8 +325,9 @@ The hold is not met. It is set by the difference of output common mode between t
 | pull-down share raised from 0.87 to 0.95 (M10 of 5.5 um) | 12.0 mV | 219 uA | the share cuts the output's part of the disturbance but not the mirror's lag |
 | phics opened 55, 65 and 75 ns before phi2, so the first stage recovers before phi1 ends | 1.2, 0.63 and 0.99 mV at tt, 7.6, 3.0 and 1.5 mV at ss_hot | 231 to 242 uA | the first stage recovers too slowly at ss_hot, and the current nears the limit |
 | phics opened at the end of phi1 (open_lead 0 and 3 ns) | 0.15 to 0.32 mV and 0.25 to 0.48 mV at three corners | 211 to 216 uA | no tail step falls in phi1, settling is unchanged (66.0, 78.1 and 56.6 ns), but the tail is then not back within 1 % when phi2 starts, which `make size` requires |
+| sizing search (Sizing search), 40 trials with open_lead of 16 to 30 ns | 0.81 mV at tt, 3.74 and 3.87 mV at ss_hot and ff_cold | 210 uA | the output stage, the feedback and the phics edges cut the worst hold from 14.4 to 3.9 mV, but the tail's return in phi1 still sets it at the slow and fast corners |
 
-The first-stage loop's speed is therefore what the hold needs, and the sizing search (phics edges, the high tail and the output stage) comes next. The attempts' figures are from scratch runs on two earlier prototypes of this change (refresh level from a copy of MCM alone, no dummies), so they are not checked by CI.
+The first-stage loop's speed is therefore what the hold needs. The sizing search, which does not size that loop, brought the hold to 3.87 mV at worst, and the settle check's rows stay listed. The attempts' figures are from scratch runs on two earlier prototypes of this change (refresh level from a copy of MCM alone, no dummies), so they are not checked by CI.
 
 The switched load puts a common-mode step of about 0.2 V on the outputs in the gap between the phases, when neither bank holds oc and the outputs carry no load. Without the dummies on oc, outp then moved only 0.8996 V in the stepped phase at ss_hot, counted from the first instant of the phase, and the settle check could not judge the run. With them it moves 0.918 to 0.930 V in the switched setting, and 0.98 V from the end of the sampling phase before.
 
@@ -345,14 +346,14 @@ Each run has its own folder under build/check/settle, and two run at a time with
 
 | setting | tt, settle / hold | ss_hot, settle / hold | ff_cold, settle / hold | largest kick | common mode off vcmo |
 |---|---|---|---|---|---|
-| switched | 68.22 ns / 14.48 mV | 78.48 ns / 11.52 mV | 58.99 ns / 18.98 mV | 908.4 mV | -3.59 to -1.08 mV |
-| cm_high | 65.02 ns / 11.17 mV | 76.68 ns / 8.687 mV | 55.52 ns / 14.05 mV | 224.4 mV | -3.63 to -1.41 mV |
-| cm_low | 65.71 ns / 11.58 mV | 78.07 ns / 9.176 mV | 55.8 ns / 14.8 mV | 214.9 mV | -3.62 to -1.54 mV |
-| locked | 65.35 ns / 11.39 mV | 77.37 ns / 8.936 mV | 55.65 ns / 14.43 mV | 219.6 mV | -3.59 to -1.55 mV |
+| switched | 73.4 ns / 2.523 mV | 70.74 ns / 2.635 mV | 66.59 ns / 8.89 mV | 899.9 mV | -6.83 to -6.45 mV |
+| cm_high | 69.2 ns / 0.9754 mV | 77.57 ns / 3.707 mV | 61.93 ns / 3.509 mV | 219.6 mV | -6.96 to -6.86 mV |
+| cm_low | 69.42 ns / 0.6946 mV | 78.14 ns / 3.672 mV | 61.98 ns / 4.212 mV | 210.8 mV | -6.98 to -6.78 mV |
+| locked | 69.31 ns / 0.8091 mV | 77.81 ns / 3.744 mV | 61.95 ns / 3.866 mV | 215.3 mV | -7.02 to -6.79 mV |
 
-Each figure is the worse of the two outputs, as `make check-settle` printed it at commit 1fabed1, and the change between the settled periods is at most 0.21 mV in every run. Every setting settles in time, but none holds within 1 mV, so all four are listed in signoff/pending. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
+Each figure is the worse of the two outputs, as `make check-settle` printed it on the searched design at commit ecf3e37, and the change between the settled periods is at most 0.14 mV in every run. Every setting settles in time and holds within 1 mV at tt, except the switched load, but none holds at ss_hot and ff_cold, so all four are listed in signoff/pending. The hand design of commit 1fabed1 held within 8.7 to 19.0 mV in the same runs. The judging is checked on an integrator stand-in of ideal elements (tests/cases/settle/integrator_standin.spice), and tests/test_settle_check.py holds its figures to those that the post script prints.
 
-`make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. The ccon variant settles in 165.1 ns and the clean integrator in 65.35 ns. The two runs take about 15 s on two cores, so the target is part of `make`.
+`make review-v2` runs `embsizer check settle --setting ccon`. It settles the ccon variant of the integrator, in which Cc stays on the outputs in both phases, in the locked setting at tt beside the clean integrator. The ccon variant settles in 142 ns and the clean integrator in 69.31 ns on the searched design (165.1 and 65.35 ns on the hand design). The two runs take about 15 s on two cores, so the target is part of `make`. The locked setting runs only at tt here, so a pass there never shows its listed row stale; only a run at all three of its corners can.
 
 ### Start-up and the servo's level
 
@@ -418,15 +419,53 @@ The model runs to 1 us. settle_ns is the time from the start of the amplifying p
 
 These figures are those that `embsizer predict settle` printed at commit 9952fbc. The pair never steers 90 % of its tail, so the first stage does not slew at this step, and the amplifier adds 3.7 to 4.1 ns to the ideal time in the differential half. The rppd provides 76 to 84 % of R. The common mode rises by 44 to 56 mV while the first-stage outputs swing apart, because M5 and M6 together carry more than the mirrors hand to M10 and M12, and it comes back as the swing dies away, not at tau_cm alone. It adds 2.5 to 7.4 ns to the differential time.
 
-The settle bench (`signoff sim signoff/integrator.toml settle --schematic --samples 0`, run at each corner at commit 9952fbc) measures the slower output at 65.35, 77.37 and 55.65 ns at tt, ss_hot and ff_cold. The model is 5.4 %, 4.5 % and 4.6 % short, where the differential model alone (commit 131e2f4) was 13.1 %, 7.9 % and 19.35 % short.
+The settle bench (`signoff sim signoff/integrator.toml settle --schematic --samples 0`, run at each corner at commit 9952fbc) measures the slower output at 65.35, 77.37 and 55.65 ns at tt, ss_hot and ff_cold. The model is 5.4 %, 4.5 % and 4.6 % short, where the differential model alone (commit 131e2f4) was 13.1 %, 7.9 % and 19.35 % short. On the searched design (commit ecf3e37, rppd of 1.0 kOhm, phics closing 28 ns into the phase) the model gives 79.06, 87.78 and 70.15 ns, of which the differential half is 47.30, 58.15 and 39.65 ns, and the bench measures 69.31, 77.81 and 61.95 ns, so the model now runs 14.07 %, 12.82 % and 13.23 % long. Its common mode peaks at 76 to 87 mV and adds 30 to 32 ns to the differential half, more than the bench shows.
 
 The model leaves out the first-stage common-mode loop's own transient. The settle bench shows the common mode of d1 and d2 rising by about 0.2 V at the tail's fall and taking 40 to 60 ns to return, which moves M5 and M6 together. The model moves d1 and d2 only between the operating points' levels of the two ends, which differ by under 1 mV. The model also leaves out the charge that the switches inject, the parasitic capacitance of the switches and the rppd, and the rppd's temperature coefficient (about 1 % at 85 C and at -40 C). The tables read the pull-down share 5 to 12 % lower than ngspice does (see the amplifier's sizing), so the model's common-mode current may be too large, which would partly offset the missing transient of the first stage.
 
 tests/test_settling.py holds the model against four figures. With an ideal amplifier it gives ln(1000) R C1 within 2 %. An ngspice deck of the integrator's own netlist at tt, with dynamp replaced by a VCVS of gain 10^6 in that deck only, settles within 10 % of the model's ideal time, which guards R and C1. The output common-mode loop's time constant at tt and the low bias, and the 1/e decay of a 5 mV common-mode move in the model, lie within 5 % of the formula above worked by hand with the devices' values from the tables and the capacitors from the sizing (6.45 ns by hand, 6.55 ns and 6.46 ns in the model). The average supply current of the amplifier's operating points, with each end weighted by the time the predicted tail spends there, lies within 15 % of the settle bench's supply_ua at tt. That test reads the run that `signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` leaves in build/signoff, and fails when the run is missing.
 
+## Sizing search
+
+`make search` runs `embsizer search`, which sizes the output stage, the output common-mode feedback, the phi2 path's rppd and the phics edges with the benches in the loop. optuna's TPE sampler draws each trial from a fixed seed (20261224), over a fixed count of 40 trials, and starts from the hand design. A trial writes its values into a copy of design/integrator.toml, sizes it with `embsizer size` (every rule of `make size` holds), renders the four netlists and runs the settle bench at tt, ss_hot and ff_cold. When the slower output settles within 80 ns at every corner, it also runs the openloop, loop and noise benches at the same corners. Every run has its own folder under build/search, two run at a time with one ngspice thread each, and each is measured by the benches' own post scripts, without predictions.
+
+| variable | range | sets |
+|---|---|---|
+| output_fingers | 3 to 5 | M5 and M6 at 5 um per finger, and M10 and M12 with the same count |
+| pull_down_finger | 1.35 to 1.36 um | each finger of M10 and M12, and so the pull-down share |
+| trim_fingers | 6 to 10 | MP1 and MP2 at 6 um per finger |
+| refresh_cap | 70 to 150 fF | each refresh bank capacitor |
+| refresh_switch | 0.6 to 1.6 um | RT, the banks' transmission gates |
+| oc_switch | 0.6 to 1.0 um | RS, the banks' switches on oc, with RD at half its width |
+| replica_trim | 0.92 to 0.98 | the copy of MCM that sets the refresh level |
+| series_resistance | 1.0 to 1.6 kOhm | the rppd of the phi2 path |
+| close_delay | 14 to 34 ns | phics closing after the amplifying phase starts |
+| open_lead | 16 to 30 ns | phics opening before the next amplifying phase |
+
+The objective is the average of the three corners' supply_ua. A trial is feasible when the slower output settles within 72 ns and holds within 1 mV at every corner, and every other binding row (supply current, dc_gain, pm_amplify, pm_sample and noise) meets its limit. A trial whose sizing fails, or whose run fails or gives no figure, is recorded as failed and gives the sampler nothing. The feasible trial of least current is chosen. Without one, the chosen trial is the one that meets every row of the specification and falls least short of the targets, each shortfall counted as a share of its target. The choice is written into design/integrator.toml and its phics edges into the .param line of benches/settle.spice, and the report, doc/search.md, lists every trial. You then run `make size` and copy build/sizing/integrator.sizing.toml to design/. CI never runs the search. tests/test_search.py runs it on a stand-in and shows that the same seed gives the same trials and choice, and that a trial whose run fails is counted as failed and never chosen.
+
+The committed search ran from commit 37a5e97 and took 49.4 minutes on two cores (`taskset -c 0,1`); its choice was adopted at commit ecf3e37. Of its 40 trials 38 completed and 27 settled within 80 ns at every corner. Trial 7 failed because its refresh had not reached its periodic level (the output common mode moved 1.31 mV between the settled periods at ff_cold), and trial 34 because the loop bench found no operating point at ff_cold. No trial was feasible. The fastest trial settled in 73.45 ns and the smallest hold was 3.87 mV, both at ss_hot or ff_cold, so trial 23 was chosen as the one least short of the targets.
+
+| design | average supply | slower output, worst | hold, worst | pm_sample | noise |
+|---|---|---|---|---|---|
+| hand design (trial 0) | 226.50 uA | 77.37 ns | 14.43 mV | 71.89 deg | 73.52 uV |
+| trial 23, chosen | 210.34 uA | 77.81 ns | 3.87 mV | 67.61 deg | 73.26 uV |
+| trial 38, fastest | 220.18 uA | 73.45 ns | 8.10 mV | 71.55 deg | 74.77 uV |
+| trial 27, least current | 208.82 uA | 76.35 ns | 7.13 mV | 67.62 deg | 73.20 uV |
+
+The chosen design has three output fingers (15 um), M10 fingers of 1.35 um, six trim fingers, refresh capacitors of 100 fF, RT of 0.8 um, replica_trim 0.935, an rppd of 1.0 kOhm, and phics closing 28 ns into the phase and opening 17 ns before the next. It draws 16 uA less than the hand design, holds within 3.9 mV instead of 14.4 mV, and settles 0.44 ns slower at ss_hot.
+
+The search stops short of 72 ns because the output common mode, more than the differential half, now sets the slower output. In the settling model of the chosen design at ss_85 the differential half settles in 58.2 ns and the common mode adds 29.6 ns (87.8 ns in all, against 77.8 ns on the bench). The common mode is thrown off when the tail falls and comes back at the pace of the first-stage common-mode loop, which no searched variable sets. The rppd's range ends at 1.0 kOhm, where R is 1.62 kOhm in all at ss_hot and ln(1000) R C1 is already 49 ns, so a lower rppd would shorten only the differential part, at the cost of phase margin. The fastest trial (73.45 ns) draws 10 uA more than the chosen one.
+
+The hold stops at about 4 mV because the tail must return at least 16 ns before phi2 to be within 1 % of its high value when the phase starts, which `make size` requires, and the first stage has not recovered from that step when phi1 ends at ss_hot and ff_cold. At tt the chosen design holds within 0.81 mV.
+
+Two earlier runs of the search, outside the committed one, set its ranges. In the first, the high tail was a variable with the low tail at half of it. All 17 trials that moved it failed `make size`, because the first stage's rules hold the low tail at 70 uA (M1 leaves subthreshold above it, and gm1 R or the summing node fails below it). Since M15 is drawn in even units beside M14's two, the high tail can only be 140 or 210 uA, and 210 uA failed gm1 R at ss_85 and the tail's return. The high tail therefore stays at 140 uA. In the second, with wider ranges and without the rppd, every trial with M10 fingers of 1.37 um failed the pull-down share at ff_m40 (0.955), trials with the phics lead under 16 ns failed the tail's return, and no trial away from the hand design settled within 80 ns.
+
 ## Static twin
 
-The static twin is the integrator with its tail fixed at the high value, and the twin_saving row compares the dynamic bias against it. The twin's netlists come from the same templates as the integrator's. Its bench holds phics open for the whole run, so M15 never joins M14 and the tail stays at first_stage.tail_high through every period. The twin has its own design file, design/twin.toml, because the sizing search chooses the twin's tail current and output stage apart from the integrator's. Until the search has chosen them, every value in that file is the dynamic design's.
+The static twin is the integrator with its tail fixed, and the twin_saving row compares the dynamic bias against it. The twin's netlists come from the same templates as the integrator's. Its bench holds phics open for the whole run, so M15 never joins M14 and the tail stays at the current of M13 through every period. The twin has its own design file, design/twin.toml, in which varsource.static_units gives M13's unit count and first_stage.tail_high its current at tt. `make size` then takes that count as it is and checks only the high tail, because the twin never reaches its low one. The pair is sized at tail_low as in the integrator.
+
+`make search-twin` runs the sizing search on the twin, with the same variables, targets and seed, less the phics edges and with static_units (16 to 36, even) in their place, over 20 trials. The supply row does not bind the twin, whose current is the figure sought. It took 13.1 minutes on two cores and chose trial 1, with a fixed tail of 16 units (75 uA), three output fingers, an rppd of 1.15 kOhm and refresh capacitors of 90 fF (doc/twin_search.md). That twin settles within 69.84 ns and holds within 0.51 mV at every corner, with 68.11 degrees of margin and 78.52 uV of noise at worst. Twelve of the 20 trials failed. Ten of them failed because the amplifier's evaluation stops on a table lookup of the NMOS follower at ss_m40 for some M13 counts (18, 20, 26 and 32 units), and two at 22 units because gm1 R at ss_85 came to 1.500, just under its bound of 1.5. That miss is listed in signoff/pending, and tests/test_search.py keeps the case of 18 units as an expected failure.
 
 `make twin` (part of `make` and of `make signoff`) sizes the twin from design/twin.toml into build/sizing/twin.sizing.toml, with its report in build/sizing/twin.txt. It then renders the integrator, dynamp, inpair and varsource netlists of the committed copy, design/twin.sizing.toml, into build/netlist/twin. Sign-off holds the committed copy equal to the rebuilt file, as it does for the integrator. To adopt a new twin sizing, you run `make twin`, copy the file to design/ and run `make twin` again.
 
@@ -456,11 +495,11 @@ Only saving_pct has a row (twin_saving, at least 25 %), and it is a stretch row,
 
 | corner | dynamic supply | twin supply | saving_pct | dynamic settling | twin settling | twin hold |
 |---|---|---|---|---|---|---|
-| tt | 226.29 uA | 285.56 uA | 20.76 | 65.35 ns | 62.54 ns | 0.20 mV |
-| ss_hot | 224.88 uA | 283.28 uA | 20.62 | 77.37 ns | 77.48 ns | 0.29 mV |
-| ff_cold | 228.35 uA | 288.35 uA | 20.81 | 55.65 ns | 51.07 ns | 0.72 mV |
+| tt | 210.13 uA | 200.51 uA | -4.80 | 69.31 ns | 59.15 ns | 0.44 mV |
+| ss_hot | 208.66 uA | 199.01 uA | -4.85 | 77.81 ns | 69.84 ns | 0.51 mV |
+| ff_cold | 212.24 uA | 202.47 uA | -4.83 | 61.95 ns | 50.14 ns | 0.36 mV |
 
-These figures are those of `signoff sim signoff/integrator.toml twin --corner CORNER --schematic --samples 0` at commit 783e7e5. The dynamic run gives the settle bench's own supply and settling at every corner. One twin run took 12.1 to 14.2 s, and the bench about 28 s per corner. The row is missed at every corner, but this twin is not yet the row's twin. It carries the dynamic design's values, so it settles 2.8 ns faster at tt, 4.6 ns faster at ff_cold and 0.11 ns slower at ss_hot, and its tail and output stage must still be chosen for the same settling. The twin holds within 1 mV at every corner, where the dynamic integrator is 8.9 to 14.4 mV off, which agrees with the tail's return before phi2 as the cause of the hold miss (Output common mode).
+These figures are those of `signoff sim signoff/integrator.toml twin --corner CORNER --schematic --samples 0` at commit ecf3e37, with both designs as the searches chose them. One twin run takes 12 to 14 s, and the bench about 25 s per corner. The dynamic bias saves nothing here. The searched twin draws 4.8 % less current, settles 8 to 12 ns sooner and holds within 1 mV, where the dynamic integrator does not. The row is a stretch row, which gates nothing, and its miss is listed in signoff/pending as the project's own row embsizer:twin:saving. This is the outcome that finding V6 of the design review foresaw. At this step the pair never steers more than 53 to 68 % of its tail (settling model, Settling of the amplifying phase), so the first stage never slews and the high tail buys no speed, while its fall throws off the output common mode, which then sets the slower output. The twin's tail of 75 uA is close to the dynamic design's low tail of 70 uA, and its first stage was sized for 70 uA in both designs.
 
 tests/test_twin.py checks the bench on the settle fixture and on the integrator stand-in, with a load that phics switches, through ngspice. The stand-in's twin run draws none of that load, which shows that static_tail holds phics open.
 
@@ -481,11 +520,11 @@ The load of 1 pF per output stays connected in every state, as the locked rows h
 
 | corner | pm_amplify, high / low | pm_sample, high / low | pm_error_pct |
 |---|---|---|---|
-| tt | 75.84 / 73.88 deg | 73.48 / 74.80 deg | 2.30 to 3.59 % |
-| ss_hot | 74.62 / 73.58 deg | 71.89 / 74.11 deg | 0.83 to 3.25 % |
-| ff_cold | 76.62 / 73.91 deg | 72.86 / 73.08 deg | 3.66 to 4.17 % |
+| tt | 84.23 / 76.80 deg | 72.61 / 71.53 deg | 2.54 to 3.78 % |
+| ss_hot | 84.32 / 77.81 deg | 75.16 / 74.89 deg | 1.82 to 2.09 % |
+| ff_cold | 83.85 / 76.00 deg | 69.00 / 67.61 deg | 3.17 to 4.92 % |
 
-Over 30 mismatch samples at tt the amplifying-phase margin is 72.55 to 78.24 degrees and the sampling-phase margin 72.78 to 75.24 degrees. These figures are those of `signoff sim signoff/integrator.toml loop --schematic` at commit 7659578. At tt the loop crosses unity at 61 to 92 MHz.
+Over 30 mismatch samples at tt the amplifying-phase margin is 75.99 to 85.83 degrees and the sampling-phase margin 67.47 to 74.17 degrees. These figures are those of `signoff sim signoff/integrator.toml loop --schematic` on the searched design at commit ecf3e37. At tt the loop crosses unity at 44 to 60 MHz. The hand design (commit 7659578) gave 73.58 degrees at worst in the amplifying phase and 71.89 in the sampling phase.
 
 ### Noise bench
 
@@ -493,11 +532,11 @@ The noise that the integrator keeps is the differential voltage across the two C
 
 | corner | sampling | amplifying | noise_uvrms | noise_error_pct | amplify_error_pct |
 |---|---|---|---|---|---|
-| tt | 45.49 uV | 52.64 uV | 69.60 uV | 0.69 % | 1.19 % |
-| ss_hot | 47.51 uV | 56.06 uV | 73.52 uV | 0.26 % | 0.27 % |
-| ff_cold | 42.09 uV | 47.53 uV | 63.51 uV | 0.66 % | 1.44 % |
+| tt | 45.49 uV | 52.06 uV | 69.17 uV | 0.81 % | 1.41 % |
+| ss_hot | 47.51 uV | 55.73 uV | 73.26 uV | 0.35 % | 0.43 % |
+| ff_cold | 42.09 uV | 46.70 uV | 62.90 uV | 0.78 % | 1.69 % |
 
-Over 30 mismatch samples at tt the noise is 69.13 to 70.08 uV. These figures are those of `signoff sim signoff/integrator.toml noise --schematic` at commit 7659578.
+Over 30 mismatch samples at tt the noise is 68.42 to 69.81 uV. These figures are those of `signoff sim signoff/integrator.toml noise --schematic` on the searched design at commit ecf3e37 (73.52 uV at worst on the hand design, commit 7659578).
 
 ### Loop model
 
@@ -544,11 +583,11 @@ These are the figures that `make predict` printed at commit 7659578.
 
 | corner | unloaded, high / low | sampling against 2 kT/C1 |
 |---|---|---|
-| tt | 50.52 / 55.99 deg | 45.51 against 45.50 uV |
-| ss_hot | 49.81 / 56.62 deg | 47.52 against 47.41 uV |
-| ff_cold | 49.50 / 53.50 deg | 42.11 against 42.24 uV |
+| tt | 67.14 / 70.22 deg | 45.50 against 45.50 uV |
+| ss_hot | 66.69 / 71.46 deg | 47.52 against 47.41 uV |
+| ff_cold | 65.77 / 67.59 deg | 42.10 against 42.24 uV |
 
-These are the figures that `make check-static` printed at commit 7659578. Without the load the output pole rises about eight times, and the loop crosses at 230 to 370 MHz (the loop model gives 50.2 to 54.9 degrees), above the pole of the feedback factor near 200 MHz, where its phase lead is gone. The unloaded items are listed in signoff/pending. One attempt was made on them. With the rppd of the phi2 path at 1.0 kOhm in place of 1.5 kOhm (R of 1.3 kOhm at tt), in a scratch clone of commit ec9c1d7 outside CI, the lead of the feedback factor moved up, and `make check-static` gave 57.70 to 64.96 degrees without the load at the three corners. The settle bench then settled in 61.75, 70.91 and 53.68 ns at tt, ss_hot and ff_cold and the noise model gave 74.54 uV at ss_85, but the settling model, which leaves out the output common mode, fell 27 to 40 % short of the runs, against the 20 % of the settling_prediction row. The design therefore keeps 1.5 kOhm until the settling model carries the output common mode, and the margin without the load stays a target of the sizing search.
+These are the figures that `make check-static` printed at commit ecf3e37, on the searched design with the rppd of the phi2 path at 1.0 kOhm. Every item is met. With the 1.5 kOhm of the hand design (commit 7659578) the margin without the load was only 49.50 to 56.62 degrees. Without the load the output pole rises about eight times, and the loop then crossed at 230 to 370 MHz, above the pole of the feedback factor near 200 MHz, where its phase lead is gone. A lower R moves that lead up. The hand design kept 1.5 kOhm because the settling model of the time, which left out the output common mode, fell 27 to 40 % short of the runs at 1.0 kOhm. The model now carries the output common mode, and the search chose 1.0 kOhm.
 
 ## Modulator and full scale
 
@@ -589,8 +628,10 @@ You need Python 3.11, GNU make, patch, ngspice, KLayout, Magic and Netgen, the I
 
     make          # netlist, layout and own checks on the bundled design file
     make test     # own checks, unit tests and the whole sign-off
+    make search   # the sizing search of the integrator, about 50 minutes on two cores
+    make search-twin   # the same for the static twin
 
-`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail, gain, settling, loop-gain and noise predictions, the tail's transient check, the common-mode loop check, the settle check, the start-up check, the check of the static benches' own rows and the review run of the Miller network held on in phi2. `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
+`make` builds the tables, sizes the first stage and the variable current source and evaluates the amplifier, writes the netlists of inpair, varsource and dynamp into build/netlist and the layouts of inpair and varsource into build/gds, then runs the guard-ring rule and the centroid check on both drawn cells, the noise split check, the modulator check, the tail, gain, settling, loop-gain and noise predictions, the tail's transient check, the common-mode loop check, the settle check, the start-up check, the check of the static benches' own rows and the review run of the Miller network held on in phi2, and it sizes and netlists the static twin (`make twin`). `make charts` redraws the design charts, and `make inpair-op` holds the operating point of M1 against the tables with a single ngspice .op.
 
 ## Sign-off
 
@@ -612,7 +653,7 @@ The project's own checks are:
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
-A matched group is a subcell whose name contains `_match_`. Five faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The gm_swap fault applies the same patch, rebuilds the noise prediction and must fail the amplify_noise_prediction row. The comp_unswitched fault applies tests/faults/comp_unswitched.patch, which ties off the gates of the Miller network's phi1 switches and ties on its hold switches, so the network is held in both phases, and the pm_sample row must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` at commit 1fabed1. The comp_unswitched fault is caught on the schematic too: the faulted copy's sampling-phase margin is 30.49 to 45.27 degrees at the three corners, against 71.89 degrees at least clean, in the CI run of commit ec9c1d7. The gm_swap entry is not caught. signoff cannot judge it while the amplify_noise_prediction row fails without the fault for want of a layout, and on a patched copy outside sign-off the swap raises the prediction only 18.9 to 19.8 % above the runs, under the 20 % of the row, because the phi2 path carries most of the amplifying-phase noise. It stands in signoff/pending, and the noise split check catches the same patch.
+A matched group is a subcell whose name contains `_match_`. Five faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The gm_swap fault applies the same patch, rebuilds the noise prediction and must fail the amplify_noise_prediction row. The comp_unswitched fault applies tests/faults/comp_unswitched.patch, which ties off the gates of the Miller network's phi1 switches and ties on its hold switches, so the network is held in both phases, and the pm_sample row must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` at commit 1fabed1. The comp_unswitched fault is caught on the schematic too: the faulted copy's sampling-phase margin is 30.49 to 45.27 degrees at the three corners, against 71.89 degrees at least clean, in the CI run of commit ec9c1d7. The gm_swap entry is not caught. signoff cannot judge it while the amplify_noise_prediction row fails without the fault for want of a layout, On a patched copy of the searched design outside sign-off the swap raises the amplifying-phase prediction 21.8 to 23.3 % above the runs, past the 20 % of the row (18.9 to 19.8 % on the hand design, whose rppd of 1.5 kOhm carried more of that noise). It stands in signoff/pending until signoff can judge it, and the noise split check catches the same patch.
 
 ## Binding rows on the schematic
 
@@ -620,15 +661,15 @@ No cell of the amplifier or the integrator is drawn yet, so signoff judges every
 
 | row | limit | worst at the corners | worst over 30 samples at tt | run |
 |---|---|---|---|---|
-| dc_gain | at least 50 dB | 62.30 dB (ff_cold, high tail) | 61.77 dB | `signoff sim ... openloop --schematic` |
-| settling | at most 80 ns | 77.37 ns (ss_hot) | 69.36 ns | `signoff sim ... settle --schematic` |
-| noise | at most 80 uV | 73.52 uV (ss_hot) | 70.08 uV | `signoff sim ... noise --schematic` |
-| supply_current | at most 250 uA | 228.35 uA (ff_cold) | 235.61 uA | `signoff sim ... settle --schematic` |
-| output_swing | at least 40 dB | 60.34 dB (ss_hot, at 0.4 V and 2.9 V) | 60.02 dB | `signoff sim ... swing --schematic` |
-| pm_amplify | at least 55 deg | 73.58 deg (ss_hot, low tail) | 72.55 deg | `signoff sim ... loop --schematic` |
-| pm_sample | at least 55 deg | 71.89 deg (ss_hot, high tail) | 72.78 deg | `signoff sim ... loop --schematic` |
+| dc_gain | at least 50 dB | 62.05 dB (ff_cold) | 61.47 dB | `signoff sim ... openloop --schematic` |
+| settling | at most 80 ns | 77.81 ns (ss_hot) | 76.14 ns | `signoff sim ... settle --schematic` |
+| noise | at most 80 uV | 73.26 uV (ss_hot) | 69.81 uV | `signoff sim ... noise --schematic` |
+| supply_current | at most 250 uA | 212.24 uA (ff_cold) | 219.44 uA | `signoff sim ... settle --schematic` |
+| output_swing | at least 40 dB | 60.16 dB (ss_hot) | 59.79 dB | `signoff sim ... swing --schematic` |
+| pm_amplify | at least 55 deg | 76.00 deg (ff_cold) | 75.99 deg | `signoff sim ... loop --schematic` |
+| pm_sample | at least 55 deg | 67.61 deg (ff_cold) | 67.47 deg | `signoff sim ... loop --schematic` |
 
-The runs of dc_gain, settling, supply_current and output_swing were made at commit 1fabed1, and the CI run of commit 6bda86a gave the same figures. The runs of noise, pm_amplify and pm_sample were made at commit 7659578, and the CI run of commit ec9c1d7 gave the same figures. On the schematic gain_prediction is met within 12.5 % (ff_cold), settling_prediction within 5.44 % (tt, with the settling model of commit 9952fbc, whose settle runs gave the same settling figures), pm_prediction within 4.17 % (ff_cold), noise_prediction within 0.69 % (tt) and amplify_noise_prediction within 1.44 % (ff_cold).
+Every run was made on the searched design at commit ecf3e37. On the schematic gain_prediction is met within 11.48 % (ff_cold), settling_prediction within 14.07 % (tt), pm_prediction within 4.92 % (ff_cold), noise_prediction within 0.81 % (tt) and amplify_noise_prediction within 1.69 % (ff_cold). The hand design before the search (runs at commits 1fabed1 and 7659578) gave 62.30 dB, 77.37 ns, 73.52 uV, 228.35 uA, 60.34 dB, 73.58 deg and 71.89 deg at the corners.
 
 ## Specification
 
@@ -645,4 +686,4 @@ signoff/integrator.limits.toml is copied from the locked specification with `mak
 | benches/ | the sign-off testbenches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases), fixtures from elsewhere (tests/fixtures) and fault patches (tests/faults) |
-| doc/ | the design review table and the CI budget |
+| doc/ | the design review table, the CI budget and the reports of the sizing searches |

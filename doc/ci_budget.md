@@ -40,3 +40,15 @@ One loop run at tt on the schematic (one operating point and two ac sweeps of 16
 ## Settle bench
 
 One settle run at tt on the schematic took 10.76 s of wall time on one core (`taskset -c 4 signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0` at commit c290e83, signoff's set-up and the post script included). The run simulates 1.602 us with its time step capped at 0.2 ns. Capped at 0.05 ns it took about 35 s and gave the same figures within 0.03 ns and 0.03 mV. Sign-off runs the bench at three corners and 40 mismatch samples, and the m15_oversized fault runs the whole specification again on a clean copy, one run at a time, before it runs the faulted copy.
+
+## Sizing search
+
+CI never runs the sizing search, which evaluates one design per trial with the settle bench and, where it settles within 80 ns, the openloop, loop and noise benches, each at three corners. A trial takes about 20 s when its sizing fails, about 47 s when it stops after the settle bench and about 82 s in full, two runs at a time on two cores.
+
+| search | trials | wall time on two cores |
+|---|---|---|
+| `make search` at commit 37a5e97 | 40 | 49.4 min |
+| `make search-twin` at commit 37a5e97 | 20 | 13.1 min |
+
+The times are those that the searches printed, each pinned with `taskset` to two cores of its own.
+
