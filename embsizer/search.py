@@ -47,6 +47,7 @@ TWIN_TARGETS = tuple(target for target in TARGETS if target[:2] != ("settle", "s
 
 # Unit steps of the design file's devices
 OUTPUT_FINGER = 5.0     # um, M5 and M6
+OUTPUT_CURRENT = 5e-6   # A per finger of M5, the budget that the amplifier's tests hold the tables to
 TRIM_FINGER = 6.0       # um, MP1 and MP2
 TAIL_UNIT = 140e-6 / 30  # A of static tail per M13 unit at tt, from the hand design's 30 units
 
@@ -102,6 +103,7 @@ def design_values(values, period=200e-9):
     pull_down = _grid(values["pull_down_finger"], 0.01)
     oc_switch = _grid(values["oc_switch"], 0.01)
     entries = {
+        ("amplifier", "output_current"): _grid(fingers * OUTPUT_CURRENT, 0.1e-6),
         ("amplifier_devices", "M5"): [_grid(fingers * OUTPUT_FINGER, 0.01), 0.45, fingers],
         ("amplifier_devices", "M10"): [_grid(fingers * pull_down, 0.01), 0.45, fingers],
         ("amplifier_devices", "MP"): [_grid(trim * TRIM_FINGER, 0.01), 3, trim],

@@ -23,23 +23,24 @@ ENDS = ("high", "low")
 MODERATE, STRONG = 2.0, 20.0
 LIMIT = 25.0   # S/A
 
-# Figures of the sizing report at tt_27 as `make size` prints them, with one unit of the last digit
+# Figures of the sizing report of the committed design at tt_27 as `make size` prints them, with one unit of
+# the last digit
 REPORT = {
-    "high": {"tail": 152.2, "M5": 21.94, "M5 IC": 4.33, "M3 IC": 6.31, "d": 2.543, "share": 0.897, "MCM": 12.76,
-             "oc": 0.660, "ocr": 0.669, "out CM": -9.1, "gain": 63.2},
-    "low": {"tail": 76.6, "M5": 21.84, "M5 IC": 4.32, "M3 IC": 3.18, "d": 2.544, "share": 0.897, "MCM": 12.74,
-            "oc": 0.660, "ocr": 0.669, "out CM": -9.2, "gain": 63.3},
+    "high": {"tail": 152.2, "M5": 16.45, "M5 IC": 4.33, "M3 IC": 6.31, "d": 2.543, "share": 0.890, "MCM": 9.68,
+             "oc": 0.644, "ocr": 0.654, "out CM": -10.6, "gain": 62.9},
+    "low": {"tail": 76.6, "M5": 16.38, "M5 IC": 4.32, "M3 IC": 3.18, "d": 2.544, "share": 0.891, "MCM": 9.67,
+            "oc": 0.644, "ocr": 0.654, "out CM": -10.6, "gain": 63.0},
 }
 REPORT_DIGIT = {"tail": 0.1, "M5": 0.01, "M5 IC": 0.01, "M3 IC": 0.01, "d": 0.001, "share": 0.001, "MCM": 0.01,
                 "oc": 0.001, "ocr": 0.001, "out CM": 0.1, "gain": 0.1}
 REPORT_BRANCHES = {   # uA, high and low
     "tail": (152.2, 76.6),
-    "output stage": (43.9, 43.7),
-    "trim sources": (21.0, 21.0),
+    "output stage": (32.9, 32.8),
+    "trim sources": (15.8, 15.8),
     "class-AB mirrors": (11.5, 11.4),
     "followers": (7.8, 7.8),
     "first-stage amplifier": (3.8, 3.8),
-    "output replica": (10.9, 10.9),
+    "output replica": (8.8, 8.8),
     "iref and bias": (36.3, 36.3),
 }
 
@@ -386,7 +387,9 @@ def test_output_stage_against_ngspice(nominal, tmp_path):
     deck = OUTPUT_STAGE_DECK.render(netlists=netlists, vcmo=nominal.conditions["vcmo"],
                                     vcmi=nominal.conditions["vcmi"])
     print(f"amplifier: dynamp's operating point at {NOMINAL}, low bias, in ngspice in {tmp_path}")
-    run = spice.figures(spice.run(deck, tmp_path, "output_stage"))
+    # Take the operating point that gmin stepping reaches after a singular-matrix warning at MC1's gate, as the
+    # benches do; the common mode's level below judges it
+    run = spice.figures(spice.run(deck, tmp_path, "output_stage", warnings_fail=False))
     assert run["common_mode"] == pytest.approx(nominal.conditions["vcmo"], abs=1e-3)
     op = nominal.ops["low"]
     pairs = {"share": (op.levels["share"], run["share"]), "oc": (op.levels["oc"], run["oc_level"]),

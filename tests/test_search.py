@@ -133,17 +133,22 @@ def test_printed_figures_keep_every_value():
     assert search.read_printed(text) == {"settle_ns": [65.1, 66.2], "hold_mv": [0.001]}
 
 
-def test_baseline_rewrites_the_design_unchanged():
-    print("search: the hand design's variables written into a copy of the design file")
+# Trial 23 of the committed search, as doc/search.md gives it
+CHOSEN = {"output_fingers": 3, "pull_down_finger": 1.35, "trim_fingers": 6, "refresh_cap": 100, "refresh_switch": 0.8,
+          "oc_switch": 0.6, "replica_trim": 0.935, "series_resistance": 1.0, "close_delay": 28, "open_lead": 17}
+
+
+def test_chosen_trial_rewrites_the_design_unchanged():
+    print("search: the hand design's and then the chosen trial's variables written into a copy of the design file")
     path = ROOT / "design/integrator.toml"
     text = path.read_text()
     values = {name: value for name, value in search.BASELINE.items() if name != "static_units"}
     baseline = search.set_entries(text, search.design_values(values))
-    changed = search.set_entries(text, search.design_values(dict(values, output_fingers=5, close_delay=13)))
-    assert "M5 = [25, 0.45, 5]" in changed and "close_delay = 13e-9" in changed
-    assert "M10 = [6.8, 0.45, 5]" in changed
-    if "close_delay = 20e-9" in text and "M5 = [20, 0.45, 4]" in text:
-        assert baseline == text
+    assert "M5 = [20, 0.45, 4]" in baseline and "close_delay = 20e-9" in baseline
+    assert "M10 = [5.44, 0.45, 4]" in baseline and "series_resistance = 1.5e3" in baseline
+    assert search.set_entries(baseline, search.design_values(CHOSEN)) == text
+    deck = (ROOT / search.SETTLE_DECK).read_text()
+    assert search.set_deck(deck, search.deck_values(CHOSEN)) == deck
 
 
 def test_missing_entry_fails():

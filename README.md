@@ -431,7 +431,7 @@ tests/test_settling.py holds the model against four figures. With an ideal ampli
 
 | variable | range | sets |
 |---|---|---|
-| output_fingers | 3 to 5 | M5 and M6 at 5 um per finger, and M10 and M12 with the same count |
+| output_fingers | 3 to 5 | M5 and M6 at 5 um per finger, M10 and M12 with the same count, and the design file's output_current at 5 uA per finger |
 | pull_down_finger | 1.35 to 1.36 um | each finger of M10 and M12, and so the pull-down share |
 | trim_fingers | 6 to 10 | MP1 and MP2 at 6 um per finger |
 | refresh_cap | 70 to 150 fF | each refresh bank capacitor |
