@@ -130,11 +130,12 @@ Serious findings
        compares the .noise split with equation (2) within 25 %, and the
        [[fault]] gm_swap_split must fail it. The sizing puts gm3/gm1 at
        0.44 at tt, not 0.30 (tests/test_sizing.py lists that miss). The
-       second entry, gm_swap, must fail amplify_noise_prediction, and it
-       is not caught: the swap raises the prediction by 18.9 to 19.8 %
-       against the run, because the phi2 path carries 0.79 of the 1.31
-       kT/C1 per side of the amplifying phase. The miss is listed in
-       signoff/pending.
+       second entry, gm_swap, must fail amplify_noise_prediction. On
+       the hand design it was not caught, because the swap raised the
+       prediction by only 18.9 to 19.8 % against the run while the phi2
+       path carried most of the amplifying phase's noise. On the searched
+       design, whose rppd is 1.0 kOhm, the CI run of commit 702529c
+       caught it at 21.71 to 23.22 % on the schematic.
    * - S5
      - With C2 = 0.5 pF and a 3:1 tail the crossover moves about 5:1 and
        the amplifying-phase margin falls to 46 to 52 degrees at one bias

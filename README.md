@@ -653,7 +653,7 @@ The project's own checks are:
 | guard ring | `embsizer check rings GDS --cell CELL` | every MOS device of a matched group lies inside a closed tap ring of the right type, tied to its supply |
 | centroid | `embsizer check centroid GDS --cell CELL --device NAME GATE DRAIN ... --dummy vss`, or `--nets NET1 NET2` in place of the devices for a pair | every gate finger of the matched group (the whole cell if it has none) is a dummy or belongs to exactly one device, which is told apart by its gate and drain nets (`?` for an unlabelled net). Each device's area-weighted centroid lies within 5 nm of the group's centre in x and in y, and every row ends in a dummy at both ends. A pair given by `--nets` is read from the whole cell and told apart by its gates alone, and its two centroids coincide within 5 nm. |
 
-A matched group is a subcell whose name contains `_match_`. Five faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The gm_swap fault applies the same patch, rebuilds the noise prediction and must fail the amplify_noise_prediction row. The comp_unswitched fault applies tests/faults/comp_unswitched.patch, which ties off the gates of the Miller network's phi1 switches and ties on its hold switches, so the network is held in both phases, and the pm_sample row must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. The fault is caught on the schematic: the faulted copy settles in up to 98.2 ns at ss_hot, against 77.4 ns clean, in `signoff run --only faults` at commit 1fabed1. The comp_unswitched fault is caught on the schematic too: the faulted copy's sampling-phase margin is 30.49 to 45.27 degrees at the three corners, against 71.89 degrees at least clean, in the CI run of commit ec9c1d7. The gm_swap entry is not caught. signoff cannot judge it while the amplify_noise_prediction row fails without the fault for want of a layout, On a patched copy of the searched design outside sign-off the swap raises the amplifying-phase prediction 21.8 to 23.3 % above the runs, past the 20 % of the row (18.9 to 19.8 % on the hand design, whose rppd of 1.5 kOhm carried more of that noise). It stands in signoff/pending until signoff can judge it, and the noise split check catches the same patch.
+A matched group is a subcell whose name contains `_match_`. Five faults of the project's own are planted in copies by sign-off. The guard_ring fault applies tests/faults/guard_ring.patch, which removes the ring from the generator, and the guard-ring rule must then fail. The gm_swap_split fault applies tests/faults/gm_swap.patch, which exchanges gm1 and gm3 in equation (2), and the noise split check must then fail. The gm_swap fault applies the same patch, rebuilds the noise prediction and must fail the amplify_noise_prediction row. The comp_unswitched fault applies tests/faults/comp_unswitched.patch, which ties off the gates of the Miller network's phi1 switches and ties on its hold switches, so the network is held in both phases, and the pm_sample row must then fail. The m15_oversized fault applies tests/faults/m15_oversized.patch, which widens M15 to the least even unit count that brings the low tail to a third of its sized value or below (12 units, 21.4 uA against 70 uA), and the settling row of the specification must then fail. tests/test_faults.py recomputes the count from the sizing file. Every fault is caught on the schematic in the CI run of commit 702529c, on the searched design. The m15_oversized copy settles in 83.47 to 112.19 ns against 77.81 ns at most clean. The comp_unswitched copy's sampling-phase margin is 38.07 to 54.21 degrees against 67.61 degrees at least clean. The gm_swap copy's amplifying-phase prediction lies 21.71 to 23.22 % off the runs against 1.69 % at most clean. On the hand design the gm_swap entry was not caught (18.9 to 19.8 %), because its rppd of 1.5 kOhm carried more of the amplifying phase's noise, which the swapped equation (2) leaves unchanged. The noise split check catches the same patch on either design.
 
 ## Binding rows on the schematic
 
