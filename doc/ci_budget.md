@@ -12,6 +12,7 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | 23b3121 | as above, plus the modulator check, the integrator, `make check-settle` (10 settle runs, 50 s) and `make review-v2`, 967 unit tests (91 s), the settle bench in `signoff run` at three corners and 40 mismatch samples (spec 427 s with the other benches) and the m15_oversized fault (faults 58 s); the run failed only on three schematic items of the settling rows that signoff/pending did not list yet | 13 min 4 s | 568 MB |
 | 6bda86a | as above, with the output common-mode change: `make check-cm-loop` with the switched-capacitor loop (12 ac runs), `make check-settle` (12 settle runs, 79 s), the new `make check-startup` (3 openloop runs and 9 transients of 20 periods, 184 s), 1117 unit tests (105 s), and `signoff run` with the settle bench met on the schematic (spec 734 s, faults 71 s with m15_oversized caught) | 22 min 41 s | 568 MB |
 | ec9c1d7 | as above, plus the loop and noise benches: `make predict` with the loop and noise models, the new `make check-static` (3 loop and 3 noise runs, 31 s), 1453 unit tests (132 s), and `signoff run` with the loop and noise benches at three corners and 30 mismatch samples each (spec 998 s) and the comp_unswitched and gm_swap faults (faults 87 s, comp_unswitched caught) | 27 min 57 s | 568 MB |
+| 702529c | as above, with the searched integrator and static twin: `make twin` (the twin's sizing and netlists), `make check-settle` (12 runs, 89 s), `make check-startup` (182 s), `make check-static` (35 s), 1541 unit tests (169 s), and `signoff run` with the twin bench at three corners (spec 1204 s) and five faults (106 s, all caught); the run failed only on the gm_swap row of signoff/pending, which the caught fault left with nothing to fail under | 33 min 31 s | 568 MB |
 
 The time was read with `/usr/bin/time` around `taskset -c 0,1 bash .ci/run` (with `-v` for the peak memory, which the run of cc241e3 did not take). The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
