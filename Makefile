@@ -119,7 +119,7 @@ search-twin: $(LUT)
 inpair-op: venv
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m embsizer.pair_op --design $(DESIGN)
 
-unit: $(LUT)
+unit: $(LUT) netlist layout
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
 signoff: size netlist layout predict twin
