@@ -444,7 +444,7 @@ tests/test_settling.py holds the model against four figures. With an ideal ampli
 
 The objective is the average of the three corners' supply_ua. A trial is feasible when the slower output settles within 72 ns and holds within 1 mV at every corner, and every other binding row (supply current, dc_gain, pm_amplify, pm_sample and noise) meets its limit. A trial whose sizing fails, or whose run fails or gives no figure, is recorded as failed and gives the sampler nothing. The feasible trial of least current is chosen. Without one, the chosen trial is the one that meets every row of the specification and falls least short of the targets, each shortfall counted as a share of its target. The choice is written into design/integrator.toml and its phics edges into the .param line of benches/settle.spice, and the report, doc/search.md, lists every trial. You then run `make size` and copy build/sizing/integrator.sizing.toml to design/. CI never runs the search. tests/test_search.py runs it on a stand-in and shows that the same seed gives the same trials and choice, and that a trial whose run fails is counted as failed and never chosen.
 
-The committed search ran from commit 37a5e97 and took 49.4 minutes on two cores (`taskset -c 0,1`); its choice was adopted at commit ecf3e37. Of its 40 trials 38 completed and 27 settled within 80 ns at every corner. Trial 7 failed because its refresh had not reached its periodic level (the output common mode moved 1.31 mV between the settled periods at ff_cold), and trial 34 because the loop bench found no operating point at ff_cold. No trial was feasible. The fastest trial settled in 73.45 ns and the smallest hold was 3.87 mV, both at ss_hot or ff_cold, so trial 23 was chosen as the one least short of the targets.
+The committed search ran from commit 37a5e97 and took 49.4 minutes on two cores (`taskset -c 0,1`); its choice was adopted at commit ecf3e37. Of its 40 trials 38 completed and 27 settled within 80 ns at every corner. Trial 7 failed because its refresh had not reached its periodic level (the output common mode moved 1.31 mV between the settled periods at ff_cold), and trial 34 because the loop bench found no operating point at ff_cold. A second run of `make search` on a clean clone of commit 702529c gave the same 40 trials, figure for figure, chose trial 23 again and left the design file and the settle deck unchanged. No trial was feasible. The fastest trial settled in 73.45 ns and the smallest hold was 3.87 mV, both at ss_hot or ff_cold, so trial 23 was chosen as the one least short of the targets.
 
 | design | average supply | slower output, worst | hold, worst | pm_sample | noise |
 |---|---|---|---|---|---|

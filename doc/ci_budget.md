@@ -13,6 +13,7 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | 6bda86a | as above, with the output common-mode change: `make check-cm-loop` with the switched-capacitor loop (12 ac runs), `make check-settle` (12 settle runs, 79 s), the new `make check-startup` (3 openloop runs and 9 transients of 20 periods, 184 s), 1117 unit tests (105 s), and `signoff run` with the settle bench met on the schematic (spec 734 s, faults 71 s with m15_oversized caught) | 22 min 41 s | 568 MB |
 | ec9c1d7 | as above, plus the loop and noise benches: `make predict` with the loop and noise models, the new `make check-static` (3 loop and 3 noise runs, 31 s), 1453 unit tests (132 s), and `signoff run` with the loop and noise benches at three corners and 30 mismatch samples each (spec 998 s) and the comp_unswitched and gm_swap faults (faults 87 s, comp_unswitched caught) | 27 min 57 s | 568 MB |
 | 702529c | as above, with the searched integrator and static twin: `make twin` (the twin's sizing and netlists), `make check-settle` (12 runs, 89 s), `make check-startup` (182 s), `make check-static` (35 s), 1541 unit tests (169 s), and `signoff run` with the twin bench at three corners (spec 1204 s) and five faults (106 s, all caught); the run failed only on the gm_swap row of signoff/pending, which the caught fault left with nothing to fail under | 33 min 31 s | 568 MB |
+| c946ab0 | as above, with the gm_swap row gone and the netlists and layouts rendered before the unit tests: 1541 unit tests (202 s), and `signoff run` with spec 1314 s and faults 99 s, all five caught | 36 min 59 s | 568 MB |
 
 The time was read with `/usr/bin/time` around `taskset -c 0,1 bash .ci/run` (with `-v` for the peak memory, which the run of cc241e3 did not take). The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
@@ -50,6 +51,7 @@ CI never runs the sizing search, which evaluates one design per trial with the s
 |---|---|---|
 | `make search` at commit 37a5e97 | 40 | 49.4 min |
 | `make search-twin` at commit 37a5e97 | 20 | 13.1 min |
+| `make search` at commit 702529c, the same search again | 40 | 54.9 min, beside a CI run on two other cores |
 
 The times are those that the searches printed, each pinned with `taskset` to two cores of its own.
 
