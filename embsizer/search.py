@@ -5,6 +5,7 @@ import contextlib
 import io
 import math
 import multiprocessing
+import os
 import re
 import subprocess
 import sys
@@ -243,9 +244,7 @@ def render_runs(benches, folder, netlists, corners=CORNERS, settle_values=None, 
 
 
 def run_all(runs, jobs=JOBS):
-    count = max(1, min(jobs, len(runs)))
-    with multiprocessing.Pool(count) as pool:
-        return pool.map(simulate, runs)
+    return settle_check.run(runs, jobs, simulate=simulate)
 
 
 # Figures of a trial
@@ -552,7 +551,7 @@ def main(argv=None):
             print(f"search: error: {path} does not exist")
             return 1
     try:
-        cores = len(__import__("os").sched_getaffinity(0))
+        cores = len(os.sched_getaffinity(0))
     except AttributeError:
         cores = multiprocessing.cpu_count()
 
