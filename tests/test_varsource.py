@@ -197,3 +197,29 @@ def test_ratio_rows_are_point_symmetric():
     print("varsource: rows", rows)
     for column, letter in enumerate(rows[0]):
         assert rows[1][len(rows[1]) - 1 - column] == letter
+
+
+def static_design(design, units, tail_high):
+    changed = copy.deepcopy(design)
+    changed["varsource"]["static_units"] = units
+    changed["first_stage"]["tail_high"] = tail_high
+    return changed
+
+
+def test_static_twin_takes_its_own_units(design, levels):
+    print("varsource: a static twin of 16 units at 75 uA, whose low tail is never reached")
+    size, figures, failures = varsource.size_source(static_design(design, 16, 75e-6), levels)
+    assert size["tail_units"] == 16 and failures == []
+    assert figures["high"] == pytest.approx(75e-6, rel=0.05)
+
+
+def test_static_twin_checks_its_high_tail(design, levels):
+    print("varsource: a static twin of 16 units asked for 140 uA")
+    _, _, failures = varsource.size_source(static_design(design, 16, 140e-6), levels)
+    assert len(failures) == 1 and "high tail" in failures[0]
+
+
+@pytest.mark.parametrize("units", [15, 0, True, "16", 16.0])
+def test_garbled_static_units_fail(design, levels, units):
+    with pytest.raises(varsource.SourceError, match="static_units"):
+        varsource.size_source(static_design(design, units, 75e-6), levels)
