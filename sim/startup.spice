@@ -7,7 +7,8 @@
 .param oc_start=-1
 .param incm=1.65 refcm=1.65 vcmi=1.2 vcmo=1.65
 
-* Clock edges, and the phics times of the sizing file's [varsource]
+* Clock edges, and the hand design's phics times, which the sizing search
+* rewrites only in the settle deck
 .param gap=1n edge=0.5n
 .param close_delay=20n open_lead=20n phics_gap=1n phics_edge=0.5n
 

@@ -144,7 +144,7 @@ The tail of the first stage comes from the variable current source `varsource`, 
 | vdd | a rail carried across the cell for the level above; no device of the cell uses it |
 | vss | ground, substrate, guard ring and bottom plate of C_CS |
 
-phics rises 20 ns after the amplifying phase starts, when the slewing part of the step is over, and falls 20 ns before the next amplifying phase, so that the tail is high for the last 20 ns of the sampling phase and the first 20 ns of the amplifying phase. phics_b leads the rising edge and lags the falling edge by 1 ns, and both clocks have 0.5 ns edges. These times are in design/integrator.toml.
+phics rises 28 ns after the amplifying phase starts (close_delay), when the slewing part of the step is over, and falls 17 ns before the next amplifying phase (open_lead), so that the tail is high for the last 17 ns of the sampling phase and the first 28 ns of the amplifying phase. Each time is counted to the middle of the edge. phics_b leads the rising edge and lags the falling edge by 1 ns, and both clocks have 0.5 ns edges. These times are in section [varsource] of design/integrator.toml, and the sizing search sets them.
 
 `embsizer size` sizes the cell at tt from the tables. Every mirror device is made of equal units (1.84 um by 1 um, one finger), whose width puts M14 at gm/ID = 8 with iref = 10 uA shared by its two units. M13 is then given the even number of units that brings the high tail nearest 140 uA with its drain at the pair's tail level at the high bias (0.498 V at tt). That number is 30, so M13:M14:M15 = 15:1:1 rather than the plan's 14:1:1, because M13 sits about 0.35 V lower in VDS than the diode and 14:1:1 leaves the tail 3.5 % low. The tail comes out at 144.8 uA with phics open and 72.6 uA with it closed, 3.4 % and 3.7 % over the first stage's targets, and `make size` fails beyond 5 %. C_CS is a cap_cmim of 5.72 um square (50 fF). The switches are 0.3 um by 0.45 um, the smallest the PCells draw, to keep their charge off the common gate.
 
@@ -156,7 +156,7 @@ phics rises 20 ns after the amplifying phase starts, when the slewing part of th
 
 where C_G is C_CS plus the gate capacitances of M13 and M14 from the tables. The gate of M15 is a second node, joined to the common gate through MS1 and pulled to vss through MS2, with both switches' currents and the charge that their gates push into both nodes on every clock edge taken from the tables. The drain of M15 stays on the common gate, so the charge of its channel (cdg in the tables) is handed to the common gate whenever g15 moves. A single-node form of the same equation, which joined and released M15 in one step, missed the transient by 6 to 10 % at the three points below, all of it at the edges.
 
-The prediction also fits the closed forms to both edges: the overdrive as V_f tanh(t/tau + c) on the rise and V_f coth(t/tau + c) on the fall for square-law devices, and a logistic current in subthreshold. The report names the form that fits better and gives its time constants, the tail at the start and end of the amplifying phase, and the time the tail needs after phics opens to come within 1 % of its high value. `make size` fails when that time is not shorter than the 20 ns before the amplifying phase at tt, ss_85 or ff_m40.
+The prediction also fits the closed forms to both edges: the overdrive as V_f tanh(t/tau + c) on the rise and V_f coth(t/tau + c) on the fall for square-law devices, and a logistic current in subthreshold. The report names the form that fits better and gives its time constants, the tail at the start and end of the amplifying phase, and the time the tail needs after phics opens to come within 1 % of its high value. `make size` fails when that time is not shorter than open_lead, the 17 ns between the opening of phics and the start of the amplifying phase, at tt, ss_85 or ff_m40.
 
 | point | passives | tail level | high | low | start of phi2 | return to 1 % | fall tau | rise tau |
 |---|---|---|---|---|---|---|---|---|
@@ -240,7 +240,7 @@ The figures are those of the low bias, from which the high bias differs by at mo
 | iref and bias | 36.3 uA | 36.3 uA | 36.3 uA | 10 uA |
 | total | 287.3 uA | 211.4 uA | 226.6 uA | about 170 uA |
 
-The average takes the tail high for 20 % of the period and leaves out the switches' charge. The settle bench measures 226.3 uA at tt. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replicas (5 uA each), and the copy of the output half draws 10.9 uA against the plan's 3 uA. The sizing search is to win this current back. The figures of this section are those that `make size` printed at commit 1fabed1, before its commit.
+The average takes the tail high for the share of the period that bias_high_share of the design file gives, and leaves out the switches' charge. That share was 0.2 at that commit, with both phics edges 20 ns from the start of the amplifying phase, and it is 0.225 on the searched design. The settle bench measures 226.3 uA at tt. The tail is 8.7 % over the plan's 140 uA, 3.4 % from the current source's own sizing and 5 % from the PMOS feed, whose VSD is about 1.6 V above that of its diode. The bias branch is three times the plan's, because of the PMOS diode (5 uA), the feed (10.5 uA) and the replicas (5 uA each), and the copy of the output half draws 10.9 uA against the plan's 3 uA. The sizing search is to win this current back. The figures of this section are those that `make size` printed at commit 1fabed1, before its commit.
 
 ### Gain prediction
 
@@ -263,7 +263,7 @@ A run whose outputs stray more than 50 mV from vcmo (openloop) or from their tar
 | ss_hot | 62.46 / 62.51 dB | 0.6579 / 0.6578 V | 15.83 / 15.72 uA | 4.9 to 5.1 % | 60.16 dB |
 | ff_cold | 62.05 / 62.10 dB | 0.5634 / 0.5633 V | 15.84 / 15.73 uA | 11.4 to 11.5 % | 60.81 dB |
 
-Over the 30 mismatch samples at tt the gain is at least 61.47 dB and the least swing gain 59.79 dB. These figures are those of `signoff sim` runs of each bench on the schematic of the searched design at commit ecf3e37, whose output stage has three fingers in place of the hand design's four (21 uA per side, 62.30 dB at worst, commit 1fabed1). The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs.
+Over the 30 mismatch samples at tt the gain is at least 61.47 dB and the least swing gain 59.79 dB. These figures are those of `signoff sim` runs of each bench on the schematic of the searched design at commit ecf3e37, whose output stage has three fingers in place of the hand design's four (21 uA per side, 62.30 dB at worst, commit 1fabed1). The gain rose by about 4 dB with the change, because the 150 kOhm sense resistors no longer load the outputs. The swing figures are taken with the servo holding the output common mode on vcmo, so they leave out the offset of the settled common mode that mismatch of the copy of the output half gives in use (see the integrator's settle bench).
 
 ### Common-mode loops
 
@@ -276,7 +276,7 @@ Over the 30 mismatch samples at tt the gain is at least 61.47 dB and the least s
 
 The output loop is a single pole. Its gain at 1 kHz is only 16 to 19 (the gm of MCM into the outputs' own conductance), so the loop crosses with its output pole alone. The outputs' common mode lies within 0.33 mV of vcmo in every run, with oc at 0.628 V, 0.675 V and 0.573 V at tt, ss_hot and ff_cold. These margins are those that `make check-cm-loop` printed at commit 1fabed1. The method is checked on a stand-in of ideal elements (tests/cases/cm_loop_standin.spice), whose margins it measures within 0.003 degrees of the hand figures.
 
-The first-stage loop holds d1 and d2 only in the static state. In the settle bench the common mode of d1 and d2 rises by about 0.2 V when the tail falls 20 ns into the amplifying phase and falls by about 55 mV when it rises 20 ns before the next, and it takes 40 to 60 ns to come back. This sets the last millivolts of the outputs' settling at ss_hot and the hold (see the integrator).
+The first-stage loop holds d1 and d2 only in the static state. In the settle bench the common mode of d1 and d2 rises by about 0.2 V when the tail falls at the phics edge in the amplifying phase and falls by about 55 mV when it rises before the next, and it takes 40 to 60 ns to come back. These figures are from the hand design of commit 1fabed1, whose phics edges lay 20 ns from the start of the amplifying phase on either side. This sets the last millivolts of the outputs' settling at ss_hot and the hold (see the integrator).
 
 ## The integrator
 
@@ -309,7 +309,11 @@ A run in which an output does not move by 1 V within 10 %, or whose output commo
 | ff_cold | 61.95 ns | 212.2 uA | -0.135 | -6.91 | 3.87 mV |
 | 40 samples at tt | 67.18 to 76.14 ns | 198.2 to 219.4 uA | -0.59 to +0.42 | -46.0 to +61.5 | up to 10.2 mV |
 
-These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples, of which the first 30 make the mismatch rows), on the searched design at commit ecf3e37. The slower output settles within 76.14 ns over the 40 samples, so the settling_mc40 stretch row is met on the schematic. The hand design (commit 1fabed1) settled in 65.35, 77.37 and 55.65 ns at 224.9 to 228.3 uA and held within 8.9 to 14.4 mV. The settled common mode spreads over the samples because the copy of the output half is a quarter of its size.
+These are the figures of `signoff sim signoff/integrator.toml settle --schematic` at each corner and over the samples at tt (40 samples of signoff's fixed-seed draw, of which the first 30 make the mismatch rows), on the searched design at commit ecf3e37. The hand design (commit 1fabed1) settled in 65.35, 77.37 and 55.65 ns at 224.9 to 228.3 uA and held within 8.9 to 14.4 mV.
+
+The settling and hold figures are those of the step that the bench makes, centred on vcmo, with the outputs moving from vcmo less and plus 0.5 V to vcmo plus and minus 0.5 V. This is also the modulator model's largest move, and the settle check and the sizing search run the same step. A 1 V step that is not centred on vcmo can miss the settling row on the schematic. At ss_hot it misses both for a step that starts at vcmo and for steps into either end of the 0.4 V to 2.9 V range, and at tt over mismatch samples it misses for steps into the range ends. In these steps the differential output settles in time, but the slower output is held by the output common mode, which the tail's fall at the phics edge throws off. The settling_mc40 stretch row is therefore met on the schematic for the centred step only (76.14 ns at most over the 40 samples). The hold can also be much larger for other steps, because an output that ends near the low end of the range moves much further in the sampling phase that follows.
+
+The settled common mode spreads over the samples because the copy of the output half that sets ocr is a quarter of its size. The spread in the table is that of signoff's draw, and mismatch of the copy can put the settled common mode much further from vcmo in other samples.
 
 ### Output common mode
 
@@ -317,7 +321,7 @@ Before this change each output took 120 to 171 ns to settle within 1 mV while th
 
 A single refresh bank with a refresh capacitor of a third of the sense capacitor left the common mode moving by 13 to 32 mV from one settled period to the next. The two banks that take turns reset the loop in each phase. What remains is the share of the bank's error that the capacitance of oc itself (mostly the gates of MCM) keeps from one phase to the next, 2 to 4 %, which is why the bench starts oc at the refresh level. Started at 0.70 V instead of the 0.63 V of the refresh level at tt, the common mode still moved 2.6 mV between the settled periods.
 
-The hold is not met. It is set by the difference of output common mode between the end of phi1 and the end of phi2. With the tail held at its low value through the whole run the hold is 0.30 mV at tt, so the charge of the banks' switches is not the cause. The cause is the tail's return 20 ns before phi2. The first stage's common mode falls by about 55 mV as the tail rises and rings back over 40 to 60 ns, M5 and M6 follow it, and MCM carries the part of that change that M10 and M12 do not, so the outputs end phi1 up to 19 mV off the level of phi2. Three attempts were made on the causes, in scratch runs of the settle bench outside CI, at tt unless named, on netlists of this change with each variation made by hand.
+The hold is not met. It is set by the difference of output common mode between the end of phi1 and the end of phi2. With the tail held at its low value through the whole run the hold is 0.30 mV at tt, so the charge of the banks' switches is not the cause. The cause is the tail's return in phi1, open_lead before phi2 (17 ns on the searched design). On the hand design, with open_lead at 20 ns, the first stage's common mode fell by about 55 mV as the tail rose and rang back over 40 to 60 ns, M5 and M6 followed it, and MCM carried the part of that change that M10 and M12 did not, so the outputs ended phi1 up to 19 mV off the level of phi2. Three attempts were made on the causes, in scratch runs of the settle bench outside CI, at tt unless named, on netlists of this change with each variation made by hand.
 
 | attempt | hold, worse output | supply | what it shows |
 |---|---|---|---|
@@ -370,7 +374,7 @@ Each figure is the worse of the two outputs, as `make check-settle` printed it o
 | ss_hot | 0.67525 V | 0.67532 V | +0.076 mV | period 2 | period 5 | -2.0 mV |
 | ff_cold | 0.57331 V | 0.57308 V | -0.232 mV | period 2 | period 6 | -1.3 mV |
 
-The level of the servo is that of the circuit itself, and from either rail the loop reaches its periodic level well within 20 periods. From vdd, though, the outputs, which oc at vdd first holds at ground, dip by 1.3 to 2.7 mV below vss for about 0.5 ns at the first phi1 edge, and the check counts that as leaving the supply, so the three start_high items stand in signoff/pending. A failing item passes the check only while signoff/pending lists it as embsizer:startup:ITEM:CORNER, and a listed item that passes fails the check. The twelve runs took 175 s on two workers. The check's figures are held against a stand-in of ideal elements (tests/cases/startup) whose periods and levels tests/test_startup.py works out by hand.
+The level of the servo is that of the circuit itself, and from either rail the loop reaches its periodic level well within 20 periods. From vdd, though, the outputs, which oc at vdd first holds at ground, dip by 1.3 to 2.7 mV below vss for about 0.5 ns at the first phi1 edge, and the check counts that as leaving the supply, so the three start_high items stand in signoff/pending. A failing item passes the check only while signoff/pending lists it as embsizer:startup:ITEM:CORNER, and a listed item that passes fails the check. The twelve runs took 175 s on two workers. Note that sim/startup.spice sets the phics times in its own .param line, which the sizing search does not rewrite, so it still closes and opens phics 20 ns from the start of the amplifying phase, the hand design's times, rather than the searched 28 ns and 17 ns. The check's figures are held against a stand-in of ideal elements (tests/cases/startup) whose periods and levels tests/test_startup.py works out by hand.
 
 ## Integrator pins
 
@@ -385,6 +389,15 @@ The integrator's inputs must keep this rule, because the summing nodes settle at
 | oc | gate of the amplifier's output common-mode pull-downs, labelled on the existing net | left open in use, and only static testbenches drive it |
 
 The input and reference full scale is 1 V differential peak (0.5 V per side) about a common mode of 1.65 V (vcm_input in the design file). With C1/C2 = 16, the outputs stay inside 0.4 V to 2.9 V only while the input less the reference stays under about 78 mV per side in each amplifying phase, which the modulator below ensures.
+
+Each 200 ns period begins with the sampling phase, and the amplifying phase takes its second 100 ns. The settle bench (benches/settle.spice) and the start-up check (sim/startup.spice) switch phi1 and phi2 inside the phases as below, with times counted from the start of the amplifying phase.
+
+| clock | rises | falls |
+|---|---|---|
+| phi1 | 101 ns to 101.5 ns | 1.5 ns to 1 ns before the start |
+| phi2 | 1 ns to 1.5 ns | 98.5 ns to 99 ns |
+
+Settling is timed from the start of the amplifying phase, not from the rise of phi2, so a clock generator with a longer non-overlap delays the settling by as much.
 
 ## Settling of the amplifying phase
 
@@ -538,6 +551,8 @@ The noise that the integrator keeps is the differential voltage across the two C
 
 Over 30 mismatch samples at tt the noise is 68.42 to 69.81 uV. These figures are those of `signoff sim signoff/integrator.toml noise --schematic` on the searched design at commit ecf3e37 (73.52 uV at worst on the hand design, commit 7659578).
 
+The noise figures hold with the 1 pF load on each output through the amplifying run, as the locked rows have it. In use the next stage takes its load away in phi2, and the noise is then higher. At 85 C with bcs passives the schematic then misses the noise row (signoff/pending, unbuilt:crossings).
+
 ### Loop model
 
 `embsizer predict loop` (part of `make predict`) builds the differential half of the integrator in each phase from the amplifier's operating points at both bias ends and solves it with the same Tian probe as the bench. The half holds C2 and the benches' DC path, the summing node with Cs = M1's cgg less its cgd, the pair's cgd stamped between the summing node and the other half's first-stage output, the first-stage output with gm1, its conductance, its capacitance and M5's cgd to the output, the class-AB mirror node, and the output with M5's gm, the mirror's path through M10, the output conductance and every capacitance on it, the load and the sensing refresh bank included. In the amplifying phase C1 goes from the summing node through R, the phi2 path of `embsizer predict settle`, to ground. In the sampling phase the off top-plate switch loads the summing node, and the Miller network joins the first-stage output to the output through the phi1 switches at their levels from the tables, Cc at the corner's capacitor corner and Rc at the corner's sheet resistance. The schematic has no summing-node wiring, so its prediction takes none. The margins go to section [loop] of build/predict/schematic/KEY.toml.
@@ -662,14 +677,14 @@ No cell of the amplifier or the integrator is drawn yet, so signoff judges every
 | row | limit | worst at the corners | worst over 30 samples at tt | run |
 |---|---|---|---|---|
 | dc_gain | at least 50 dB | 62.05 dB (ff_cold) | 61.47 dB | `signoff sim ... openloop --schematic` |
-| settling | at most 80 ns | 77.81 ns (ss_hot) | 76.14 ns | `signoff sim ... settle --schematic` |
+| settling | at most 80 ns | 77.81 ns (ss_hot), centred step only | 76.14 ns, centred step only | `signoff sim ... settle --schematic` |
 | noise | at most 80 uV | 73.26 uV (ss_hot) | 69.81 uV | `signoff sim ... noise --schematic` |
 | supply_current | at most 250 uA | 212.24 uA (ff_cold) | 219.44 uA | `signoff sim ... settle --schematic` |
-| output_swing | at least 40 dB | 60.16 dB (ss_hot) | 59.79 dB | `signoff sim ... swing --schematic` |
+| output_swing | at least 40 dB | 60.16 dB (ss_hot), common mode held on vcmo | 59.79 dB, common mode held on vcmo | `signoff sim ... swing --schematic` |
 | pm_amplify | at least 55 deg | 76.00 deg (ff_cold) | 75.99 deg | `signoff sim ... loop --schematic` |
 | pm_sample | at least 55 deg | 67.61 deg (ff_cold) | 67.47 deg | `signoff sim ... loop --schematic` |
 
-Every run was made on the searched design at commit ecf3e37. On the schematic gain_prediction is met within 11.48 % (ff_cold), settling_prediction within 14.07 % (tt), pm_prediction within 4.92 % (ff_cold), noise_prediction within 0.81 % (tt) and amplify_noise_prediction within 1.69 % (ff_cold). The hand design before the search (runs at commits 1fabed1 and 7659578) gave 62.30 dB, 77.37 ns, 73.52 uV, 228.35 uA, 60.34 dB, 73.58 deg and 71.89 deg at the corners.
+Every run was made on the searched design at commit ecf3e37. The settling row is met only for the settle bench's step, centred on vcmo. At ss_hot the schematic misses it for 1 V steps that are not centred on vcmo (from vcmo, and into either end of the 0.4 V to 2.9 V range), and at tt over mismatch samples for steps into the range ends (see Settle bench). The swing figures are taken with the bench's servo holding the output common mode on vcmo. On the schematic gain_prediction is met within 11.48 % (ff_cold), settling_prediction within 14.07 % (tt), pm_prediction within 4.92 % (ff_cold), noise_prediction within 0.81 % (tt) and amplify_noise_prediction within 1.69 % (ff_cold). The hand design before the search (runs at commits 1fabed1 and 7659578) gave 62.30 dB, 77.37 ns, 73.52 uV, 228.35 uA, 60.34 dB, 73.58 deg and 71.89 deg at the corners.
 
 ## Specification
 
