@@ -551,7 +551,7 @@ The noise that the integrator keeps is the differential voltage across the two C
 
 Over 30 mismatch samples at tt the noise is 68.42 to 69.81 uV. These figures are those of `signoff sim signoff/integrator.toml noise --schematic` on the searched design at commit ecf3e37 (73.52 uV at worst on the hand design, commit 7659578).
 
-The noise figures hold with the 1 pF load on each output through the amplifying run, as the locked rows have it. In use the next stage takes its load away in phi2, and the noise is then higher. At 85 C with bcs passives the schematic then misses the noise row (signoff/pending, unbuilt:crossings).
+The noise figures hold with the 1 pF load on each output through the amplifying run, as the locked rows have it. In use the next stage takes its load away in phi2, which raises the noise, and at 85 C with bcs passives the schematic then misses the noise row (signoff/pending, unbuilt:crossings).
 
 ### Loop model
 
@@ -684,7 +684,7 @@ No cell of the amplifier or the integrator is drawn yet, so signoff judges every
 | pm_amplify | at least 55 deg | 76.00 deg (ff_cold) | 75.99 deg | `signoff sim ... loop --schematic` |
 | pm_sample | at least 55 deg | 67.61 deg (ff_cold) | 67.47 deg | `signoff sim ... loop --schematic` |
 
-Every run was made on the searched design at commit ecf3e37. The settling row is met only for the settle bench's step, centred on vcmo. At ss_hot the schematic misses it for 1 V steps that are not centred on vcmo (from vcmo, and into either end of the 0.4 V to 2.9 V range), and at tt over mismatch samples for steps into the range ends (see Settle bench). The swing figures are taken with the bench's servo holding the output common mode on vcmo. On the schematic gain_prediction is met within 11.48 % (ff_cold), settling_prediction within 14.07 % (tt), pm_prediction within 4.92 % (ff_cold), noise_prediction within 0.81 % (tt) and amplify_noise_prediction within 1.69 % (ff_cold). The hand design before the search (runs at commits 1fabed1 and 7659578) gave 62.30 dB, 77.37 ns, 73.52 uV, 228.35 uA, 60.34 dB, 73.58 deg and 71.89 deg at the corners.
+Every run was made on the searched design at commit ecf3e37. Other 1 V steps miss the settling row on the schematic, at ss_hot for steps that are not centred on vcmo (from vcmo, and into either end of the 0.4 V to 2.9 V range) and at tt over mismatch samples for steps into the range ends (see Settle bench). On the schematic gain_prediction is met within 11.48 % (ff_cold), settling_prediction within 14.07 % (tt), pm_prediction within 4.92 % (ff_cold), noise_prediction within 0.81 % (tt) and amplify_noise_prediction within 1.69 % (ff_cold). The hand design before the search (runs at commits 1fabed1 and 7659578) gave 62.30 dB, 77.37 ns, 73.52 uV, 228.35 uA, 60.34 dB, 73.58 deg and 71.89 deg at the corners.
 
 ## Specification
 

@@ -15,8 +15,9 @@ CI must end within 60 minutes on two cores. Every entry below is one whole run o
 | 702529c | as above, with the searched integrator and static twin: `make twin` (the twin's sizing and netlists), `make check-settle` (12 runs, 89 s), `make check-startup` (182 s), `make check-static` (35 s), 1541 unit tests (169 s), and `signoff run` with the twin bench at three corners (spec 1204 s) and five faults (106 s, all caught); the run failed only on the gm_swap row of signoff/pending, which the caught fault left with nothing to fail under | 33 min 31 s | 568 MB |
 | c946ab0 | as above, with the gm_swap row gone and the netlists and layouts rendered before the unit tests: 1541 unit tests (202 s), and `signoff run` with spec 1314 s and faults 99 s, all five caught | 36 min 59 s | 568 MB |
 | aa60e67 | as above, with changes to the documents only, on a slower host, where one table point took 18 to 20 s on one core against about 8.5 s in the run of a719cba: the tables in 64 s, `make check-settle` 194 s, `make check-startup` 461 s, 1548 unit tests (347 s), and `signoff run` with spec 2197 s and faults 169 s, all five caught | 65 min 16 s | 568 MB |
+| 26b76a1 | as above, with this table and signoff/pending changed, on the same host: the tables in 65 s, `make check-settle` 197 s, `make check-startup` 425 s, 1548 unit tests (382 s), and `signoff run` with spec 2274 s and faults 158 s, all five caught | 67 min 17 s | 568 MB |
 
-The time was read with `/usr/bin/time` around `taskset -c 0,1 bash .ci/run` (with `-v` for the peak memory, which the run of cc241e3 did not take). The run of aa60e67 went over the 60 minutes and took 179 % of CPU. Two table points run alone afterwards, on the otherwise idle host, took 18.4 to 20.0 s each, as in the run, so the host's cores and not other load set the time. signoff/pending lists the miss. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
+The time was read with `/usr/bin/time` around `taskset -c 0,1 bash .ci/run` (with `-v` for the peak memory, which the run of cc241e3 did not take). The runs of aa60e67 and 26b76a1 went over the 60 minutes and each took 179 % of CPU. Two table points run alone afterwards, on the otherwise idle host, took 18.4 to 20.0 s each, as in the run, so the host's cores and not other load set the time. signoff/pending lists the miss. The Python packages came from the registry on that run, and the Debian packages were already installed, so apt-get only checked them.
 
 ## Tables
 
